@@ -1,0 +1,5 @@
+cell tap
+class welltap
+
+port VPWR power
+port VGND ground

@@ -1,0 +1,130 @@
+Symbolic cell format
+====================
+
+A symbolic source describes one cell family on an abstract grid, independent of
+the template and the drive. ``elbow build`` reads it, folds the devices to the
+template and the drive, places them in the order that the rows give, draws the
+wires that the source names and writes one Magic ``.mag`` for each drive. The
+schematic (``cells/CELL.cdl``) is written separately and never derived from the
+source, so a device on which the two disagree is found by LVS.
+
+The source of the drive-4 inverter::
+
+   cell inv 4
+
+   port A input 0
+   port Y output -1
+   port VPWR power
+   port VGND ground
+   port VPB nwell
+   port VNB pwell
+
+   device MN nfet_01v8 Y A VGND VNB 0.64 0.15 scaled
+   device MP pfet_01v8_hvt Y A VPWR VPB 0.96 0.15 scaled
+
+   row n VGND MN Y
+   row p VPWR MP Y
+
+   track A poly 0
+   track A li1 0
+   track Y li1 -1
+   track Y li1 1
+   link Y -1 1 right
+
+Lines
+-----
+
+A line holds one statement. Words are separated by blanks, and ``#`` starts a
+comment that runs to the end of the line. Lengths are in um on the 0.005 um
+grid. Names start with a letter or ``_`` and hold letters, digits and ``_``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - statement
+     - meaning
+   * - ``cell FAMILY [DRIVE ...]``
+     - The first statement. The cell of drive N is named
+       ``TEMPLATE__FAMILY_N``. A family without drives (the tap) is named
+       ``TEMPLATE__FAMILY``.
+   * - ``class core|welltap``
+     - The LEF class. A ``welltap`` cell has no devices and gets the template's
+       n-tap to the power port and p-tap to the ground port.
+   * - ``port NAME DIRECTION [TRACK]``
+     - DIRECTION is ``input``, ``output``, ``inout``, ``power``, ``ground``,
+       ``nwell`` or ``pwell``. A signal port takes an abstract track, and its
+       pin is placed on that track on the li1 wire of its net. Supply ports take
+       no track: the rails carry ``power`` and ``ground``, and the well labels
+       carry ``nwell`` and ``pwell``.
+   * - ``device NAME MODEL DRAIN GATE SOURCE BODY W L scaled|fixed``
+     - MODEL is ``nfet_01v8``, ``special_nfet_01v8``, ``pfet_01v8`` or
+       ``pfet_01v8_hvt``. W and L are the drive-1 sizes. ``scaled`` multiplies
+       W by the drive.
+   * - ``row n|p NET DEVICE NET [DEVICE NET ...]``
+     - The order of the devices in the n or the p row, with the diffusion net
+       between each pair. Each device must join the nets on its two sides with
+       its drain and source. Every device lies in exactly one row.
+   * - ``track NET li1|poly TRACK``
+     - A horizontal wire of NET on an abstract track. A poly track is the gate
+       strap of NET, and needs a li1 track of the same net on the same track
+       for its contacts.
+   * - ``link NET TRACK TRACK left|right``
+     - A vertical li1 wire that joins two li1 tracks of NET at the leftmost or
+       the rightmost contact column of the cell.
+
+Abstract tracks are counted from the template's gate strap, which is track 0.
+A track must be a whole number, and it must exist in the template that the
+cell is built for (−3 to 4 in elbow8, −7 to 8 in elbow16).
+
+Limits
+------
+
+The reader refuses a source with the file, the line and the reason, and
+``elbow`` then exits non-zero without writing any file. It refuses:
+
+* an unknown statement, direction, model, layer or class;
+* a number that is garbled or off the 0.005 um grid, and a track that is not a
+  whole number;
+* a width below 0.36 um or a length below 0.15 um;
+* a port, device or drive named twice, and a second ``cell`` line;
+* a row that names an unknown device or a device of the other type, a device
+  that does not join its neighbouring nets, and a device in no row or in two;
+* a track or a link of an unknown net, and a link or a signal port whose track
+  has no li1 wire of its net.
+
+Building a cell fails, naming the net or the device, where a device cannot be
+folded, a track lies outside the template, a contact column has no room for a
+contact, or the shapes of two nets on li1 or poly come closer than the kit's
+spacing.
+
+Folding
+-------
+
+W is multiplied by the drive where the device says ``scaled`` and then split
+into fingers that fit the row's diffusion band of the template. Folding never
+changes a device's model:
+
+* a ``special_nfet_01v8`` keeps fingers of exactly 0.36 um and gains fingers
+  with the drive, and W must be a whole number of them;
+* any other device gets the fewest equal fingers on the 0.005 um grid that fit
+  the band and are each at least 0.42 um wide.
+
+Where no such split exists the cell fails with the device named. For example a
+0.70 um ``nfet_01v8`` fits elbow16 as one finger but would need two 0.35 um
+fingers in elbow8, which have no model.
+
+Placement and wiring
+--------------------
+
+Each row is expanded finger by finger into alternating contact and gate
+columns, so neighbouring fingers share diffusion. A device with an even number
+of fingers ends on the net it started from, and the next device then starts a
+new diffusion island. Columns of the n and the p row share x where both rows
+have a column of the same kind at the same position.
+
+A contact column whose net appears nowhere else gets no contact. Every other
+contact column is joined by a vertical li1 strap to its rail (the ground net in
+the n row, the power net in the p row) or to the nearest li1 track of its net.
+Its contacts fill the part of the diffusion that no li1 of another net crosses.
+Gate columns run on poly to the gate strap of their net, whose contacts sit on
+the contact columns between the first and the last gate.

@@ -1,0 +1,16 @@
+cell inv 4
+port A input 0
+port Y output -1
+port VPWR power
+port VGND ground
+port VPB nwell
+port VNB pwell
+device MN special_nfet_01v8 Y A VGND VNB 0.355 0.15 scaled
+device MP pfet_01v8_hvt Y A VPWR VPB 0.96 0.15 scaled
+row n VGND MN Y
+row p VPWR MP Y
+track A poly 0
+track A li1 0
+track Y li1 -1
+track Y li1 1
+link Y -1 1 right

@@ -1,0 +1,54 @@
+#include <boost/test/unit_test.hpp>
+
+#include "build_cell/build_cell.hpp"
+
+namespace {
+
+const std::string cases = CASES_DIR "/symbolic/";
+
+elbow::Coord count(const elbow::Layout& layout, const std::string& layer)
+{
+    elbow::Coord found = 0;
+    for (const elbow::Shape& shape : layout.shapes) found += shape.layer == layer;
+    return found;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(inverter_in_both_templates)
+{
+    elbow::Source source = elbow::read_source(CASES_DIR "/../../cells/inv.sym");
+    elbow::Layout small = elbow::build_layout(source, elbow::find_template("elbow8"), 4);
+    BOOST_TEST(small.name == "elbow8__inv_4");
+    BOOST_TEST(small.width == 460);
+    BOOST_TEST(count(small, "scnmos") == 4);
+    BOOST_TEST(count(small, "scpmoshvt") == 4);
+
+    elbow::Layout tall = elbow::build_layout(source, elbow::find_template("elbow16"), 4);
+    BOOST_TEST(tall.height == 1088);
+    BOOST_TEST(count(tall, "scnmos") == 2);
+    BOOST_TEST(tall.width % 92 == 0);
+}
+
+BOOST_AUTO_TEST_CASE(a_track_outside_the_template_fails)
+{
+    elbow::Source source = elbow::read_source(cases + "track_outside_template.sym");
+    BOOST_CHECK_THROW(elbow::build_layout(source, elbow::find_template("elbow8"), 4), elbow::Error);
+    BOOST_CHECK_NO_THROW(elbow::build_layout(source, elbow::find_template("elbow16"), 4));
+}
+
+BOOST_AUTO_TEST_CASE(an_unfoldable_device_is_named)
+{
+    elbow::Source source = elbow::read_source(cases + "unfoldable.sym");
+    try {
+        elbow::build_layout(source, elbow::find_template("elbow8"), 4);
+        BOOST_ERROR("a 0.70 um nfet_01v8 was folded in elbow8");
+    } catch (const elbow::Error& error) {
+        BOOST_TEST(std::string(error.what()).find("device MN") != std::string::npos);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(unknown_template)
+{
+    BOOST_CHECK_THROW(elbow::find_template("nokit"), elbow::Error);
+}

@@ -1,0 +1,42 @@
+# elbow-grid
+
+elbow-grid is a SKY130 library of self-resetting dual-rail dynamic cells in the
+asynchronous wave-pipeline style, together with `elbow`, the C++17 tool that
+draws them. Each cell is written once as a symbolic source (`cells/*.sym`) and
+a hand-written schematic (`cells/*.cdl`). `elbow` folds, places and wires the
+source into Magic layout for two row templates: elbow8, 2.72 um high, which
+abuts `sky130_fd_sc_hd`, and elbow16, the 16-track 5.44 um template. Magic
+writes the GDS and the LEF abstracts.
+
+## Set-up
+
+    make          # builds elbow and the views of both templates, then runs sign-off
+    make test     # unit tests, then signoff run on both libraries
+
+`make update-views` copies the views just built over the committed ones in
+`views/`. `make bench-tool` times `elbow` over every source in both templates.
+
+## Tools and packages
+
+The project needs `signoff`, the sign-off command installed on the machine. It
+judges every view against the kit and the specification, and it is configured
+in `signoff/elbow8.toml` and `signoff/elbow16.toml`. Only a run whose last line
+is SIGNOFF PASS is signed off. Items not met yet are listed, with their
+reasons, in `signoff/pending`, and CI prints that list.
+
+Other tools used as installed on the machine: Magic (layout, GDS and LEF) and
+the sky130A PDK under `$PDK_ROOT`. Debian packages, installed by `.ci/run`:
+g++-12, cmake, make and libboost-dev (Boost.Polygon, and Boost.Test in its
+header-only form). No PyPI package is used yet. Every package that the
+statement of work names is served on this machine, so none is replaced.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| src/ | `elbow`, one folder a stage |
+| cells/ | symbolic sources and schematics |
+| views/elbow8, views/elbow16 | generated views, each saying so in its first line |
+| signoff/ | sign-off configurations, locked limits, the pending list |
+| tests/ | unit tests, cases the project writes, fixtures from elsewhere, faults |
+| doc/ | reference manual: templates, symbolic format, design review |

@@ -5,10 +5,11 @@ SOURCES := $(sort $(wildcard cells/*.sym))
 ELBOW := build/tool/elbow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS := $(shell nproc)
+PYTHON ?= python3
 
-.PHONY: all tool views update-views signoff unit test bench-tool clean
+.PHONY: all tool views extract lib hand-check update-views signoff unit test bench-tool bench-char clean
 
-all: views signoff
+all: lib signoff
 
 tool:
 	cmake -S . -B build/tool -DCMAKE_CXX_COMPILER=g++-12 -DCMAKE_BUILD_TYPE=Release > /dev/null
@@ -24,10 +25,31 @@ views: tool
 	done
 	$(ELBOW) site --template elbow16 -o build/elbow16/lef/elbow16_site.lef
 
-# copies the views just built over the committed ones
-update-views: views
+extract: views
 	@for template in $(TEMPLATES); do \
-	  for kind in mag lef; do \
+	  signoff extract signoff/$$template.toml > build/$$template/extract.log 2>&1 \
+	    || { tail -20 build/$$template/extract.log; exit 1; }; \
+	done
+
+# characterisation of every cell at every locked corner, then Liberty and Verilog
+lib: extract
+	@for template in $(TEMPLATES); do \
+	  rm -rf build/char/$$template build/$$template/lib build/$$template/verilog; \
+	  $(PYTHON) -m char.characterise --config signoff/$$template.toml --limits signoff/$$template.limits.toml \
+	    --work build/char/$$template || exit 1; \
+	  $(PYTHON) -m char.liberty --config signoff/$$template.toml --limits signoff/$$template.limits.toml \
+	    --work build/char/$$template --lef build/$$template/lef --out build/$$template/lib || exit 1; \
+	  $(PYTHON) -m char.verilog --config signoff/$$template.toml --limits signoff/$$template.limits.toml \
+	    --lib build/$$template/lib --out build/$$template/verilog || exit 1; \
+	done
+
+hand-check:
+	$(PYTHON) -m char.hand_check
+
+# copies the views just built over the committed ones
+update-views:
+	@for template in $(TEMPLATES); do \
+	  for kind in mag lef lib verilog; do \
 	    rm -rf views/$$template/$$kind; mkdir -p views/$$template/$$kind; \
 	    cp build/$$template/$$kind/* views/$$template/$$kind/; \
 	  done; \
@@ -40,12 +62,20 @@ signoff:
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
+	$(PYTHON) -m pytest -q char/tests
 
-test: unit views
+test: unit lib
+	$(MAKE) hand-check
 	$(MAKE) signoff
 
 bench-tool: tool
 	scripts/bench_tool.sh $(ELBOW)
+
+# one cell at one corner, counted in transients
+bench-char: extract
+	rm -rf build/bench-char
+	$(PYTHON) -m char.characterise --config signoff/elbow8.toml \
+	  --limits signoff/elbow8.limits.toml --work build/bench-char --corner tt --cell elbow8__inv_4
 
 clean:
 	rm -rf build

@@ -74,9 +74,10 @@ the row of ``signoff/pending`` that keeps it open is named.
      - high
      - One transient gives both edges of a table point, faults in ``src/``
        belong to elbow16 only, and the budget is kept by count.
-     - The wall time of ``.ci/run`` is given in each closing note. The
-       characteriser and its transient count are not built yet
-       (``elbow*:liberty``).
+     - The characteriser runs one transient for both edges of a point and
+       ``make bench-char`` prints the count for one cell at one corner. The
+       wall time of ``.ci/run`` is given in each closing note. The dual-rail
+       cells, which carry most of the count, are not characterised yet.
    * - R7
      - Folding 2 × 0.36 um into one 0.72 um finger turns special_nfet_01v8
        into nfet_01v8 and fails LVS, and a 0.70 um device folded in two has no

@@ -1,6 +1,7 @@
 #include <boost/test/unit_test.hpp>
 
 #include "fold/fold.hpp"
+#include "template/template.hpp"
 
 namespace {
 
@@ -71,4 +72,16 @@ BOOST_AUTO_TEST_CASE(folding_in_two_would_leave_no_model)
     } catch (const elbow::Error& error) {
         BOOST_TEST(std::string(error.what()).find("M1") != std::string::npos);
     }
+}
+
+BOOST_AUTO_TEST_CASE(largest_finger_of_each_template)
+{
+    const elbow::Template& small = elbow::find_template("elbow8");
+    const elbow::Template& tall = elbow::find_template("elbow16");
+    elbow::Coord n_largest = small.n_diffusion.length();
+    BOOST_TEST(elbow::fold_device(device("nfet_01v8", n_largest), 1, n_largest).fingers == 1);
+    BOOST_TEST(elbow::fold_device(device("nfet_01v8", 2 * n_largest), 1, n_largest).fingers == 2);
+    elbow::Coord p_largest = tall.p_diffusion.length();
+    BOOST_TEST(elbow::fold_device(device("pfet_01v8_hvt", p_largest), 1, p_largest).fingers == 1);
+    BOOST_TEST(elbow::fold_device(device("pfet_01v8_hvt", p_largest + 5), 1, p_largest).fingers == 2);
 }

@@ -10,11 +10,12 @@ writes the GDS and the LEF abstracts.
 
 ## Set-up
 
-    make          # builds elbow and the views of both templates, then runs sign-off
-    make test     # unit tests, then signoff run on both libraries
+    make          # builds elbow, the views, the Liberty and Verilog of both templates, then runs sign-off
+    make test     # unit tests, then the views, Liberty, the hand check and signoff run on both libraries
 
 `make update-views` copies the views just built over the committed ones in
-`views/`. `make bench-tool` times `elbow` over every source in both templates.
+`views/`. `make bench-tool` times `elbow` over every source in both templates,
+and `make bench-char` counts the transients of one cell at one corner.
 
 ## Tools and packages
 
@@ -24,19 +25,22 @@ in `signoff/elbow8.toml` and `signoff/elbow16.toml`. Only a run whose last line
 is SIGNOFF PASS is signed off. Items not met yet are listed, with their
 reasons, in `signoff/pending`, and CI prints that list.
 
-Other tools used as installed on the machine: Magic (layout, GDS and LEF) and
-the sky130A PDK under `$PDK_ROOT`. Debian packages, installed by `.ci/run`:
-g++-12, cmake, make and libboost-dev (Boost.Polygon, and Boost.Test in its
-header-only form). No PyPI package is used yet. Every package that the
-statement of work names is served on this machine, so none is replaced.
+Other tools used as installed on the machine: Magic (layout, GDS and LEF),
+ngspice 45 (characterisation), OpenSTA and Yosys (read back the Liberty in a
+test) and the sky130A PDK under `$PDK_ROOT`. Debian packages, installed by
+`.ci/run`: g++-12, cmake, make and libboost-dev (Boost.Polygon, and Boost.Test
+in its header-only form). PyPI packages, installed by `.ci/run` for Python 3.11:
+pytest. Every package that the statement of work names is served on this
+machine, so none is replaced.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | src/ | `elbow`, one folder a stage |
-| cells/ | symbolic sources and schematics |
+| cells/ | symbolic sources, schematics and the logic of each function (library.toml) |
+| char/ | characteriser, Liberty and Verilog writers, their tests |
 | views/elbow8, views/elbow16 | generated views, each saying so in its first line |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | tests/ | unit tests, cases the project writes, fixtures from elsewhere, faults |
-| doc/ | reference manual: templates, symbolic format, design review |
+| doc/ | reference manual: templates, symbolic format, characterisation, design review |

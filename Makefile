@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 JOBS := $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all tool views extract lib hand-check update-views signoff unit test bench-tool bench-char clean
+.PHONY: all tool views extract lib benches margins margins-check hand-check update-views signoff unit test bench-tool bench-char clean
 
 all: lib signoff
 
@@ -43,6 +43,23 @@ lib: extract
 	    --lib build/$$template/lib --out build/$$template/verilog || exit 1; \
 	done
 
+# the bench decks of each template, with the cells' names filled in
+benches:
+	@for template in $(TEMPLATES); do \
+	  mkdir -p build/benches/$$template; \
+	  for deck in benches/*.sp; do \
+	    sed "s/TEMPLATE__/$${template}__/g" $$deck > build/benches/$$template/$$(basename $$deck); \
+	  done; \
+	done
+
+# the benches over the sections, temperatures and supplies that are not sign-off corners, and
+# mismatch at the worst of them; writes the table of doc/spec.rst and benches/margins.csv
+margins: benches
+	$(PYTHON) -m benches.margins --config signoff/elbow8.toml
+
+margins-check:
+	$(PYTHON) -m benches.check_margins
+
 hand-check:
 	$(PYTHON) -m char.hand_check
 
@@ -55,18 +72,19 @@ update-views:
 	  done; \
 	done
 
-signoff:
+signoff: benches
 	@status=0; for template in $(TEMPLATES); do \
 	  signoff run signoff/$$template.toml || status=1; \
 	done; exit $$status
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
-	$(PYTHON) -m pytest -q char/tests
+	$(PYTHON) -m pytest -q char/tests benches/tests
 
 test: unit lib
 	$(MAKE) hand-check
 	$(MAKE) signoff
+	$(MAKE) margins-check
 
 bench-tool: tool
 	scripts/bench_tool.sh $(ELBOW)

@@ -27,8 +27,10 @@ the row of ``signoff/pending`` that keeps it open is named.
        every model section, −40 to 100 °C, 1.60 to 1.95 V. At least two
        parallel evaluate fingers at each stack position, precharge L set by
        the rule.
-     - Not built yet: the held bench and ``make margins``
-       (``benches:held``, ``benches:margins``).
+     - Rows held_node, held_output and held_current of ``benches/held.sp``
+       under ``signoff`` at tt and ss (schematics), and over every section,
+       −40 and 100 °C and 1.60 and 1.95 V, with mismatch at the worst point, in
+       ``make margins``.
    * - R2
      - A chain of six gates with a 300 ps input pulse and a 0.15 um precharge:
        at ss the pulse shrinks stage by stage and dies. A bench of one gate
@@ -37,7 +39,9 @@ the row of ``signoff/pending`` that keeps it open is named.
      - The pulse bench is a chain as deep as the parity block's longest path,
        with skewed input arrivals and two tokens at the least spacing, and
        limits on D_T at every level and on the last pulse width.
-     - Not built yet: the pulse bench (``benches:pulse``).
+     - Rows pulse_least_margin and pulse_skewed_width of ``benches/pulse.sp``
+       (six-deep chains, B inputs 100 ps late in one of them). The skew is an
+       assumption until the routed block exists (``benches:skew``).
    * - R3
      - The compactor leaves a pin between tracks and moving it to the next
        track afterwards lands it on a neighbouring li1 wire, which LVS reports
@@ -66,8 +70,9 @@ the row of ``signoff/pending`` that keeps it open is named.
      - high
      - Keeper L of 0.7 um or more, and a contention row in the keeper bench
        at ss.
-     - Not built yet: the unit test of keeper current against L and the
-       keeper bench (``benches:keeper``).
+     - ``benches/tests/test_keeper_length.py`` (current falls with L at the
+       chosen 0.7 um in every section, and rises from 0.35 to 0.40 um at ss)
+       and the row keeper_contention of ``benches/keeper.sp``.
    * - R6
      - Characterising both edges in separate transients takes 7,200
        transients, about 24 minutes on two cores against 12 planned.
@@ -97,16 +102,17 @@ the row of ``signoff/pending`` that keeps it open is named.
      - medium
      - The least token spacing of 4 + 2n stage delays is a figure of the
        specification.
-     - Not built yet: the pulse and crowbar benches with two tokens
-       (``benches:pulse``, ``benches:crowbar``).
+     - Rows pulse_tokens, pulse_spacer, pulse_overlap and crowbar_share of
+       ``benches/pulse.sp``, with two tokens at the least spacing of 2.0 ns,
+       which the specification derives from measured pulse growth (see C2).
    * - R9
      - The keeper noise margin is 1.23 V at ss and 100 °C but 0.67 V in the
        fast-n slow-p section at 100 °C, which the kit labels sf.
      - medium
      - The keeper bench runs at the fast-n section and 100 °C, and sections
        are named by measured current.
-     - Not built yet: the keeper rows of ``make margins``
-       (``benches:margins``).
+     - Row keeper_noise_margin of ``benches/keeper.sp`` in ``make margins``,
+       whose table names each section by its measured currents.
    * - R10
      - A keeper narrowed below 0.42 um extracts as special_pfet_01v8_hvt,
        which has no model at its length, so the fault is caught by a crash.
@@ -121,3 +127,73 @@ the row of ``signoff/pending`` that keeps it open is named.
      - Every instance of the parity block is set dont_touch before global
        placement.
      - Not built yet: the parity block (``elbow*:routed``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each
+was run as the shortest simulation that would show it, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A held input that falls slowly hands the dynamic node from the
+       precharge device to the weak keeper while the stack still conducts, so
+       the gate might give a second token. No bench drove slow edges, and no
+       slew limit was planned.
+     - high
+     - A slew bench counts the output tokens for one input pulse with slow
+       edges at the largest load. Liberty's ``max_transition`` is the largest
+       slew of the tables, 1.0 ns, and the row slew_single_token requires one
+       token up to it. In simulation the keeper holds the node once the
+       precharge device lets go: one token at every slew up to 1.5 ns, in every
+       section of the sweep.
+     - Row slew_single_token of ``benches/slew.sp`` under ``signoff`` and in
+       ``make margins``.
+   * - C2
+     - Restoring the node through a precharge device weak enough for the ratio
+       rule takes longer than evaluation, so every level widens a pulse, and
+       tokens at ten stage delays merge within a few levels. A bench that only
+       bounds the last pulse's width from below passes merged tokens.
+     - high
+     - The growth was measured (77 ps a level at tt, 219 ps in the fast n,
+       slow p section at −40 °C and 1.60 V). The least token spacing is
+       derived from it for chains of six (2.0 ns; at 1.5 ns tokens merged in
+       that section), and the pulse bench sends
+       equal and opposite tokens at that spacing and requires separate pulses,
+       a full spacer and no overlap of the rails at every level.
+     - Rows pulse_tokens, pulse_spacer and pulse_overlap of
+       ``benches/pulse.sp``.
+   * - C3
+     - A DC sweep with the reset loop closed can hold the dynamic node near the
+       output inverter's threshold by the precharge device, so the node reaches
+       VDD/2 only when the input also overpowers the precharge, which reports
+       far too much noise margin.
+     - medium
+     - The noise-margin instances hold the reset node high after an initial
+       precharge, and the margin is the input level at which the output leaves
+       its valid low, found on a ramp slow against every node. For this gate
+       a transient at tt gives 0.788 V for the node at VDD/2 and 0.791 V for
+       the output at 10 %, with the loop closed and with the reset held high
+       alike, because the keeper lets go at once; the held reset keeps the
+       figure right for any output inverter.
+     - Row keeper_noise_margin of ``benches/keeper.sp``, and its comparison
+       with a bisection over operating points in ``make margins-check``.
+   * - C4
+     - Every bench used matched devices, so a cell sized just inside a limit at
+       its worst section fails in half the silicon under local variation, and
+       the sweep named no supply points.
+     - medium
+     - ``make margins`` sweeps 1.60 and 1.95 V, and runs the held and keeper
+       rows with mismatch (30 samples of the ``_mm`` sections) at their worst
+       point, where each limit must hold at the mean moved four sigma towards
+       it. ``make margins-check`` fails CI on any recorded miss that
+       ``signoff/pending`` does not list.
+     - The mismatch table of doc/spec.rst and ``make margins-check``.

@@ -1,0 +1,332 @@
+"""Runs the sign-off benches over model sections, temperatures and supplies that are not sign-off
+corners, and writes the table of doc/spec.rst.
+
+Each run is the bench's own deck under a header of the kit's models, .temp and .param vdd, with the
+schematics of the cells included, in a folder of its own; the bench's post script then reads that
+folder, as it does under signoff."""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40.0, 100.0)
+SUPPLIES = (1.60, 1.95)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class MarginError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    section: str
+    temp: float
+    vdd: float
+    seed: int = 0  # 0: no mismatch; else the seed of one mismatch sample
+
+    def label(self):
+        text = f"{self.section} {self.temp:g} C {self.vdd:.2f} V"
+        return text + (f" seed {self.seed}" if self.seed else "")
+
+
+def header(point):
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    section = point.section + ("_mm" if point.seed else "")
+    return (f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
+            f".option seed={point.seed or 1}\n.temp {point.temp:g}\n.param vdd={point.vdd:g}\n")
+
+
+def compose(deck_text, point, netlists):
+    """The bench deck under a header of models, temperature and supply, with the cells included."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MarginError("a deck starts with its title line")
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
+    return lines[0] + "\n" + header(point) + includes + "\n".join(lines[1:]) + "\n"
+
+
+def parse_figures(text):
+    """{name: value} of the lines 'name = number' that ngspice or a post script printed.
+
+    A name printed twice with different values is an error; a line that names a figure but holds no
+    number is an error too, because it can only be a failed measure."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"^\s*[A-Za-z_]\w*\s*=", line) is None:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise MarginError(f"cannot read '{line.strip()}'")
+        name, value = match.group(1), float(match.group(2))
+        if name in found and found[name] != value:
+            raise MarginError(f"{name} printed twice with different values")
+        found[name] = value
+    return found
+
+
+def run_bench(bench, point, netlists, folder, template):
+    """Figures of one bench at one point."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Path(bench["deck"])
+    if not deck.is_file():
+        raise MarginError(f"{deck}: no such deck (run make benches)")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(compose(deck.read_text(), point, netlists))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
+        raise MarginError(f"{folder}: ngspice failed; see run.log")
+    figures = parse_figures(done.stdout)
+    if "post" in bench:
+        environment = {**os.environ, "SIGNOFF_DIR": str(folder.resolve()), "SIGNOFF_VDD": f"{point.vdd:g}",
+                       "SIGNOFF_TEMP": f"{point.temp:g}", "SIGNOFF_PROCESS": point.section,
+                       "PYTHONPATH": str(ROOT)}
+        post = subprocess.run(shlex.split(bench["post"]), cwd=ROOT, capture_output=True, text=True,
+                              env=environment)
+        (folder / "post.log").write_text(post.stdout + post.stderr)
+        if post.returncode != 0:
+            raise MarginError(f"{folder}: the post script failed: {post.stderr.strip()[-300:]}")
+        figures.update(parse_figures(post.stdout))
+    return figures
+
+
+def read_config(path):
+    table = tomllib.loads(Path(path).read_text())
+    benches = {bench["name"]: bench for bench in table.get("bench", [])}
+    netlists = [cell["schematic"] for cell in table.get("cell", []) if cell.get("layout") == ""]
+    rows = table.get("spec", [])
+    return benches, netlists, rows
+
+
+def worst(rows, results):
+    """For each spec row, the worst value over the points and the point that gave it.
+
+    results: {(bench, point): figures}. A row whose figure is missing at some point is an error."""
+    table = []
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        values = []
+        for (run_bench_name, point), figures in results.items():
+            if run_bench_name != bench:
+                continue
+            if name not in figures:
+                raise MarginError(f"{row['name']}: {bench} printed no {name} at {point.label()}")
+            values.append((figures[name], point))
+        if not values:
+            raise MarginError(f"{row['name']}: bench {bench} did not run")
+        if "max" in row:
+            value, point = max(values, key=lambda pair: pair[0])
+            met = value <= row["max"]
+        else:
+            value, point = min(values, key=lambda pair: pair[0])
+            met = value >= row["min"]
+        table.append((row, value, point, met))
+    return table
+
+
+def section_names(folder):
+    """Each section named by its measured currents: the kit labels its skewed sections the other way
+    round. An nfet_01v8 and a pfet_01v8 of 1 um by 0.15 um are measured at 1.8 V and 25 C."""
+    currents = {}
+    for section in SECTIONS:
+        run_folder = Path(folder) / f"currents_{section}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / ".spiceinit").write_text(SPICEINIT)
+        deck = ("* device currents\n" + header(Point(section, 25.0, 1.8)) +
+                "vd d 0 1.8\nvn dn 0 1.8\nvp dp 0 0\n"
+                "xn dn d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                "xp dp 0 d d sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                ".op\n.control\nrun\nlet in = abs(vn#branch)\nlet ip = abs(vp#branch)\n"
+                "echo in_a = $&in\necho ip_a = $&ip\n.endc\n.end\n")
+        (run_folder / "deck.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
+        figures = parse_figures(done.stdout)
+        if done.returncode != 0 or "in_a" not in figures or "ip_a" not in figures:
+            raise MarginError(f"{run_folder}: no device currents")
+        currents[section] = (figures["in_a"], figures["ip_a"])
+    return label_sections(currents), currents
+
+
+def label_sections(currents):
+    """'fast n, slow p' and so on, against the typical section; within 3 % counts as typical."""
+    typical_n, typical_p = currents["tt"]
+    names = {}
+    for section, (n, p) in currents.items():
+        def word(value, typical):
+            if value > typical * 1.03:
+                return "fast"
+            if value < typical * 0.97:
+                return "slow"
+            return "typical"
+        names[section] = f"{word(n, typical_n)} n, {word(p, typical_p)} p"
+    return names
+
+
+def sweep_points():
+    points = [Point("tt", 25.0, 1.80)]
+    for section, temp, vdd in itertools.product(SECTIONS, TEMPERATURES, SUPPLIES):
+        points.append(Point(section, temp, vdd))
+    return points
+
+
+def statistics(values):
+    count = len(values)
+    if count < 2:
+        raise MarginError("a mismatch figure needs two samples or more")
+    mean = sum(values) / count
+    sigma = (sum((value - mean) ** 2 for value in values) / (count - 1)) ** 0.5
+    return mean, sigma
+
+
+def mismatch_rows(rows, results, point_of, sigmas):
+    """For each (row, bench) in `point_of`, the mean, sigma and the mean moved `sigmas` towards the
+    limit, from the samples in `results`."""
+    table = []
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        samples = [figures[name] for (run_bench_name, point), figures in results.items()
+                   if run_bench_name == bench and point.seed and name in figures]
+        if not samples:
+            continue
+        mean, sigma = statistics(samples)
+        if "max" in row:
+            edge = mean + sigmas * sigma
+            met = edge <= row["max"]
+        else:
+            edge = mean - sigmas * sigma
+            met = edge >= row["min"]
+        table.append((row, len(samples), mean, sigma, edge, met, point_of[bench]))
+    return table
+
+
+def fingerprint(paths):
+    import hashlib
+    digest = hashlib.sha256()
+    for path in sorted(str(p) for p in paths):
+        digest.update(path.encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def format_point(point, names):
+    return f"{names[point.section]} ({point.section}), {point.temp:g} °C, {point.vdd:.2f} V"
+
+
+def rst_table(sweep, mismatch, names, command, sigmas, samples):
+    lines = [".. list-table:: Sweep over sections, temperatures and supplies (schematics), from ``"
+             + command + "``", "   :header-rows: 1", "", "   * - row", "     - limit", "     - worst",
+             "     - where", "     - met"]
+    for row, value, point, met in sweep:
+        bound = f"≤ {row['max']:g}" if "max" in row else f"≥ {row['min']:g}"
+        lines += [f"   * - {row['name']}", f"     - {bound} {row.get('unit', '')}".rstrip(),
+                  f"     - {value:.4g}", f"     - {format_point(point, names)}", f"     - {'yes' if met else 'no'}"]
+    lines += ["", f".. list-table:: Mismatch, {samples} samples at the worst point of the first row of each bench, judged at the mean moved "
+              f"{sigmas:g} sigma towards the limit", "   :header-rows: 1", "", "   * - row", "     - limit",
+              "     - mean", "     - sigma", f"     - mean ± {sigmas:g} sigma", "     - where", "     - met"]
+    for row, count, mean, sigma, edge, met, point in mismatch:
+        bound = f"≤ {row['max']:g}" if "max" in row else f"≥ {row['min']:g}"
+        lines += [f"   * - {row['name']}", f"     - {bound}", f"     - {mean:.4g}", f"     - {sigma:.3g}",
+                  f"     - {edge:.4g}", f"     - {format_point(point, names)}", f"     - {'yes' if met else 'no'}"]
+    return "\n".join(lines) + "\n"
+
+
+def replace_between(text, begin, end, body):
+    if begin not in text or end not in text:
+        raise MarginError(f"the specification lacks the markers '{begin}' and '{end}'")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + body + "\n" + end + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/elbow8.toml")
+    parser.add_argument("--work", default="build/margins")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--sigmas", type=float, default=4.0)
+    parser.add_argument("--spec", default="doc/spec.rst")
+    parser.add_argument("--csv", default="benches/margins.csv")
+    parser.add_argument("--only", action="append", help="benches to run (all by default)")
+    arguments = parser.parse_args(argv)
+
+    benches, netlists, rows = read_config(arguments.config)
+    template = Path(arguments.config).stem
+    if arguments.only:
+        benches = {name: bench for name, bench in benches.items() if name in arguments.only}
+        rows = [row for row in rows if row["figure"].split(".")[0] in benches]
+    work = Path(arguments.work)
+    names, _ = section_names(work)
+
+    def run_all(jobs):
+        results, failures = {}, []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            futures = {}
+            for name, point in jobs:
+                folder = work / name / point.label().replace(" ", "_")
+                futures[pool.submit(run_bench, benches[name], point, netlists, folder, template)] = (name, point)
+            for future in concurrent.futures.as_completed(futures):
+                name, point = futures[future]
+                try:
+                    results[(name, point)] = future.result()
+                except MarginError as error:
+                    failures.append(f"{name} at {point.label()}: {error}")
+        return results, failures
+
+    results, failures = run_all([(name, point) for name in benches for point in sweep_points()])
+    if failures:
+        raise MarginError("; ".join(sorted(failures)))
+    sweep = worst([row for row in rows if not row.get("stretch")], results)
+
+    # mismatch at the worst nominal point of the held and keeper rows
+    point_of = {}
+    for row, value, point, met in sweep:
+        bench = row["figure"].split(".")[0]
+        if bench in ("held", "keeper") and bench not in point_of:
+            point_of[bench] = point
+    samples = [(bench, Point(point.section, point.temp, point.vdd, seed))
+               for bench, point in point_of.items() for seed in range(1, arguments.samples + 1)]
+    sampled, failures = run_all(samples)
+    if failures:
+        raise MarginError("; ".join(sorted(failures)))
+    mismatch = mismatch_rows([row for row in rows if not row.get("stretch")], sampled, point_of, arguments.sigmas)
+
+    command = f"make margins (benches/margins.py --config {arguments.config})"
+    spec_path = Path(arguments.spec)
+    body = rst_table(sweep, mismatch, names, command, arguments.sigmas, arguments.samples)
+    spec_path.write_text(replace_between(spec_path.read_text(), ".. margins-begin", ".. margins-end", body))
+
+    inputs = [arguments.config] + netlists + [bench["deck"].replace(f"build/benches/{template}/", "benches/")
+                                              for bench in benches.values()]
+    lines = [f"# generated by '{command}'; inputs {fingerprint(inputs)}", "row,kind,limit,value,where,met"]
+    for row, value, point, met in sweep:
+        bound = f"max {row['max']:g}" if "max" in row else f"min {row['min']:g}"
+        lines.append(f"{row['name']},sweep,{bound},{value:.6g},{point.label()},{'yes' if met else 'no'}")
+    for row, count, mean, sigma, edge, met, point in mismatch:
+        bound = f"max {row['max']:g}" if "max" in row else f"min {row['min']:g}"
+        lines.append(f"{row['name']},mismatch,{bound},{edge:.6g},{point.label()},{'yes' if met else 'no'}")
+    Path(arguments.csv).write_text("\n".join(lines) + "\n")
+    print(body)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MarginError as error:
+        print(f"margins: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,93 @@
+"""Waveforms that a bench wrote with wrdata, and the edges, widths and windows read from them."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def load(path):
+    """{name: array} of a wrdata file written with wr_singlescale and wr_vecnames; 'time' is the scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: the bench wrote no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two time points")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: the first line does not name the vectors")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: a garbled value") from error
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveError(f"{path}: time does not increase")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def crossings(time, values, level, rising):
+    """Times at which `values` crosses `level` upwards (rising) or downwards, interpolated."""
+    above = values > level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    found = []
+    for k in steps:
+        v0, v1 = values[k], values[k + 1]
+        share = (level - v0) / (v1 - v0)
+        found.append(time[k] + share * (time[k + 1] - time[k]))
+    return found
+
+
+def pulses(time, values, level):
+    """(start, end) of every pulse above `level`; a pulse still high at the end has end None."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    found = []
+    for start in rises:
+        end = next((fall for fall in falls if fall > start), None)
+        found.append((start, end))
+    return found
+
+
+def window(time, values, start, end):
+    """The values with start <= time <= end."""
+    chosen = (time >= start) & (time <= end)
+    if not np.any(chosen):
+        raise WaveError(f"no time point between {start:g} and {end:g}")
+    return values[chosen]
+
+
+def integral(time, values, mask=None):
+    """Trapezoid integral of `values`, over the steps where `mask` holds at both ends."""
+    if mask is None:
+        mask = np.ones(len(time), dtype=bool)
+    both = mask[:-1] & mask[1:]
+    return float(np.sum(((values[:-1] + values[1:]) / 2 * np.diff(time))[both]))
+
+
+def bench_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def bench_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except (TypeError, ValueError) as error:
+        raise WaveError(f"SIGNOFF_VDD is '{text}', not a voltage") from error

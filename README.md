@@ -11,11 +11,15 @@ writes the GDS and the LEF abstracts.
 ## Set-up
 
     make          # builds elbow, the views, the Liberty and Verilog of both templates, then runs sign-off
-    make test     # unit tests, then the views, Liberty, the hand check and signoff run on both libraries
+    make test     # unit tests, then the views, Liberty, the hand check, signoff run on both libraries
+                  # and the check of the recorded margin sweep
 
 `make update-views` copies the views just built over the committed ones in
 `views/`. `make bench-tool` times `elbow` over every source in both templates,
 and `make bench-char` counts the transients of one cell at one corner.
+`make margins` runs the margin benches over the model sections, temperatures
+and supplies that are not sign-off corners and writes the table of
+`doc/spec.rst`; it takes about 20 minutes on 8 cores and is not part of CI.
 
 ## Tools and packages
 
@@ -30,7 +34,7 @@ ngspice 45 (characterisation), OpenSTA and Yosys (read back the Liberty in a
 test) and the sky130A PDK under `$PDK_ROOT`. Debian packages, installed by
 `.ci/run`: g++-12, cmake, make and libboost-dev (Boost.Polygon, and Boost.Test
 in its header-only form). PyPI packages, installed by `.ci/run` for Python 3.11:
-pytest. Every package that the statement of work names is served on this
+pytest and NumPy. Every package that the statement of work names is served on this
 machine, so none is replaced.
 
 ## Layout of the repository
@@ -40,7 +44,8 @@ machine, so none is replaced.
 | src/ | `elbow`, one folder a stage |
 | cells/ | symbolic sources, schematics and the logic of each function (library.toml) |
 | char/ | characteriser, Liberty and Verilog writers, their tests |
+| benches/ | margin benches (ngspice decks), their post scripts, the margin sweep, their tests |
 | views/elbow8, views/elbow16 | generated views, each saying so in its first line |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | tests/ | unit tests, cases the project writes, fixtures from elsewhere, faults |
-| doc/ | reference manual: templates, symbolic format, characterisation, design review |
+| doc/ | reference manual: templates, symbolic format, characterisation, specification, design review |

@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 JOBS := $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all tool views extract lib benches margins margins-check hand-check update-views signoff unit test bench-tool bench-char clean
+.PHONY: all tool views extract lib benches margins margins-check hand-check update-views signoff unit test bench-tool bench-char bench-router fault-cell clean
 
 all: lib signoff
 
@@ -24,6 +24,16 @@ views: tool
 	    || { tail -20 build/$$template/views.log; exit 1; }; \
 	done
 	$(ELBOW) site --template elbow16 -o build/elbow16/lef/elbow16_site.lef
+
+# the tool and one cell again, for a fault of signoff; a fresh build folder, because the copy that
+# signoff makes would otherwise build from the sources the cached paths name
+fault-cell:
+	rm -rf build/fault-tool
+	cmake -S . -B build/fault-tool -DCMAKE_CXX_COMPILER=g++-12 -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/fault-tool -j $(JOBS) --target elbow
+	build/fault-tool/elbow build --template $(TEMPLATE) $(SOURCE) -o build/$(TEMPLATE)/mag
+	MAG_DIR=build/$(TEMPLATE)/mag GDS_DIR=build/$(TEMPLATE)/gds LEF_DIR=build/$(TEMPLATE)/lef CELLS="$(CELLS)" \
+	  $(MAGIC) src/magic/write_views.tcl > build/$(TEMPLATE)/fault-views.log 2>&1
 
 extract: views
 	@for template in $(TEMPLATES); do \
@@ -79,7 +89,7 @@ signoff: benches
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
-	$(PYTHON) -m pytest -q char/tests benches/tests
+	$(PYTHON) -m pytest -q char/tests benches/tests tests/router
 
 test: unit lib
 	$(MAKE) hand-check
@@ -88,6 +98,9 @@ test: unit lib
 
 bench-tool: tool
 	scripts/bench_tool.sh $(ELBOW)
+
+bench-router: tool
+	$(PYTHON) tests/router/bench.py
 
 # one cell at one corner, counted in transients
 bench-char: extract

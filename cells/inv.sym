@@ -15,6 +15,3 @@ row p VPWR MP Y
 
 track A poly 0
 track A li1 0
-track Y li1 -1
-track Y li1 1
-link Y -1 1 right

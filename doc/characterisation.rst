@@ -102,15 +102,15 @@ same extracted netlist with Y held by a source. The check fails where either
 edge differs from its estimate by more than a factor of 1.33, or where rise
 and fall stand in the other order.
 
-.. list-table:: Hand check, from ``make hand-check`` on the views of this issue
+.. list-table:: Hand check, from ``make hand-check`` on inv_4 with its output routed by the maze router
    :header-rows: 1
 
    * - figure
      - fall
      - rise
    * - capacitance on Y
-     - 140.9 fF
-     - 140.9 fF
+     - 140.8 fF
+     - 140.8 fF
    * - device current at VDS = 1.8 V
      - 1.163 mA (pull-down)
      - 0.514 mA (pull-up)
@@ -118,7 +118,7 @@ and fall stand in the other order.
      - 1.033 mA
      - 0.420 mA
    * - estimate
-     - 115.5 ps
+     - 115.4 ps
      - 271.4 ps
    * - Liberty (ngspice)
      - 126.0 ps

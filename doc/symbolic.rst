@@ -27,9 +27,6 @@ The source of the drive-4 inverter::
 
    track A poly 0
    track A li1 0
-   track Y li1 -1
-   track Y li1 1
-   link Y -1 1 right
 
 Lines
 -----
@@ -53,9 +50,10 @@ grid. Names start with a letter or ``_`` and hold letters, digits and ``_``.
    * - ``port NAME DIRECTION [TRACK]``
      - DIRECTION is ``input``, ``output``, ``inout``, ``power``, ``ground``,
        ``nwell`` or ``pwell``. A signal port takes an abstract track, and its
-       pin is placed on that track on the li1 wire of its net. Supply ports take
-       no track: the rails carry ``power`` and ``ground``, and the well labels
-       carry ``nwell`` and ``pwell``.
+       pin is placed on that track on the li1 of its net: on one of the net's
+       li1 tracks where the source gives it any, else where the maze router
+       brings the net. Supply ports take no track: the rails carry ``power``
+       and ``ground``, and the well labels carry ``nwell`` and ``pwell``.
    * - ``device NAME MODEL DRAIN GATE SOURCE BODY W L scaled|fixed``
      - MODEL is ``nfet_01v8``, ``special_nfet_01v8``, ``pfet_01v8`` or
        ``pfet_01v8_hvt``. W and L are the drive-1 sizes. ``scaled`` multiplies
@@ -89,13 +87,13 @@ The reader refuses a source with the file, the line and the reason, and
 * a port, device or drive named twice, and a second ``cell`` line;
 * a row that names an unknown device or a device of the other type, a device
   that does not join its neighbouring nets, and a device in no row or in two;
-* a track or a link of an unknown net, and a link or a signal port whose track
-  has no li1 wire of its net.
+* a track or a link of an unknown net, a link whose track has no li1 wire of
+  its net, and a signal port off every li1 track of a net that has some.
 
 Building a cell fails, naming the net or the device, where a device cannot be
 folded, a track lies outside the template, a contact column has no room for a
-contact, or the shapes of two nets on li1 or poly come closer than the kit's
-spacing.
+contact, the shapes of two nets that the source draws on li1 or poly come
+closer than the kit's spacing, or the maze router finds no path for a net.
 
 Folding
 -------
@@ -123,8 +121,36 @@ new diffusion island. Columns of the n and the p row share x where both rows
 have a column of the same kind at the same position.
 
 A contact column whose net appears nowhere else gets no contact. Every other
-contact column is joined by a vertical li1 strap to its rail (the ground net in
-the n row, the power net in the p row) or to the nearest li1 track of its net.
-Its contacts fill the part of the diffusion that no li1 of another net crosses.
-Gate columns run on poly to the gate strap of their net, whose contacts sit on
-the contact columns between the first and the last gate.
+contact column gets a vertical li1 strap over its contacts, which fill the part
+of the diffusion that no li1 of another net crosses. A strap of the ground net
+in the n row, or of the power net in the p row, runs on to its rail and keeps
+clear of the track next to the gate strap, which stays free for the router. A
+strap of a net with li1 tracks runs to the nearest of them. Gate columns run on
+poly to the gate strap of their net, whose contacts sit on the contact columns
+between the first and the last gate.
+
+Routing
+-------
+
+Every net with contacted columns and no li1 track in the source is routed by
+the Lee maze router (``src/route/maze.cpp``). Its grid has a column at every
+contact column of the cell (0.43 um apart for L = 0.15 um) and a row at every y
+track, on li1 and on met1, with an mcon via between them on even tracks only,
+so that two vias are never closer than 0.68 um in y. A step along a track costs
+one and a via four. A node or an edge is blocked for a net where its li1 (0.17
+um wide) would come within 0.17 um of another net's li1, or its met1 (0.14 um,
+0.29 um square over a via) within 0.14 um of another net's met1.
+
+Each strap of the net is a terminal. The wave grows from the first, reaches the
+nearest terminal, adds the path to the tree and starts again from the whole
+tree, until every terminal is joined. Where the tree does not cross the track
+of the net's port, one more wave takes it to the nearest free node of that
+track. The pin is then a label box on the x track nearest the net's middle,
+covered by the net's li1 or by a short li1 stub. A net that finds no path
+fails the cell, named, and no file is written. Nets are routed in the order the
+source first names them in its rows, each around what the earlier ones drew.
+
+``elbow route CASE`` runs the same router on a grid case and prints a line a
+net, ``NAME wirelength N`` or ``NAME unroutable``. A case holds ``grid W H
+LAYERS``, ``via COST``, ``block LAYER X Y [X2 Y2]`` (a node or a rectangle of
+nodes), and for each net ``net NAME`` followed by ``pin LAYER X Y`` lines.

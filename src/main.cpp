@@ -6,6 +6,7 @@
 
 #include "build_cell/build_cell.hpp"
 #include "magic/writer.hpp"
+#include "route/grid_case.hpp"
 #include "symbolic/source.hpp"
 #include "template/template.hpp"
 
@@ -14,7 +15,8 @@ namespace {
 const char* usage =
     "usage: elbow build --template NAME [--drive N] SOURCE... -o FOLDER\n"
     "       elbow check SOURCE...\n"
-    "       elbow site --template NAME -o FILE\n";
+    "       elbow site --template NAME -o FILE\n"
+    "       elbow route CASE\n";
 
 int build(const std::vector<std::string>& arguments)
 {
@@ -73,6 +75,15 @@ int site(const std::vector<std::string>& arguments)
     return 0;
 }
 
+// routes a grid case and prints a line a net: NAME wirelength N, or NAME unroutable
+int route(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() != 1) throw elbow::Error(usage);
+    elbow::GridCase grid_case = elbow::read_grid_case(arguments[0]);
+    for (const std::string& line : elbow::route_grid_case(grid_case)) std::cout << line << '\n';
+    return 0;
+}
+
 int check(const std::vector<std::string>& arguments)
 {
     if (arguments.empty()) throw elbow::Error(usage);
@@ -95,6 +106,7 @@ int main(int argc, char** argv)
         if (verb == "build") return build(arguments);
         if (verb == "check") return check(arguments);
         if (verb == "site") return site(arguments);
+        if (verb == "route") return route(arguments);
         throw elbow::Error(std::string("unknown command ") + verb + "\n" + usage);
     } catch (const std::exception& error) {
         std::cerr << "elbow: " << error.what() << '\n';

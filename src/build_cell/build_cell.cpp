@@ -6,6 +6,7 @@
 #include "magic/writer.hpp"
 #include "place/frame.hpp"
 #include "place/place.hpp"
+#include "route/cell_router.hpp"
 #include "route/wires.hpp"
 
 namespace elbow {
@@ -21,6 +22,7 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
         layout.width = cell_template.site_width;
         draw_frame(source, cell_template, layout);
         draw_taps(source, cell_template, layout);
+        check_nets(layout);
     } else {
         std::vector<Folded> folded;
         try {
@@ -32,9 +34,13 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
         layout.width = placement.width;
         draw_frame(source, cell_template, layout);
         draw_devices(placement, cell_template, layout);
-        draw_wires(source, placement, cell_template, layout);
+        std::vector<OpenNet> open = draw_wires(source, placement, cell_template, layout);
+
+        // the source's own wires are checked here; what the maze router adds is legal by
+        // construction and is checked by sign-off's DRC and LVS
+        check_nets(layout);
+        route_open_nets(open, placement, cell_template, layout);
     }
-    check_nets(layout);
 
     for (Label& label : layout.labels) {
         auto found = std::find_if(source.ports.begin(), source.ports.end(),
@@ -53,7 +59,7 @@ std::vector<BuiltCell> build_cells(const Source& source, const Template& cell_te
         if (!source.drives.empty() && std::count(drives.begin(), drives.end(), drive) == 0) {
             throw Error(source.path + ": the source has no drive " + std::to_string(drive));
         }
-        drives = {drive};
+        drives.assign(1, drive);
     }
 
     std::vector<BuiltCell> cells;

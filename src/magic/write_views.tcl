@@ -1,5 +1,5 @@
 # run as: magic -dnull -noconsole -rcfile sky130A.magicrc src/magic/write_views.tcl
-# with MAG_DIR, GDS_DIR and LEF_DIR set in the environment
+# with MAG_DIR, GDS_DIR and LEF_DIR set in the environment, and CELLS to write only some
 set mag_dir $::env(MAG_DIR)
 set gds_dir $::env(GDS_DIR)
 set lef_dir $::env(LEF_DIR)
@@ -15,6 +15,9 @@ proc prepend_line {path line} {
 }
 
 set cells [lsort [glob -nocomplain $mag_dir/*.mag]]
+if {[info exists ::env(CELLS)] && $::env(CELLS) ne ""} {
+    set cells [lmap cell $::env(CELLS) {file join $mag_dir $cell.mag}]
+}
 if {[llength $cells] == 0} {
     puts stderr "write_views: no .mag in $mag_dir"
     exit 1

@@ -31,7 +31,7 @@ struct Strap {
     const Column* column = nullptr;
     bool n = true;
     bool rail = false;
-    Wire* target = nullptr;
+    Wire* target = nullptr;  // none for a net that the maze router joins
 };
 
 class Router {
@@ -41,7 +41,7 @@ public:
     {
     }
 
-    void run();
+    std::vector<OpenNet> run();
 
 private:
     [[noreturn]] void fail(const std::string& reason) const
@@ -74,6 +74,7 @@ private:
     std::vector<Wire> wires_;
     std::vector<Strap> straps_;
     std::vector<Shape> li1_;  // every li1 shape drawn so far, by net
+    std::vector<OpenNet> open_;
 };
 
 void Router::make_wires()
@@ -121,11 +122,12 @@ void Router::choose_straps()
                         strap.target = &candidate;
                     }
                 }
-                if (!strap.target) {
-                    fail("net " + column.net + " has a contact at x " + format_um(column.x)
-                         + " um but no li1 track");
+                if (strap.target) {
+                    strap.target->cover(column.x - rules::li_width / 2, column.x + rules::li_width / 2);
+                } else if (std::none_of(open_.begin(), open_.end(),
+                                        [&](const OpenNet& net) { return net.name == column.net; })) {
+                    open_.push_back({column.net, nullptr});
                 }
-                strap.target->cover(column.x - rules::li_width / 2, column.x + rules::li_width / 2);
             }
             straps_.push_back(strap);
         }
@@ -238,6 +240,11 @@ void Router::place_pins()
     using namespace rules;
     for (const Port& port : source_.ports) {
         if (!port.is_signal()) continue;
+        auto open = std::find_if(open_.begin(), open_.end(), [&](const OpenNet& net) { return net.name == port.name; });
+        if (open != open_.end()) {
+            open->port = &port;
+            continue;
+        }
         Wire* pin = wire(port.name, "li1", port.track);
         if (!pin || !pin->used()) fail("port " + port.name + " has no li1 wire on track " + std::to_string(port.track));
         Coord middle = (pin->x_low + pin->x_high) / 2;
@@ -300,13 +307,23 @@ void Router::draw_straps()
     for (const Strap& strap : straps_) {
         const Column& column = *strap.column;
         Coord x = column.x;
+        bool open = !strap.rail && !strap.target;
         Span target = strap.rail ? (strap.n ? Span{-li_width / 2, li_width / 2}
                                             : Span{template_.height - li_width / 2, template_.height + li_width / 2})
+                      : open     ? column.diffusion
                                  : Span{strap.target->y_low, strap.target->y_high};
         Coord aim = (target.low + target.high) / 2;
 
+        // a rail strap keeps clear of the track next to the channel, which the maze router may need
+        std::vector<Shape> others = foreign_li1(column.net, x);
+        if (strap.rail) {
+            Coord reserved = template_.channel_y(strap.n ? -1 : 1);
+            others.push_back({"locali", {x - li_width / 2, reserved - li_width / 2, x + li_width / 2,
+                                         reserved + li_width / 2}, ""});
+        }
+
         Coord free_low = std::numeric_limits<Coord>::min(), free_high = unset;
-        for (const Shape& other : foreign_li1(column.net, x)) {
+        for (const Shape& other : others) {
             Coord low = other.box.y1 - li_space, high = other.box.y2 + li_space;
             if (low < aim && high > aim) {
                 fail("li1 of " + other.net + " covers the way of " + column.net + " at x " + format_um(x) + " um");
@@ -328,15 +345,19 @@ void Router::draw_straps()
             Coord y = start + i * (licon_size + licon_space);
             layout_.add(contact, {x - licon_size / 2, y, x + licon_size / 2, y + licon_size}, column.net);
         }
-        Coord li_low = std::min(start - li_licon_enclosure_end, target.low);
-        Coord li_high = std::max(start + used + li_licon_enclosure_end, target.high);
+        Coord li_low = start - li_licon_enclosure_end;
+        Coord li_high = start + used + li_licon_enclosure_end;
+        if (!open) {
+            li_low = std::min(li_low, target.low);
+            li_high = std::max(li_high, target.high);
+        }
         Rect li{x - li_width / 2, li_low, x + li_width / 2, li_high};
         layout_.add("locali", li, column.net);
         li1_.push_back({"locali", li, column.net});
     }
 }
 
-void Router::run()
+std::vector<OpenNet> Router::run()
 {
     make_wires();
     choose_straps();
@@ -344,13 +365,15 @@ void Router::run()
     draw_gates();
     place_pins();
     draw_straps();
+    return open_;
 }
 
 }  // namespace
 
-void draw_wires(const Source& source, const Placement& placement, const Template& cell_template, Layout& layout)
+std::vector<OpenNet> draw_wires(const Source& source, const Placement& placement, const Template& cell_template,
+                                Layout& layout)
 {
-    Router(source, placement, cell_template, layout).run();
+    return Router(source, placement, cell_template, layout).run();
 }
 
 void check_nets(const Layout& layout)

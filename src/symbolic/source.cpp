@@ -281,10 +281,13 @@ void Parser::check_whole()
                              + ", which has no li1 wire of that net");
         }
     }
+    // a port of a net with li1 tracks sits on one of them; the maze router reaches any other
     for (const Port& port : source_.ports) {
-        if (port.is_signal() && !std::any_of(source_.tracks.begin(), source_.tracks.end(), [&](const Track& t) {
-                return t.net == port.name && t.layer == "li1" && t.track == port.track;
-            })) {
+        auto li1_of = [&](const Track& t) { return t.net == port.name && t.layer == "li1"; };
+        bool has_tracks = std::any_of(source_.tracks.begin(), source_.tracks.end(), li1_of);
+        bool on_one = std::any_of(source_.tracks.begin(), source_.tracks.end(),
+                                  [&](const Track& t) { return li1_of(t) && t.track == port.track; });
+        if (port.is_signal() && has_tracks && !on_one) {
             line_ = port.line;
             fail("port " + port.name + " is on track " + std::to_string(port.track)
                  + ", which has no li1 wire of that net");

@@ -1,3 +1,5 @@
+#include <algorithm>
+
 #include <boost/test/unit_test.hpp>
 
 #include "build_cell/build_cell.hpp"
@@ -51,4 +53,20 @@ BOOST_AUTO_TEST_CASE(an_unfoldable_device_is_named)
 BOOST_AUTO_TEST_CASE(unknown_template)
 {
     BOOST_CHECK_THROW(elbow::find_template("nokit"), elbow::Error);
+}
+
+BOOST_AUTO_TEST_CASE(the_output_is_routed_and_labelled)
+{
+    elbow::Source source = elbow::read_source(CASES_DIR "/../../cells/inv.sym");
+    for (const char* name : {"elbow8", "elbow16"}) {
+        const elbow::Template& cell_template = elbow::find_template(name);
+        elbow::Layout layout = elbow::build_layout(source, cell_template, 4);
+        auto pin = std::find_if(layout.labels.begin(), layout.labels.end(),
+                                [](const elbow::Label& label) { return label.text == "Y"; });
+        BOOST_REQUIRE(pin != layout.labels.end());
+        BOOST_TEST(pin->layer == "locali");
+        elbow::Coord x = (pin->box.x1 + pin->box.x2) / 2, y = (pin->box.y1 + pin->box.y2) / 2;
+        BOOST_TEST((x - cell_template.track_x0) % cell_template.track_pitch_x == 0);
+        BOOST_TEST(y == cell_template.channel_y(-1));
+    }
 }

@@ -1,0 +1,21 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "layout/layout.hpp"
+#include "place/place.hpp"
+
+namespace elbow {
+
+struct OpenNet {
+    std::string name;
+    const Port* port = nullptr;  // the net's signal port, if it has one
+};
+
+// Routes every open net on the grid of contact columns and y tracks, on li1 and met1 with mcon
+// vias, nets in the order given, each around the shapes drawn so far; then labels their pins.
+void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placement, const Template& cell_template,
+                     Layout& layout);
+
+}  // namespace elbow

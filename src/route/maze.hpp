@@ -1,0 +1,61 @@
+#pragma once
+
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace elbow {
+
+struct Node {
+    int x = 0;
+    int y = 0;
+    int layer = 0;
+    bool operator==(const Node& other) const { return x == other.x && y == other.y && layer == other.layer; }
+};
+
+// A grid of track crossings on several layers. A step along a track costs one, a via between
+// neighbouring layers at the same crossing costs via_cost.
+class Grid {
+public:
+    Grid(int width, int height, int layers, int via_cost);
+
+    int width() const { return width_; }
+    int height() const { return height_; }
+    int layers() const { return layers_; }
+    int via_cost() const { return via_cost_; }
+    bool inside(const Node& node) const;
+    int index(const Node& node) const { return (node.layer * height_ + node.y) * width_ + node.x; }
+    Node node(int index) const;
+
+    void block(const Node& node);
+    void unblock(const Node& node);
+    bool blocked(const Node& node) const { return blocked_[index(node)]; }
+
+    // an edge between neighbouring nodes, a via where the layers differ
+    void block_edge(const Node& a, const Node& b);
+    bool edge_blocked(int a, int b) const
+    {
+        return !blocked_edges_.empty() && blocked_edges_.count({std::min(a, b), std::max(a, b)}) > 0;
+    }
+
+private:
+    int width_, height_, layers_, via_cost_;
+    std::vector<char> blocked_;
+    std::set<std::pair<int, int>> blocked_edges_;
+};
+
+struct Route {
+    bool routed = false;
+    long cost = 0;                // steps plus vias times their cost
+    std::vector<Node> nodes;      // every node of the tree, terminals included
+    std::vector<std::pair<Node, Node>> edges;  // neighbouring nodes the wires join
+    int unreached = -1;           // the first terminal no path reached
+};
+
+// Grows a tree from the first terminal, one terminal at a time, nearest first. A terminal is a set
+// of nodes already joined on the net's own metal; its nodes may be blocked for other nets but are
+// free for this one. Nodes of the tree are not blocked on the grid by this call.
+Route route_net(const Grid& grid, const std::vector<std::vector<Node>>& terminals);
+
+}  // namespace elbow

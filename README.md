@@ -16,7 +16,9 @@ writes the GDS and the LEF abstracts.
 
 `make update-views` copies the views just built over the committed ones in
 `views/`. `make bench-tool` times `elbow` over every source in both templates,
-and `make bench-char` counts the transients of one cell at one corner.
+`make bench-char` counts the transients of one cell at one corner, and
+`make bench-router` routes every router case with `elbow route` and with
+networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the table of
 `doc/spec.rst`; it takes about 20 minutes on 8 cores and is not part of CI.
@@ -34,7 +36,7 @@ ngspice 45 (characterisation), OpenSTA and Yosys (read back the Liberty in a
 test) and the sky130A PDK under `$PDK_ROOT`. Debian packages, installed by
 `.ci/run`: g++-12, cmake, make and libboost-dev (Boost.Polygon, and Boost.Test
 in its header-only form). PyPI packages, installed by `.ci/run` for Python 3.11:
-pytest and NumPy. Every package that the statement of work names is served on this
+pytest, NumPy and networkx (the router's test compares against it). Every package that the statement of work names is served on this
 machine, so none is replaced.
 
 ## Layout of the repository

@@ -89,7 +89,8 @@ signoff: benches
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
-	$(PYTHON) -m pytest -q char/tests benches/tests tests/router
+	$(PYTHON) -m pytest -q char/tests benches/tests
+	$(PYTHON) -m pytest -q -s tests/router
 
 test: unit lib
 	$(MAKE) hand-check

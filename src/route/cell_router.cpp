@@ -216,15 +216,7 @@ void CellRouter::label(const OpenNet& net)
             if (stub.x2 - stub.x1 > piece.x2 - piece.x1 + rules::li_width + rules::li_space) continue;
             if (!clear(stub, li1, net.name)) continue;
             if (stub.x1 < piece.x1 || stub.x2 > piece.x2) layout_.add("locali", stub, net.name);
-            Label label;
-            label.layer = "locali";
-            label.box = box;
-            label.text = net.name;
-            label.use = "signal";
-            label.direction = port.direction == Direction::input    ? "input"
-                              : port.direction == Direction::output ? "output"
-                                                                    : "inout";
-            layout_.labels.push_back(label);
+            layout_.labels.push_back(pin_label(port, box));
             return;
         }
     }
@@ -273,6 +265,19 @@ void CellRouter::route(const OpenNet& net)
 }
 
 }  // namespace
+
+Label pin_label(const Port& port, const Rect& box)
+{
+    Label label;
+    label.layer = "locali";
+    label.box = box;
+    label.text = port.name;
+    label.use = "signal";
+    label.direction = port.direction == Direction::input    ? "input"
+                      : port.direction == Direction::output ? "output"
+                                                            : "inout";
+    return label;
+}
 
 void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placement, const Template& cell_template,
                      Layout& layout)

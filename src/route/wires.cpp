@@ -259,16 +259,7 @@ void Router::place_pins()
         Coord y = template_.channel_y(port.track);
         Rect box{x - li_width / 2, y - li_width / 2, x + li_width / 2, y + li_width / 2};
         pin->cover(box.x1, box.x2);
-
-        Label label;
-        label.layer = "locali";
-        label.box = box;
-        label.text = port.name;
-        label.use = "signal";
-        label.direction = port.direction == Direction::input    ? "input"
-                          : port.direction == Direction::output ? "output"
-                                                                : "inout";
-        layout_.labels.push_back(label);
+        layout_.labels.push_back(pin_label(port, box));
     }
 }
 

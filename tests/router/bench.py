@@ -23,7 +23,7 @@ def main():
         graph, pins = cases.parse(path)
         cases.expected(graph, pins)
     networkx = time.perf_counter() - started
-    print(f"bench-router: {len(paths)} cases on {os.cpu_count()} cores")
+    print(f"bench-router: {len(paths)} cases on {len(os.sched_getaffinity(0))} cores")
     print(f"bench-router: elbow route {len(paths) / router:.1f} cases/s, networkx {len(paths) / networkx:.1f} cases/s, "
           f"ratio {networkx / router:.2f}")
 

@@ -162,6 +162,13 @@ def library_text(template, corner, results, areas, functions, command):
     return text + "}\n"
 
 
+def write_whole(target, text):
+    """Writes through a partial file, so that a failed run leaves no half view."""
+    partial = Path(target).with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(target)
+
+
 def lef_area(path):
     match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(path).read_text())
     if not match:
@@ -301,9 +308,7 @@ def main(argv=None):
         command = f"make lib (char/liberty.py for {template} at {corner.name})"
         text = library_text(template, corner, results, areas, functions, command)
         target = out / f"{corner.name}.lib"
-        partial = target.with_suffix(".partial")
-        partial.write_text(text)
-        partial.replace(target)
+        write_whole(target, text)
         print(f"liberty: {target}")
     return 0
 

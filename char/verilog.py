@@ -97,9 +97,7 @@ def main(argv=None):
         command = f"make lib (char/verilog.py from the {template} Liberty)"
         text = model_text(cell, function, ports, per_corner, command)
         target = out / f"{cell}.v"
-        partial = target.with_suffix(".partial")
-        partial.write_text(text)
-        partial.replace(target)
+        liberty.write_whole(target, text)
         print(f"verilog: {target}")
     return 0
 

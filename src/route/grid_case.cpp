@@ -1,9 +1,9 @@
 #include "route/grid_case.hpp"
 
 #include <algorithm>
-#include <fstream>
 #include <sstream>
 
+#include "common/text.hpp"
 #include "common/units.hpp"
 
 namespace elbow {
@@ -36,11 +36,7 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
     std::string line;
     for (int number = 1; std::getline(lines, line); ++number) {
         std::string where = path + ":" + std::to_string(number);
-        std::size_t hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream split(line);
-        std::vector<std::string> words;
-        for (std::string word; split >> word;) words.push_back(word);
+        std::vector<std::string> words = words_of(line);
         if (words.empty()) continue;
 
         const std::string& keyword = words[0];
@@ -99,11 +95,7 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
 
 GridCase read_grid_case(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot read the file");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_grid_case(text.str(), path);
+    return parse_grid_case(read_text(path), path);
 }
 
 std::vector<std::string> route_grid_case(GridCase& grid_case)

@@ -1,7 +1,8 @@
 #include "symbolic/source.hpp"
 
+#include "common/text.hpp"
+
 #include <algorithm>
-#include <fstream>
 #include <set>
 #include <sstream>
 
@@ -302,11 +303,7 @@ Source Parser::run(const std::string& text)
     std::string line;
     while (std::getline(lines, line)) {
         ++line_;
-        std::size_t hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream split(line);
-        std::vector<std::string> words;
-        for (std::string word; split >> word;) words.push_back(word);
+        std::vector<std::string> words = words_of(line);
         if (words.empty()) continue;
 
         const std::string& keyword = words[0];
@@ -361,11 +358,7 @@ Source parse_source(const std::string& text, const std::string& path)
 
 Source read_source(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot read the file");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_source(text.str(), path);
+    return parse_source(read_text(path), path);
 }
 
 }  // namespace elbow

@@ -1,0 +1,14 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace elbow {
+
+// the words of a line of a source or a case, with a # comment cut off
+std::vector<std::string> words_of(std::string line);
+
+// a whole file, or an Error naming it
+std::string read_text(const std::string& path);
+
+}  // namespace elbow

@@ -150,7 +150,41 @@ covered by the net's li1 or by a short li1 stub. A net that finds no path
 fails the cell, named, and no file is written. Nets are routed in the order the
 source first names them in its rows, each around what the earlier ones drew.
 
-``elbow route CASE`` runs the same router on a grid case and prints a line a
-net, ``NAME wirelength N`` or ``NAME unroutable``. A case holds ``grid W H
+Grid cases
+----------
+
+``elbow route [--joins] CASE`` runs the same router on a grid case and prints a
+line a net, ``NAME wirelength N`` or ``NAME unroutable``. A case holds ``grid W H
 LAYERS``, ``via COST``, ``block LAYER X Y [X2 Y2]`` (a node or a rectangle of
-nodes), and for each net ``net NAME`` followed by ``pin LAYER X Y`` lines.
+nodes), and for each net ``net NAME`` followed by ``pin LAYER X Y`` lines. The
+nets are routed in the order of the case, each around the nodes of the ones
+before it.
+
+With ``--joins`` the line of a routed net is followed by a line a join, in the
+order the joins were made, as ``NAME join PIN COST PATH``. PIN is the pin
+reached, counted from 1 in the order of the net's ``pin`` lines. COST is the
+cost of the join, and PATH lists the nodes of its path as ``LAYER,X,Y`` from a
+node of the tree built so far to the pin. Where two pins are equally near the
+tree, or two paths of a join cost the same, the router takes one of them, so a
+net of three or more pins has no single correct total. Such a net is correct
+when each join costs exactly the shortest distance from the tree built so far
+to the nearest pin not yet joined.
+
+A grid holds at most 1 000 000 nodes (W × H × LAYERS). A cell grid has two
+layers and one row a track, and its contact columns are at least 0.34 um apart,
+so only a cell more than 10 mm wide would reach the limit. The limit is checked
+on the ``grid`` line, before any memory is taken for the grid.
+
+The reader refuses a case with the file, the line and the reason, and ``elbow``
+then exits non-zero. It refuses:
+
+* a garbled number, an unknown keyword and a line with the wrong number of
+  words;
+* a second ``grid`` or ``via`` line, a size or a via cost below 1, and a grid
+  over the node limit;
+* a block outside the grid or with its corners the wrong way round;
+* a pin before any ``net`` line, a pin outside the grid, a pin that its net
+  names a second time and a net with fewer than two pins.
+
+A case with no ``grid`` line, no ``via`` line or no net is refused with the
+file alone.

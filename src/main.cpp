@@ -16,7 +16,7 @@ const char* usage =
     "usage: elbow build --template NAME [--drive N] SOURCE... -o FOLDER\n"
     "       elbow check SOURCE...\n"
     "       elbow site --template NAME -o FILE\n"
-    "       elbow route CASE\n";
+    "       elbow route [--joins] CASE\n";
 
 int build(const std::vector<std::string>& arguments)
 {
@@ -78,9 +78,11 @@ int site(const std::vector<std::string>& arguments)
 // routes a grid case and prints a line a net: NAME wirelength N, or NAME unroutable
 int route(const std::vector<std::string>& arguments)
 {
-    if (arguments.size() != 1) throw elbow::Error(usage);
-    elbow::GridCase grid_case = elbow::read_grid_case(arguments[0]);
-    for (const std::string& line : elbow::route_grid_case(grid_case)) std::cout << line << '\n';
+    bool joins = !arguments.empty() && arguments[0] == "--joins";
+    std::size_t expected = joins ? 2 : 1;
+    if (arguments.size() != expected || arguments.back()[0] == '-') throw elbow::Error(usage);
+    elbow::GridCase grid_case = elbow::read_grid_case(arguments.back());
+    for (const std::string& line : elbow::route_grid_case(grid_case, joins)) std::cout << line << '\n';
     return 0;
 }
 

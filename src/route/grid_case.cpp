@@ -30,7 +30,14 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
         Node from, to;
         std::string where;
     };
+    struct Named {
+        Node pin;
+        int number;
+        std::string where;
+    };
     std::vector<Blocked> blocks;
+    std::vector<std::string> net_lines;
+    std::vector<std::vector<Named>> pin_lines;
 
     std::istringstream lines(text);
     std::string line;
@@ -45,10 +52,18 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
             width = whole(words[1], where);
             height = whole(words[2], where);
             layers = whole(words[3], where);
+            if (width < 1 || height < 1 || layers < 1) {
+                throw Error(where + ": a grid needs a positive width, height and layer count");
+            }
+            if (!Grid::within_node_limit(width, height, layers)) {
+                throw Error(where + ": a grid of " + words[1] + " x " + words[2] + " x " + words[3]
+                            + " is over the limit of " + std::to_string(Grid::node_limit) + " nodes");
+            }
             have_grid = true;
         } else if (keyword == "via") {
             if (words.size() != 2 || have_via) throw Error(where + ": expected one 'via COST'");
             via = whole(words[1], where);
+            if (via < 1) throw Error(where + ": a via needs a positive cost");
             have_via = true;
         } else if (keyword == "block") {
             if (words.size() != 4 && words.size() != 6) throw Error(where + ": expected 'block LAYER X Y [X2 Y2]'");
@@ -59,21 +74,30 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
         } else if (keyword == "net") {
             if (words.size() != 2) throw Error(where + ": expected 'net NAME'");
             parsed.nets.push_back({words[1], {}});
+            net_lines.push_back(where);
+            pin_lines.emplace_back();
         } else if (keyword == "pin") {
             if (words.size() != 4) throw Error(where + ": expected 'pin LAYER X Y'");
             if (parsed.nets.empty()) throw Error(where + ": a pin before any net");
             Node pin{whole(words[2], where), whole(words[3], where), whole(words[1], where)};
+            for (const Named& earlier : pin_lines.back()) {
+                if (earlier.pin == pin) {
+                    throw Error(where + ": net " + parsed.nets.back().name + " names pin " + words[1] + " " + words[2]
+                                + " " + words[3] + " again, first on line " + std::to_string(earlier.number));
+                }
+            }
             parsed.nets.back().terminals.push_back({pin});
+            pin_lines.back().push_back({pin, number, where});
         } else {
             throw Error(where + ": unknown keyword '" + keyword + "'");
         }
     }
-    if (!have_grid || !have_via) throw Error(path + ": a case needs 'grid' and 'via'");
-    try {
-        parsed.grid = Grid(width, height, layers, via);
-    } catch (const Error& error) {
-        throw Error(path + ": " + error.what());
-    }
+    if (!have_grid) throw Error(path + ": no 'grid' line");
+    if (!have_via) throw Error(path + ": no 'via' line");
+    if (parsed.nets.empty()) throw Error(path + ": no net");
+
+    // blocks and pins may come before the grid line, so they are checked here
+    parsed.grid = Grid(width, height, layers, via);
     for (const Blocked& block : blocks) {
         if (!parsed.grid.inside(block.from) || !parsed.grid.inside(block.to) || block.to.x < block.from.x
             || block.to.y < block.from.y) {
@@ -83,11 +107,13 @@ GridCase parse_grid_case(const std::string& text, const std::string& path)
             for (int y = block.from.y; y <= block.to.y; ++y) parsed.grid.block({x, y, block.from.layer});
         }
     }
-    if (parsed.nets.empty()) throw Error(path + ": no net");
-    for (const NetCase& net : parsed.nets) {
-        if (net.terminals.size() < 2) throw Error(path + ": net " + net.name + " has fewer than two pins");
-        for (const auto& terminal : net.terminals) {
-            if (!parsed.grid.inside(terminal[0])) throw Error(path + ": a pin of " + net.name + " lies outside the grid");
+    for (std::size_t n = 0; n < parsed.nets.size(); ++n) {
+        const NetCase& net = parsed.nets[n];
+        if (net.terminals.size() < 2) throw Error(net_lines[n] + ": net " + net.name + " has fewer than two pins");
+        for (const Named& named : pin_lines[n]) {
+            if (!parsed.grid.inside(named.pin)) {
+                throw Error(named.where + ": a pin of " + net.name + " lies outside the grid");
+            }
         }
     }
     return parsed;
@@ -98,7 +124,7 @@ GridCase read_grid_case(const std::string& path)
     return parse_grid_case(read_text(path), path);
 }
 
-std::vector<std::string> route_grid_case(GridCase& grid_case)
+std::vector<std::string> route_grid_case(GridCase& grid_case, bool joins)
 {
     std::vector<std::string> lines;
     for (const NetCase& net : grid_case.nets) {
@@ -109,6 +135,15 @@ std::vector<std::string> route_grid_case(GridCase& grid_case)
         }
         lines.push_back(net.name + " wirelength " + std::to_string(route.cost));
         for (const Node& node : route.nodes) grid_case.grid.block(node);
+        if (!joins) continue;
+
+        for (const Join& join : route.joins) {
+            std::string text = net.name + " join " + std::to_string(join.terminal + 1) + " " + std::to_string(join.cost);
+            for (const Node& node : join.path) {
+                text += " " + std::to_string(node.layer) + "," + std::to_string(node.x) + "," + std::to_string(node.y);
+            }
+            lines.push_back(text);
+        }
     }
     return lines;
 }

@@ -1,7 +1,10 @@
 #include "route/maze.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <limits>
+#include <queue>
+#include <utility>
 
 #include "common/units.hpp"
 
@@ -13,7 +16,21 @@ Grid::Grid(int width, int height, int layers, int via_cost)
     if (width < 1 || height < 1 || layers < 1 || via_cost < 1) {
         throw Error("a grid needs a positive size, layer count and via cost");
     }
+    if (!within_node_limit(width, height, layers)) {
+        throw Error("a grid of " + std::to_string(width) + " x " + std::to_string(height) + " x "
+                    + std::to_string(layers) + " is over the limit of " + std::to_string(node_limit) + " nodes");
+    }
     blocked_.assign(static_cast<std::size_t>(width) * height * layers, 0);
+}
+
+bool Grid::within_node_limit(int width, int height, int layers)
+{
+    std::int64_t nodes = 1;
+    for (int size : {width, height, layers}) {
+        nodes *= size;
+        if (nodes > node_limit) return false;
+    }
+    return true;
 }
 
 bool Grid::inside(const Node& node) const
@@ -54,46 +71,58 @@ namespace {
 
 constexpr long unreached = std::numeric_limits<long>::max();
 
-// one wave from the tree: Dial's buckets, because every cost is a small whole number
+struct Waiting {
+    long cost;
+    long order;
+    int index;
+    bool operator>(const Waiting& other) const
+    {
+        return cost != other.cost ? cost > other.cost : order > other.order;
+    }
+};
+
+// One wave from the tree. The queue is a heap rather than Dial's buckets, because buckets grow with
+// the largest cost and a grid case may give a via a cost of 999999. Nodes of equal cost leave in the
+// order they entered, as from a bucket, so that ties break as before and the cell views keep.
 long expand(const Grid& grid, const std::vector<char>& in_tree, const std::vector<char>& allowed,
             const std::vector<int>& target_of, std::vector<long>& distance, std::vector<int>& parent, int& reached)
 {
     const int count = static_cast<int>(distance.size());
     std::fill(distance.begin(), distance.end(), unreached);
     std::fill(parent.begin(), parent.end(), -1);
-    std::vector<std::vector<int>> buckets(1);
+    std::priority_queue<Waiting, std::vector<Waiting>, std::greater<Waiting>> queue;
+    long order = 0;
     for (int i = 0; i < count; ++i) {
         if (in_tree[i]) {
             distance[i] = 0;
-            buckets[0].push_back(i);
+            queue.push({0, order++, i});
         }
     }
 
-    for (long cost = 0; cost < static_cast<long>(buckets.size()); ++cost) {
-        // the bucket grows while it is read, so it is indexed, not iterated
-        for (std::size_t k = 0; k < buckets[cost].size(); ++k) {
-            int current = buckets[cost][k];
-            if (distance[current] != cost) continue;
-            if (target_of[current] >= 0 && !in_tree[current]) {
-                reached = current;
-                return cost;
-            }
-            Node here = grid.node(current);
-            Node steps[6] = {{here.x + 1, here.y, here.layer}, {here.x - 1, here.y, here.layer},
-                             {here.x, here.y + 1, here.layer}, {here.x, here.y - 1, here.layer},
-                             {here.x, here.y, here.layer + 1}, {here.x, here.y, here.layer - 1}};
-            for (int s = 0; s < 6; ++s) {
-                const Node& next = steps[s];
-                if (!grid.inside(next)) continue;
-                int index = grid.index(next);
-                if (!allowed[index] || grid.edge_blocked(current, index)) continue;
-                long next_cost = cost + (s < 4 ? 1 : grid.via_cost());
-                if (next_cost >= distance[index]) continue;
-                distance[index] = next_cost;
-                parent[index] = current;
-                if (next_cost >= static_cast<long>(buckets.size())) buckets.resize(next_cost + 1);
-                buckets[next_cost].push_back(index);
-            }
+    while (!queue.empty()) {
+        Waiting waiting = queue.top();
+        queue.pop();
+        int current = waiting.index;
+        long cost = waiting.cost;
+        if (distance[current] != cost) continue;
+        if (target_of[current] >= 0 && !in_tree[current]) {
+            reached = current;
+            return cost;
+        }
+        Node here = grid.node(current);
+        Node steps[6] = {{here.x + 1, here.y, here.layer}, {here.x - 1, here.y, here.layer},
+                         {here.x, here.y + 1, here.layer}, {here.x, here.y - 1, here.layer},
+                         {here.x, here.y, here.layer + 1}, {here.x, here.y, here.layer - 1}};
+        for (int s = 0; s < 6; ++s) {
+            const Node& next = steps[s];
+            if (!grid.inside(next)) continue;
+            int index = grid.index(next);
+            if (!allowed[index] || grid.edge_blocked(current, index)) continue;
+            long next_cost = cost + (s < 4 ? 1 : grid.via_cost());
+            if (next_cost >= distance[index]) continue;
+            distance[index] = next_cost;
+            parent[index] = current;
+            queue.push({next_cost, order++, index});
         }
     }
     return unreached;
@@ -160,14 +189,21 @@ Route route_net(const Grid& grid, const std::vector<std::vector<Node>>& terminal
 
         // back from the reached terminal to the tree; a path that crossed another terminal would
         // have reached it first, because every step costs something
+        Join made;
+        made.terminal = target_of[reached];
+        made.cost = cost;
+        made.path.push_back(grid.node(reached));
         for (int at = reached;;) {
             int from = parent[at];
             route.edges.push_back({grid.node(from), grid.node(at)});
+            made.path.push_back(grid.node(from));
             if (in_tree[from]) break;
             in_tree[from] = 1;
             route.nodes.push_back(grid.node(from));
             at = from;
         }
+        std::reverse(made.path.begin(), made.path.end());
+        route.joins.push_back(std::move(made));
         join(target_of[reached]);
     }
     route.routed = true;

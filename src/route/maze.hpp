@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdint>
 #include <set>
 #include <string>
 #include <utility>
@@ -18,6 +19,12 @@ struct Node {
 // neighbouring layers at the same crossing costs via_cost.
 class Grid {
 public:
+    // far above any cell grid, and low enough that a wave takes some tens of megabytes
+    static constexpr std::int64_t node_limit = 1000000;
+
+    // sizes must be positive; the count is taken in 64 bits, so no product of ints overflows
+    static bool within_node_limit(int width, int height, int layers);
+
     Grid(int width, int height, int layers, int via_cost);
 
     int width() const { return width_; }
@@ -45,11 +52,18 @@ private:
     std::set<std::pair<int, int>> blocked_edges_;
 };
 
+struct Join {
+    int terminal = -1;
+    long cost = 0;
+    std::vector<Node> path;  // from a node of the tree to the terminal reached
+};
+
 struct Route {
     bool routed = false;
     long cost = 0;                // steps plus vias times their cost
     std::vector<Node> nodes;      // every node of the tree, terminals included
     std::vector<std::pair<Node, Node>> edges;  // neighbouring nodes the wires join
+    std::vector<Join> joins;      // in the order they were made
     int unreached = -1;           // the first terminal no path reached
 };
 

@@ -1,4 +1,5 @@
-"""Routes every router case with elbow and with networkx, and prints cases a second for each.
+"""Routes every router case with elbow, checks each tree with networkx, and prints cases a second
+for each.
 
 Not a timed test: the figures depend on the machine. elbow's figure includes starting one process a
 case."""
@@ -15,13 +16,13 @@ import test_networkx as cases  # noqa: E402
 def main():
     paths = sorted(cases.CASES.glob("*.grid"))
     started = time.perf_counter()
-    for path in paths:
-        cases.routed(path)
+    trees = [cases.routed(path) for path in paths]
     router = time.perf_counter() - started
     started = time.perf_counter()
-    for path in paths:
+    for path, (total, joins) in zip(paths, trees):
         graph, pins = cases.parse(path)
-        cases.expected(graph, pins)
+        check = cases.two_pin_faults if len(pins) == 2 else cases.tree_faults
+        check(graph, pins, total, joins)
     networkx = time.perf_counter() - started
     print(f"bench-router: {len(paths)} cases on {len(os.sched_getaffinity(0))} cores")
     print(f"bench-router: elbow route {len(paths) / router:.1f} cases/s, networkx {len(paths) / networkx:.1f} cases/s, "

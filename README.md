@@ -17,8 +17,8 @@ writes the GDS and the LEF abstracts.
 `make update-views` copies the views just built over the committed ones in
 `views/`. `make bench-tool` times `elbow` over every source in both templates,
 `make bench-char` counts the transients of one cell at one corner, and
-`make bench-router` routes every router case with `elbow route` and with
-networkx.
+`make bench-router` routes every router case with `elbow route` and checks
+each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the table of
 `doc/spec.rst`; it takes about 20 minutes on 8 cores and is not part of CI.

@@ -158,7 +158,7 @@ line a net, ``NAME wirelength N`` or ``NAME unroutable``. A case holds ``grid W 
 LAYERS``, ``via COST``, ``block LAYER X Y [X2 Y2]`` (a node or a rectangle of
 nodes), and for each net ``net NAME`` followed by ``pin LAYER X Y`` lines. The
 nets are routed in the order of the case, each around the nodes of the ones
-before it.
+before it and around the pins of every other net.
 
 With ``--joins`` the line of a routed net is followed by a line a join, in the
 order the joins were made, as ``NAME join PIN COST PATH``. PIN is the pin

@@ -126,6 +126,13 @@ GridCase read_grid_case(const std::string& path)
 
 std::vector<std::string> route_grid_case(GridCase& grid_case, bool joins)
 {
+    // every pin is blocked for the nets it does not belong to; route_net frees a net's own pins
+    for (const NetCase& net : grid_case.nets) {
+        for (const auto& terminal : net.terminals) {
+            for (const Node& node : terminal) grid_case.grid.block(node);
+        }
+    }
+
     std::vector<std::string> lines;
     for (const NetCase& net : grid_case.nets) {
         Route route = route_net(grid_case.grid, net.terminals);

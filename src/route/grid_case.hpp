@@ -21,7 +21,8 @@ struct GridCase {
 GridCase parse_grid_case(const std::string& text, const std::string& path);
 GridCase read_grid_case(const std::string& path);
 
-// routes the nets in order, each blocking the nodes of the ones before; a line a net, followed where
+// routes the nets in order, each blocking the nodes of the ones before and every net's pins blocking
+// the others; a line a net, followed where
 // asked by a line a join: NAME join PIN COST LAYER,X,Y..., the pin counted from 1
 std::vector<std::string> route_grid_case(GridCase& grid_case, bool joins = false);
 

@@ -164,6 +164,13 @@ def test_reasoned_cases(name, length):
     assert routed(CASES / f"{name}.grid")[0] == length
 
 
+def test_a_later_net_keeps_its_pin():
+    done = subprocess.run([str(ELBOW), "route", str(CASES / "nets/pin_of_later_net.grid")], capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n")[:2] == ["a wirelength 6", "b wirelength 1"]
+
+
 SMALL = "grid 3 3 1\nvia 1\nblock 0 1 1\nnet a\npin 0 0 0\npin 0 1 0\npin 0 2 2\n"
 FIRST = (1, 1, [(0, 0, 0), (0, 1, 0)])
 SECOND = (2, 3, [(0, 1, 0), (0, 2, 0), (0, 2, 1), (0, 2, 2)])

@@ -82,6 +82,11 @@ def agree(name, first, second, absolute, relative):
         raise CheckError(f"{name}: {first:.5g} against {second:.5g}")
 
 
+def ramp_agrees_with_bisection(ramp, bisected):
+    """Both margins in volts; they must agree within 20 mV."""
+    agree("noise margin of and2 (A_T noisy) by ramp against bisection", ramp, bisected, 0.02, 0.0)
+
+
 BISECTION = """* noise margin by bisection over operating points
 {header}.include {netlist}
 vvpwr vpwr 0 {{vdd}}
@@ -170,7 +175,7 @@ def main(argv=None):
 
     ramp = ran["keeper"]["ma1"]
     bisected = bisected_margin(Path(arguments.work) / "bisection")
-    agree("noise margin of and2 (A_T noisy) by ramp against bisection", ramp, bisected, 0.02, 0.0)
+    ramp_agrees_with_bisection(ramp, bisected)
     print(f"margins-check: noise margin {ramp:.4f} V by the bench's ramp, {bisected:.4f} V by bisection")
     return 0
 

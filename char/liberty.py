@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -169,7 +170,48 @@ def write_whole(target, text):
     partial.replace(target)
 
 
+FIGURES = ("delay1", "delay2", "slew1", "slew2", "energy1", "energy2", "charge1", "charge2")
+
+
+def read_result(path, cell, corner):
+    """One result.json of the characteriser, refused where a key, a table point or a figure is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no result for {cell} at {corner}")
+    try:
+        result = json.loads(path.read_text())
+    except ValueError as error:
+        raise LibertyError(f"{path}: garbled ({error})") from error
+    if not isinstance(result, dict):
+        raise LibertyError(f"{path}: garbled (not an object)")
+    missing = [key for key in ("cell", "function", "corner", "vdd", "ports", "slews", "loads", "points",
+                               "leakage", "arcs") if key not in result]
+    if missing:
+        raise LibertyError(f"{path}: lacks {', '.join(missing)}")
+    if (result["cell"], result["corner"]) != (cell, corner):
+        raise LibertyError(f"{path}: holds {result['cell']} at {result['corner']}, not {cell} at {corner}")
+    if result["arcs"] and len(result["slews"]) < 2:
+        raise LibertyError(f"{path}: fewer than two slews")
+    try:
+        for a, arc in enumerate(result["arcs"]):
+            for s in range(len(arc["states"])):
+                for slew in result["slews"]:
+                    for load in result["loads"]:
+                        key = characterise.point_key(a, s, slew, load)
+                        if key not in result["points"]:
+                            raise LibertyError(f"{path}: no point {key}")
+                        for name in FIGURES:
+                            value = result["points"][key].get(name)
+                            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                                raise LibertyError(f"{path}: {key} has no number {name}")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LibertyError(f"{path}: garbled ({error!r})") from error
+    return result
+
+
 def lef_area(path):
+    if not Path(path).is_file():
+        raise LibertyError(f"{path}: no LEF")
     match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(path).read_text())
     if not match:
         raise LibertyError(f"{path}: no SIZE")
@@ -262,6 +304,8 @@ def _floats(text, path):
 
 def read_tables(path):
     """{cell: {(related_pin, output, kind): (index_1, index_2, values)}}"""
+    if not Path(path).is_file():
+        raise LibertyError(f"{path}: no such library")
     library = parse(Path(path).read_text(), path)
     found = {}
     for cell in library.groups("cell"):
@@ -300,10 +344,10 @@ def main(argv=None):
     for corner in characterise.read_corners(arguments.limits):
         results, areas = [], {}
         for cell in cells:
-            path = Path(arguments.work) / corner.name / cell / "result.json"
-            if not path.is_file():
-                raise LibertyError(f"{path}: no result for {cell} at {corner.name}")
-            results.append(json.loads(path.read_text()))
+            result = read_result(Path(arguments.work) / corner.name / cell / "result.json", cell, corner.name)
+            if result["function"] not in functions:
+                raise LibertyError(f"cells/library.toml has no function {result['function']}")
+            results.append(result)
             areas[cell] = lef_area(Path(arguments.lef) / f"{cell}.lef")
         command = f"make lib (char/liberty.py for {template} at {corner.name})"
         text = library_text(template, corner, results, areas, functions, command)
@@ -316,6 +360,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LibertyError, characterise.CharError) as error:
+    except (LibertyError, characterise.CharError, characterise.logic.LogicError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         sys.exit(1)

@@ -185,6 +185,11 @@ def load(path):
         unknown = set(entry) - {"inputs", "outputs", "legal", "pairs"}
         if unknown:
             raise LogicError(f"{path}: {name}: unknown keys {sorted(unknown)}")
+        texts = list(entry.get("outputs", {}).values()) + ([entry["legal"]] if "legal" in entry else [])
+        for text in texts:
+            # a bare 1 or 0 reads as a TOML integer, which the expression reader never sees
+            if not isinstance(text, str):
+                raise LogicError(f"{path}: {name}: {text!r} is not a quoted expression")
         inputs = list(entry.get("inputs", []))
         outputs = {pin: parse(text) for pin, text in entry.get("outputs", {}).items()}
         legal = parse(entry["legal"]) if "legal" in entry else None

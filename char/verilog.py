@@ -106,6 +106,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (VerilogError, liberty.LibertyError, characterise.CharError, characterise.spice.SpiceError,
-            KeyError) as error:
+            logic.LogicError, KeyError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         sys.exit(1)

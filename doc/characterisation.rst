@@ -27,6 +27,11 @@ each measure. A line that cannot be read, a value that is not a number (a
 failed measure), a figure printed twice and a figure that is missing each fail
 the run. ngspice's exit status is checked as well.
 
+``char/liberty.py`` reads the ``result.json`` of every cell at every corner
+from these folders. A result that is missing, cannot be read, was written for
+another cell or corner, or lacks a table point or a figure stops the command
+with an error, and no library is written for that corner.
+
 Tables
 ------
 
@@ -53,6 +58,11 @@ the slowest side state in which the arc is sensitised, together with that
 state's slew and energy. The side states of an arc are the legal assignments of
 the other inputs under which the output follows the input
 (``cells/library.toml`` gives each function and its legal codes).
+
+An expression can hold the constants 0 and 1. An output that is a constant,
+such as that of a tie cell, has no timing arc, and its Verilog model assigns
+``1'b1`` or ``1'b0``. Every expression in ``cells/library.toml`` is a quoted
+string, and an unquoted 0 or 1 is refused.
 
 Definitions
 -----------

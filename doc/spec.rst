@@ -193,7 +193,11 @@ other way round. The held and keeper rows are also run with mismatch (the
 ``_mm`` sections) at their worst point of the sweep, and must hold at the mean
 moved four sigma towards the limit. ``make margins-check`` fails CI where the
 recorded sweep is older than the schematics, decks or configuration, or
-records a miss that ``signoff/pending`` does not list.
+records a miss that ``signoff/pending`` does not list. It also runs the held and
+keeper benches at tt, whose figures must agree with those of ``signoff`` at tt
+within 0.05 or 1 %, whichever is larger. The noise margin of awp_and2_dr_2
+with A_T noisy, found on the keeper bench's ramp, must agree within 20 mV with
+one found by bisection over operating points.
 
 .. margins-begin
 

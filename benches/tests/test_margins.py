@@ -113,3 +113,14 @@ def test_second_runs_must_agree():
     check_margins.agree("x", 5.52, 5.5173, 0.05, 0.01)
     with pytest.raises(check_margins.CheckError):
         check_margins.agree("x", 5.52 * 2, 5.5173, 0.05, 0.01)
+
+
+@pytest.mark.parametrize("ramp, bisected", [(0.4929, 0.473), (0.473, 0.4929)])
+def test_ramp_and_bisection_just_inside_20_mv_agree(ramp, bisected):
+    check_margins.ramp_agrees_with_bisection(ramp, bisected)
+
+
+@pytest.mark.parametrize("ramp, bisected", [(0.4931, 0.473), (0.473, 0.4931)])
+def test_ramp_and_bisection_just_past_20_mv_fail(ramp, bisected):
+    with pytest.raises(check_margins.CheckError, match="by ramp against bisection"):
+        check_margins.ramp_agrees_with_bisection(ramp, bisected)

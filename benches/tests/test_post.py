@@ -1,8 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from benches import margins
 from benches.post import pulse, slew, waves
 
+ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
 
 
@@ -111,3 +116,70 @@ def test_merged_tokens_fail_the_spacer():
 def test_overlapping_rails_are_timed():
     figures, _ = pulse.chain_figures(*chains(overlap_level=2), VDD)
     assert figures["overlap_ps"] == pytest.approx(100, abs=2)
+
+
+def with_spacers(levels):
+    """The chains of `chains()`, with the true rail of each level in `levels` resting at that many volts
+    between its two pulses."""
+    e, o, dyn_e, dyn_o = chains()
+    time = e["time"]
+    for level, volts in levels.items():
+        rail = e[f"v(e_t{level})"]
+        (_, end), (start, _) = waves.pulses(time, rail, VDD / 2)
+        rail[(time > end) & (time < start)] = volts
+    return e, o, dyn_e, dyn_o
+
+
+def test_a_partly_discharged_spacer_is_its_share_of_vdd():
+    # 0.3 V of 1.8 V is 16.667 %
+    figures, _ = pulse.chain_figures(*with_spacers({3: 0.3}), VDD)
+    assert round(figures["spacer_pct"], 3) == 16.667
+    assert figures["wrong"] == 0
+
+
+def test_the_highest_spacer_is_kept_in_either_order():
+    # 0.09 V of 1.8 V is 5 %
+    for levels in ({2: 0.3, 5: 0.09}, {2: 0.09, 5: 0.3}):
+        figures, _ = pulse.chain_figures(*with_spacers(levels), VDD)
+        assert round(figures["spacer_pct"], 3) == 16.667
+
+
+def spacer_row():
+    _, _, rows = margins.read_config(ROOT / "signoff/elbow8.toml")
+    (row,) = [row for row in rows if row["name"] == "pulse_spacer"]
+    return row
+
+
+@pytest.mark.parametrize("volts, share, met", [(0.1798, 9.989, True), (0.1802, 10.011, False)])
+def test_a_spacer_just_inside_and_just_past_the_limit(volts, share, met):
+    row = spacer_row()
+    assert row["max"] == 10
+    figures, _ = pulse.chain_figures(*with_spacers({pulse.LEVELS: volts}), VDD)
+    assert round(figures["spacer_pct"], 3) == share
+    ((_, _, _, judged),) = margins.worst([row], {("pulse", margins.Point("tt", 25.0, VDD)): figures})
+    assert judged == met
+
+
+def deck_lines(name):
+    return (ROOT / "benches" / name).read_text().splitlines()
+
+
+def test_the_pulse_script_reads_every_level_of_the_deck():
+    lines = deck_lines("pulse.sp")
+    for chain in "eos":
+        levels = sorted(int(found) for line in lines for found in re.findall(rf"^x{chain}(\d+) ", line))
+        assert levels == list(range(1, pulse.LEVELS + 1)), chain
+    written = " ".join(line for line in lines if line.startswith("wrdata "))
+    for pattern in (r"v\(e_t(\d+)\)", r"v\(o_f(\d+)\)", r"v\(s_t(\d+)\)", r"v\(xe(\d+)\.x1\.d_t\)",
+                    r"v\(xo(\d+)\.x1\.r_f\)", r"i\(v\.xo(\d+)\.vp\)"):
+        found = sorted({int(level) for level in re.findall(pattern, written)})
+        assert found == list(range(found[0], pulse.LEVELS + 1)) and found[0] <= 1, pattern
+
+
+def test_the_post_scripts_read_every_width_and_slew_of_their_decks():
+    widths = {(cell, int(width)) for line in deck_lines("pulse.sp")
+              for cell, width in re.findall(r"^x(buf|and2|xor2)\d+ \S+ vgnd vpb vnb \w+pulse w=(\d+)p$", line)}
+    assert widths == {(cell, width) for cell in pulse.CELLS for width in pulse.WIDTHS_PS}
+    slews = {(cell, int(rate)) for line in deck_lines("slew.sp")
+             for cell, rate in re.findall(r"^x(buf|and2|xor2)\d+ \S+ vgnd vpb vnb \w+slew slew=(\d+)p$", line)}
+    assert slews == {(cell, rate) for cell in slew.CELLS for rate in slew.SLEWS_PS}

@@ -1,4 +1,6 @@
+import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -107,3 +109,97 @@ def test_an_unsettled_output_fails():
     # the rising output (second edge) pays for charging the load
     assert figures["energy2"] == pytest.approx(1.8e-14 * 1e12 - 0.01 * 1.8 * 1.8, rel=1e-6)
     assert figures["energy1"] == pytest.approx(1.8e-14 * 1e12, rel=1e-6)
+
+
+MEASURE = re.compile(r"^meas tran (\w+) trig v\((\w+)\) val=(\S+) (rise|fall)=1 targ v\((\w+)\) val=(\S+) (rise|fall)=1$")
+
+
+def inverter_deck():
+    job = characterise.Job("elbow8__inv_4", INVERTER, Path("elbow8__inv_4.spice"),
+                           ["A", "Y", "VPWR", "VGND", "VPB", "VNB"], CORNER, [0.12], [0.024], Path("."))
+    (arc,) = INVERTER.arcs()
+    text, _ = characterise.deck(job, [("p", arc, {}, 0.12, 0.024)], [])
+    return text
+
+
+def test_written_thresholds_are_the_levels_the_deck_measures(library):
+    header = liberty.parse(library.read_text()).attributes
+    text = inverter_deck()
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1)] = match.groups()[1:]
+    assert sorted(found) == ["d1", "d2", "s1", "s2"]
+
+    def share(volts):
+        return round(float(volts) / CORNER.vdd * 100, 6)
+
+    # the inverter's output falls on the first edge, so the four measures use all eight thresholds
+    for name in ("d1", "d2"):
+        pin, trigger, edge, output, target, output_edge = found[name]
+        assert (pin, output) == ("A", "Y")
+        assert share(trigger) == float(header[f"input_threshold_pct_{edge}"])
+        assert share(target) == float(header[f"output_threshold_pct_{output_edge}"])
+    for name in ("s1", "s2"):
+        node, trigger, edge, other, target, same = found[name]
+        assert node == other == "Y" and edge == same
+        first, last = ("lower", "upper") if edge == "rise" else ("upper", "lower")
+        assert share(trigger) == float(header[f"slew_{first}_threshold_pct_{edge}"])
+        assert share(target) == float(header[f"slew_{last}_threshold_pct_{edge}"])
+
+    # the table's input slew spans the same thresholds of a rail-to-rail ramp
+    (divisor,) = re.findall(r"ramp=\{slew/([\d.]+)\}", text)
+    for edge in ("rise", "fall"):
+        span = float(header[f"slew_upper_threshold_pct_{edge}"]) - float(header[f"slew_lower_threshold_pct_{edge}"])
+        assert float(divisor) == pytest.approx(span / 100)
+    assert float(header["slew_derate_from_library"]) == 1.0
+
+
+def test_the_verilog_time_unit_is_the_liberty_time_unit(library):
+    unit = liberty.parse(library.read_text()).attributes["time_unit"]
+    text = verilog.model_text("elbow8__inv_4", INVERTER, ["A", "Y", "VPWR", "VGND", "VPB", "VNB"],
+                              [liberty.read_tables(library)["elbow8__inv_4"]], "test")
+    (timescale,) = re.findall(r"^`timescale (\S+) / (\S+)$", text, re.M)
+    assert timescale[0] == unit
+
+
+def tie():
+    return logic.Function("tiehilo", [], {"HI": logic.parse("1"), "LO": logic.parse("0")})
+
+
+def tie_result():
+    return {"cell": "elbow8__tiehilo", "function": "tiehilo", "corner": "tt", "vdd": 1.8, "temp": 25.0,
+            "ports": ["HI", "LO", "VPWR", "VGND", "VPB", "VNB"], "slews": tables.SLEWS_NS,
+            "loads": tables.loads_for("tiehilo"), "points": {}, "leakage": {"": 0.0012}, "arcs": []}
+
+
+def test_a_tie_cell_model_assigns_its_constants_without_a_path(tmp_path):
+    text = verilog.model_text("elbow8__tiehilo", tie(), ["HI", "LO", "VPWR", "VGND", "VPB", "VNB"], [{}], "test")
+    assert "    assign HI = 1'b1;\n" in text and "    assign LO = 1'b0;\n" in text
+    assert "    output HI, LO;\n" in text
+    assert "input" not in text and "specify" not in text
+    path = tmp_path / "elbow8__tiehilo.v"
+    path.write_text(text)
+    done = subprocess.run(["yosys", "-p", f"read_verilog {path}; ls"], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "elbow8__tiehilo" in done.stdout
+
+
+def test_a_tie_cell_library_gives_constant_functions_and_no_timing():
+    text = liberty.library_text("elbow8", CORNER, [tie_result()], {"elbow8__tiehilo": 1.2512}, {"tiehilo": tie()},
+                                "test")
+    (cell,) = liberty.parse(text).groups("cell")
+    pins = {pin.arguments[0]: pin for pin in cell.groups("pin")}
+    assert sorted(pins) == ["HI", "LO"]
+    assert (pins["HI"].attributes["function"], pins["LO"].attributes["function"]) == ("1", "0")
+    assert not pins["HI"].groups("timing") and not pins["LO"].groups("timing")
+
+
+def test_a_constant_inside_an_expression_keeps_the_path():
+    function = logic.Function("and2", ["A"], {"Y": logic.parse("A & 1")})
+    table = {("A", "Y", kind): ([0.1, 0.2], [0.01, 0.02], [[0.1, 0.2], [0.3, 0.4]])
+             for kind in ("cell_rise", "cell_fall")}
+    text = verilog.model_text("elbow8__and2", function, ["A", "Y", "VPWR", "VGND"], [table], "t")
+    assert "    assign Y = (A & 1'b1);\n" in text
+    assert "        (A => Y) = (0.4000, 0.4000);\n" in text

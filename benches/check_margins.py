@@ -4,11 +4,14 @@
    it records as unmet stands on signoff/pending as margins:ROW.
 2. The sweep's runner, at the typical section, 25 C and 1.8 V, gives the figures that signoff gave
    at its tt corner for the held node and the noise margin (a second simulation of the same deck).
-3. The noise margin of one rail found by the keeper bench's slow ramp agrees with one found by
-   bisection over operating points (a second method)."""
+3. The noise margins of the and2 true rail found by the keeper bench's slow ramp, A_T noisy and B_T
+   noisy, agree with those found by bisection over operating points (a second method).
+4. The least token spacing of the spacing bench at tt agrees with one found by bisection in a deck of
+   its own (a second simulation)."""
 
 import argparse
 import csv
+import os
 import re
 import sys
 from pathlib import Path
@@ -82,9 +85,14 @@ def agree(name, first, second, absolute, relative):
         raise CheckError(f"{name}: {first:.5g} against {second:.5g}")
 
 
-def ramp_agrees_with_bisection(ramp, bisected):
+def ramp_agrees_with_bisection(ramp, bisected, noisy="A_T"):
     """Both margins in volts; they must agree within 20 mV."""
-    agree("noise margin of and2 (A_T noisy) by ramp against bisection", ramp, bisected, 0.02, 0.0)
+    agree(f"noise margin of and2 ({noisy} noisy) by ramp against bisection", ramp, bisected, 0.02, 0.0)
+
+
+def spacing_agrees(bench_ps, bisected_ps):
+    """The bench's grid is 25 ps, so the two may differ by a step and the bisection's resolution."""
+    agree("least token spacing of the spacing bench against bisection (ps)", bench_ps, bisected_ps, 35.0, 0.0)
 
 
 BISECTION = """* noise margin by bisection over operating points
@@ -97,8 +105,11 @@ vhi hi 0 {{vdd}}
 vlo lo 0 0
 .param noise=0
 vn n 0 {{noise}}
-x1 n lo hi lo xt xf vpwr vgnd vpb vnb {cell}
+x1 {pins} xt xf vpwr vgnd vpb vnb {cell}
 vr x1.r_t 0 {{vdd}}
+* with the precharge off the keeper and output form a latch, so each operating point starts from the
+* precharged state; from scratch it can settle discharged far below the margin
+.nodeset v(x1.d_t)={{vdd}} v(xt)=0
 .control
 let low = 0
 let high = 1.5
@@ -122,14 +133,20 @@ echo margin_v = $&found
 """
 
 
-def bisected_margin(folder):
-    """The input level at which and2's true output reaches 0.18 V (10 % of 1.8 V), A_T noisy, B_T high."""
+# the A_T input is the upper device of the true stack, B_T the lower one
+NOISY_PINS = {"A_T": "n lo hi lo", "B_T": "hi lo n lo"}
+RAMP_MEASURES = {"A_T": "ma1", "B_T": "ma2"}
+
+
+def bisected_margin(folder, noisy="A_T"):
+    """The input level at which and2's true output reaches 0.18 V (10 % of 1.8 V), one input of the
+    true stack noisy and the other high."""
     point = margins.Point("tt", 25.0, 1.8)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(margins.SPICEINIT)
     text = BISECTION.format(header=margins.header(point), netlist=(ROOT / "cells/awp_and2_dr_2.cdl"),
-                            cell="elbow8__awp_and2_dr_2")
+                            cell="elbow8__awp_and2_dr_2", pins=NOISY_PINS[noisy])
     (folder / "deck.sp").write_text(text)
     done = margins.subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -137,6 +154,142 @@ def bisected_margin(folder):
     if done.returncode != 0 or "margin_v" not in figures:
         raise CheckError(f"{folder}: the bisection gave no margin")
     return figures["margin_v"]
+
+
+SPACING_LOWER_PS = 150
+SPACING_UPPER_PS = 1000
+SPACING_STEPS = 8
+CHAIN_CELLS = ("awp_buf_dr_8", "awp_xor2_dr_2", "awp_xor2_dr_2", "awp_xor2_dr_2", "awp_xor2_dr_2",
+               "awp_and2_dr_2")
+
+SPACING = """* least spacing of two true tokens along a six-deep chain, by bisection
+{header}{includes}vvpwr vpwr 0 {{vdd}}
+vvgnd vgnd 0 0
+vvpb vpb 0 {{vdd}}
+vvnb vnb 0 0
+
+* two tokens of 200 ps with 10 ps edges, the second one gap ps after the first; the larger of two
+* sources keeps the input legal when the tokens overlap at the lower end of the search
+.param gap={upper}
+vfirst first 0 pulse(0 {{vdd}} 0.5n 10p 10p 190p 10n)
+vsecond second 0 pulse(0 {{vdd}} {{0.5n+gap*1e-12}} 10p 10p 190p 10n)
+btoken t0 0 v=max(v(first), v(second))
+vnil f0 0 0
+
+{chain}
+.option method=gear
+
+.control
+let low = {lower}
+let high = {upper}
+let step = 0
+let upper_apart = -1
+let lower_apart = -1
+while step < {steps} + 2
+  if step = 0
+    let probe = high
+  else
+    if step = 1
+      let probe = low
+    else
+      let probe = (low + high) / 2
+    end
+  end
+  alterparam gap = $&probe
+  reset
+  tran 2p 4n 0 10p
+
+  * two pulses on the true rail of the last level, a valid low between them, none on the false rail
+  let rise2 = -1
+  let rise3 = -1
+  let fall1 = -1
+  let fall2 = -1
+  let between = {vdd:g}
+  let other = {vdd:g}
+  meas tran rise2 when v(t6)={half:g} rise=2
+  meas tran rise3 when v(t6)={half:g} rise=3
+  meas tran fall1 when v(t6)={half:g} fall=1
+  meas tran fall2 when v(t6)={half:g} fall=2
+  meas tran other max v(f6)
+  if (rise2 gt 0) and (fall1 gt 0) and (rise2 gt fall1)
+    meas tran between min v(t6) from=$&fall1 to=$&rise2
+  end
+  let apart = (rise2 gt 0) and (rise3 lt 0) and (fall2 gt 0) and (between lt {valid:g}) and (other lt {half:g})
+  echo probe $&probe ps apart $&apart
+  if step = 0
+    let upper_apart = apart
+  else
+    if step = 1
+      let lower_apart = apart
+    else
+      if apart
+        let high = probe
+      else
+        let low = probe
+      end
+    end
+  end
+  let step = step + 1
+end
+echo upper_apart = $&upper_apart
+echo lower_apart = $&lower_apart
+echo spacing_ps = $&high
+.endc
+.end
+"""
+
+
+def spacing_chain(template):
+    """Instances of the chain: a buffer, four XOR gates and an AND, B of each two-input gate the OR
+    of its A rails, 5 fF on every output, and a seventh level that loads the sixth as in the bench."""
+    lines = []
+    for level, cell in enumerate(CHAIN_CELLS + CHAIN_CELLS[-1:], 1):
+        inputs = f"t{level - 1} f{level - 1}"
+        if cell == "awp_xor2_dr_2":
+            inputs += f" 0 b{level}"
+        elif cell == "awp_and2_dr_2":
+            inputs += f" b{level} 0"
+        if cell != "awp_buf_dr_8":
+            lines.append(f"bor{level} b{level} 0 v=max(v(t{level - 1}), v(f{level - 1}))")
+        lines += [f"x{level} {inputs} t{level} f{level} vpwr vgnd vpb vnb {template}__{cell}",
+                  f"ct{level} t{level} 0 5f", f"cf{level} f{level} 0 5f"]
+    return "\n".join(lines) + "\n"
+
+
+def spacing_deck(point, netlists, template):
+    includes = "".join(f".include {(ROOT / path).resolve()}\n" for path in netlists)
+    return SPACING.format(header=margins.header(point), includes=includes, chain=spacing_chain(template),
+                          lower=SPACING_LOWER_PS, upper=SPACING_UPPER_PS, steps=SPACING_STEPS,
+                          vdd=point.vdd, half=point.vdd / 2, valid=point.vdd / 10)
+
+
+def read_spacing(text):
+    """The least spacing in ps from the bisection's output; both ends of the search must bracket it."""
+    names = ("upper_apart", "lower_apart", "spacing_ps")
+    # every step prints its own measures, so only the final lines are read
+    figures = margins.parse_figures("\n".join(line for line in text.splitlines()
+                                              if line.split("=")[0].strip() in names))
+    for name in names:
+        if name not in figures:
+            raise CheckError(f"the spacing bisection printed no {name}")
+    if figures["upper_apart"] != 1:
+        raise CheckError(f"two tokens {SPACING_UPPER_PS} ps apart do not stay apart; the bisection has no upper end")
+    if figures["lower_apart"] != 0:
+        raise CheckError(f"two tokens {SPACING_LOWER_PS} ps apart stay apart; the bisection has no lower end")
+    return figures["spacing_ps"]
+
+
+def bisected_spacing(folder, netlists, point=margins.Point("tt", 25.0, 1.8), template="elbow8"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(margins.SPICEINIT)
+    (folder / "deck.sp").write_text(spacing_deck(point, netlists, template))
+    done = margins.subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f"{folder}: ngspice failed; see run.log")
+    return read_spacing(done.stdout)
 
 
 def main(argv=None):
@@ -173,10 +326,22 @@ def main(argv=None):
         agree(f"{bench}.{figure} of the sweep against signoff at tt", ours, signed[row], 0.05, 0.01)
         print(f"margins-check: {bench}.{figure} {ours:.4g} in the sweep, {signed[row]:.4g} in signoff")
 
-    ramp = ran["keeper"]["ma1"]
-    bisected = bisected_margin(Path(arguments.work) / "bisection")
-    ramp_agrees_with_bisection(ramp, bisected)
-    print(f"margins-check: noise margin {ramp:.4f} V by the bench's ramp, {bisected:.4f} V by bisection")
+    for noisy, measure in RAMP_MEASURES.items():
+        if measure not in ran["keeper"]:
+            raise CheckError(f"the keeper bench printed no {measure}")
+        ramp = ran["keeper"][measure]
+        bisected = bisected_margin(Path(arguments.work) / f"bisection_{noisy.lower()}", noisy)
+        ramp_agrees_with_bisection(ramp, bisected, noisy)
+        print(f"margins-check: noise margin with {noisy} noisy {ramp:.4f} V by the bench's ramp, "
+              f"{bisected:.4f} V by bisection")
+
+    figures = margins.run_bench(benches["spacing"], tt, netlists, Path(arguments.work) / "spacing", "elbow8")
+    if "spacing_ns" not in figures:
+        raise CheckError("the spacing bench printed no spacing_ns")
+    bench_ps = figures["spacing_ns"] * 1000
+    bisected_ps = bisected_spacing(Path(arguments.work) / "spacing_bisection", netlists, tt)
+    spacing_agrees(bench_ps, bisected_ps)
+    print(f"margins-check: least token spacing {bench_ps:.0f} ps by the spacing bench, {bisected_ps:.1f} ps by bisection")
     return 0
 
 

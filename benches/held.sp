@@ -53,13 +53,6 @@ cxf10 xf10 0 5f
 cxt00 xt00 0 5f
 cxf00 xf00 0 5f
 
-* a lone precharge device of each size, fully on, for the held current to be compared with
-vpref pref 0 {vdd}
-vrefs refs 0 0
-vrefb refb 0 0
-xrefs refs 0 pref pref sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-xrefb refb 0 pref pref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-
 .tran 50p 101n
 
 * dynamic node of the rail that evaluates, highest after the input rose
@@ -97,8 +90,6 @@ xrefb refb 0 pref pref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .meas tran ix01 avg i(vpx01) from=91n to=101n
 .meas tran ix10 avg i(vpx10) from=91n to=101n
 .meas tran ix00 avg i(vpx00) from=91n to=101n
-.meas tran irefs avg i(vrefs) from=91n to=101n
-.meas tran irefb avg i(vrefb) from=91n to=101n
 
 .meas tran buf_d_pct param='max(db1, db0) / vdd * 100'
 .meas tran and2_d_pct param='max(max(da11, da01), max(da10, da00)) / vdd * 100'
@@ -109,10 +100,7 @@ xrefb refb 0 pref pref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .meas tran buf_current_ua param='-min(ib1, ib0) * 1e6'
 .meas tran and2_current_ua param='-min(min(ia11, ia01), min(ia10, ia00)) * 1e6'
 .meas tran xor2_current_ua param='-min(min(ix11, ix01), min(ix10, ix00)) * 1e6'
-.meas tran buf_current_ratio param='-min(ib1, ib0) / irefb'
-.meas tran and2_current_ratio param='-min(min(ia11, ia01), min(ia10, ia00)) / irefs'
-.meas tran xor2_current_ratio param='-min(min(ix11, ix01), min(ix10, ix00)) / irefs'
 .meas tran d_pct param='max(max(buf_d_pct, and2_d_pct), xor2_d_pct)'
 .meas tran x_pct param='min(min(buf_x_pct, and2_x_pct), xor2_x_pct)'
-.meas tran current_ratio param='max(max(buf_current_ratio, and2_current_ratio), xor2_current_ratio)'
+.meas tran current_ua param='max(max(buf_current_ua, and2_current_ua), xor2_current_ua)'
 .end

@@ -6,9 +6,10 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
-* the noisy input ramps slowly from 0 to 2 V, and the step comes after it
-vn n 0 pwl(0 0 10n 0 110n 2)
-vstep step 0 pwl(0 0 120n 0 {120n+20p} {vdd})
+* the noisy input ramps from 0 to 2 V over 2 us, and the step comes after it; a ramp of 100 ns read
+* the margin 0.08 % of VDD higher in the fast n, slow p section at 100 C and 1.95 V, where it binds
+vn n 0 pwl(0 0 10n 0 2010n 2)
+vstep step 0 pwl(0 0 2020n 0 {2020n+20p} {vdd})
 
 * noise on one input, the other input of the stack high; the reset node is driven low for 2 ns to
 * precharge the dynamic node and then held high, so that the precharge stays off and only the keeper
@@ -88,7 +89,7 @@ ceb ebt 0 5f
 cea eat 0 5f
 cex ext 0 5f
 
-.tran 0.2n 130n
+.tran 1n 2030n
 
 * noise margin: the input level at which the output leaves its valid low (10 % of VDD); the ramp
 * is slow against every node of the cell, so the figure is that of a DC sweep

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 100.0)
 SUPPLIES = (1.60, 1.95)
+TOKEN_ROWS = ("pulse_spacing_aim", "pulse_skew", "pulse_growth")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -112,30 +113,78 @@ def read_config(path):
     return benches, netlists, rows
 
 
-def worst(rows, results):
+def read_corners(path):
+    """{name: Point} of the corners of a configuration and of the file it includes."""
+    table = tomllib.loads(Path(path).read_text())
+    corners = list(table.get("corner", []))
+    if "include" in table:
+        corners += tomllib.loads((ROOT / table["include"]).read_text()).get("corner", [])
+    found = {}
+    for corner in corners:
+        if "process" in corner:
+            found[corner["name"]] = Point(corner["process"], float(corner["temp"]), float(corner["vdd"]))
+    return found
+
+
+def judged_at(row, point, corners):
+    """A row that names its corners is judged at those corners only."""
+    if "corners" not in row:
+        return True
+    for name in row["corners"]:
+        if name not in corners:
+            raise MarginError(f"{row['name']}: no corner named {name}")
+    return any(corners[name] == point for name in row["corners"])
+
+
+def worst(rows, results, corners=None):
     """For each spec row, the worst value over the points and the point that gave it.
 
-    results: {(bench, point): figures}. A row whose figure is missing at some point is an error."""
+    results: {(bench, point): figures}. A row whose figure is missing at some point is an error. A row
+    with both limits reports the value with the least room to its own limit."""
     table = []
     for row in rows:
         bench, name = row["figure"].split(".", 1)
         values = []
         for (run_bench_name, point), figures in results.items():
-            if run_bench_name != bench:
+            if run_bench_name != bench or not judged_at(row, point, corners or {}):
                 continue
             if name not in figures:
                 raise MarginError(f"{row['name']}: {bench} printed no {name} at {point.label()}")
             values.append((figures[name], point))
         if not values:
-            raise MarginError(f"{row['name']}: bench {bench} did not run")
+            raise MarginError(f"{row['name']}: bench {bench} did not run at a point the row is judged at")
+        candidates = []
         if "max" in row:
             value, point = max(values, key=lambda pair: pair[0])
-            met = value <= row["max"]
-        else:
+            candidates.append((row["max"] - value, value, point))
+        if "min" in row:
             value, point = min(values, key=lambda pair: pair[0])
-            met = value >= row["min"]
-        table.append((row, value, point, met))
+            candidates.append((value - row["min"], value, point))
+        room, value, point = min(candidates, key=lambda entry: entry[0])
+        table.append((row, value, point, all(entry[0] >= 0 for entry in candidates)))
     return table
+
+
+def section_figures(rows, results, names):
+    """For each row in `names`, its value at every point of the sweep, with whether it is met."""
+    table = []
+    for row in rows:
+        if row["name"] not in names:
+            continue
+        bench, name = row["figure"].split(".", 1)
+        for (run_bench_name, point), figures in sorted(results.items(), key=lambda item: sweep_order(item[0][1])):
+            if run_bench_name != bench:
+                continue
+            if name not in figures:
+                raise MarginError(f"{row['name']}: {bench} printed no {name} at {point.label()}")
+            value = figures[name]
+            met = (value <= row["max"] if "max" in row else True) and (value >= row["min"] if "min" in row else True)
+            table.append((row, value, point, met))
+    return table
+
+
+def sweep_order(point):
+    return sweep_points().index(point) if point in sweep_points() else len(sweep_points())
 
 
 def section_names(folder):
@@ -226,20 +275,53 @@ def format_point(point, names):
     return f"{names[point.section]} ({point.section}), {point.temp:g} °C, {point.vdd:.2f} V"
 
 
+def bound_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"≤ {row['max']:g}")
+    return " and ".join(bounds)
+
+
+def bound_csv(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"min {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"max {row['max']:g}")
+    return " ".join(bounds)
+
+
+def token_table(sections, names, command):
+    """The library's token figures at every point of the sweep, a row a point."""
+    rows = sorted({row["name"] for row, *_ in sections})
+    by_point = {}
+    for row, value, point, met in sections:
+        by_point.setdefault(point, {})[row["name"]] = (value, met)
+    lines = [".. list-table:: Token figures at every point of the sweep (schematics), from ``" + command + "``",
+             "   :header-rows: 1", "", "   * - section, temperature, supply"]
+    lines += [f"     - {name}" for name in rows]
+    for point in sorted(by_point, key=sweep_order):
+        lines.append(f"   * - {format_point(point, names)}")
+        for name in rows:
+            value, met = by_point[point][name]
+            lines.append(f"     - {value:.4g}" + ("" if met else " (unmet)"))
+    return "\n".join(lines) + "\n"
+
+
 def rst_table(sweep, mismatch, names, command, sigmas, samples):
     lines = [".. list-table:: Sweep over sections, temperatures and supplies (schematics), from ``"
              + command + "``", "   :header-rows: 1", "", "   * - row", "     - limit", "     - worst",
              "     - where", "     - met"]
     for row, value, point, met in sweep:
-        bound = f"≤ {row['max']:g}" if "max" in row else f"≥ {row['min']:g}"
-        lines += [f"   * - {row['name']}", f"     - {bound} {row.get('unit', '')}".rstrip(),
+        lines += [f"   * - {row['name']}", f"     - {bound_text(row)} {row.get('unit', '')}".rstrip(),
                   f"     - {value:.4g}", f"     - {format_point(point, names)}", f"     - {'yes' if met else 'no'}"]
     lines += ["", f".. list-table:: Mismatch, {samples} samples at the worst point of the first row of each bench, judged at the mean moved "
               f"{sigmas:g} sigma towards the limit", "   :header-rows: 1", "", "   * - row", "     - limit",
               "     - mean", "     - sigma", f"     - mean ± {sigmas:g} sigma", "     - where", "     - met"]
     for row, count, mean, sigma, edge, met, point in mismatch:
-        bound = f"≤ {row['max']:g}" if "max" in row else f"≥ {row['min']:g}"
-        lines += [f"   * - {row['name']}", f"     - {bound}", f"     - {mean:.4g}", f"     - {sigma:.3g}",
+        lines += [f"   * - {row['name']}", f"     - {bound_text(row)}", f"     - {mean:.4g}", f"     - {sigma:.3g}",
                   f"     - {edge:.4g}", f"     - {format_point(point, names)}", f"     - {'yes' if met else 'no'}"]
     return "\n".join(lines) + "\n"
 
@@ -290,7 +372,9 @@ def main(argv=None):
     results, failures = run_all([(name, point) for name in benches for point in sweep_points()])
     if failures:
         raise MarginError("; ".join(sorted(failures)))
-    sweep = worst([row for row in rows if not row.get("stretch")], results)
+    corners = read_corners(arguments.config)
+    sweep = worst([row for row in rows if not row.get("stretch")], results, corners)
+    sections = section_figures(rows, results, TOKEN_ROWS)
 
     # mismatch at the worst nominal point of the held and keeper rows
     point_of = {}
@@ -308,17 +392,20 @@ def main(argv=None):
     command = f"make margins (benches/margins.py --config {arguments.config})"
     spec_path = Path(arguments.spec)
     body = rst_table(sweep, mismatch, names, command, arguments.sigmas, arguments.samples)
-    spec_path.write_text(replace_between(spec_path.read_text(), ".. margins-begin", ".. margins-end", body))
+    text = replace_between(spec_path.read_text(), ".. margins-begin", ".. margins-end", body)
+    if sections:
+        text = replace_between(text, ".. tokens-begin", ".. tokens-end", token_table(sections, names, command))
+    spec_path.write_text(text)
 
     inputs = [arguments.config] + netlists + [bench["deck"].replace(f"build/benches/{template}/", "benches/")
                                               for bench in benches.values()]
     lines = [f"# generated by '{command}'; inputs {fingerprint(inputs)}", "row,kind,limit,value,where,met"]
     for row, value, point, met in sweep:
-        bound = f"max {row['max']:g}" if "max" in row else f"min {row['min']:g}"
-        lines.append(f"{row['name']},sweep,{bound},{value:.6g},{point.label()},{'yes' if met else 'no'}")
+        lines.append(f"{row['name']},sweep,{bound_csv(row)},{value:.6g},{point.label()},{'yes' if met else 'no'}")
+    for row, value, point, met in sections:
+        lines.append(f"{row['name']},section,{bound_csv(row)},{value:.6g},{point.label()},{'yes' if met else 'no'}")
     for row, count, mean, sigma, edge, met, point in mismatch:
-        bound = f"max {row['max']:g}" if "max" in row else f"min {row['min']:g}"
-        lines.append(f"{row['name']},mismatch,{bound},{edge:.6g},{point.label()},{'yes' if met else 'no'}")
+        lines.append(f"{row['name']},mismatch,{bound_csv(row)},{edge:.6g},{point.label()},{'yes' if met else 'no'}")
     Path(arguments.csv).write_text("\n".join(lines) + "\n")
     print(body)
     return 0

@@ -2,17 +2,21 @@ Specification
 =============
 
 The three central dual-rail cells are awp_buf_dr_8, awp_and2_dr_2 and
-awp_xor2_dr_2. Each output rail is one self-resetting dynamic stage: a footless
-stack of special_nfet_01v8 fingers pulls the dynamic node low when its inputs
-arrive, the output inverter raises the rail, and three reset inverters turn the
-precharge device on, which restores the node as soon as the inputs have fallen.
-A pfet_01v8_hvt keeper, gated by the output, holds the node between tokens.
-The schematics are ``cells/awp_buf_dr_8.cdl``, ``cells/awp_and2_dr_2.cdl`` and
-``cells/awp_xor2_dr_2.cdl``.
+awp_xor2_dr_2. Each output rail is one self-resetting dynamic stage. A footless
+stack of special_nfet_01v8 fingers pulls the dynamic node D low when its inputs
+arrive, the output inverter raises the rail X, and three reset inverters from X
+pull the reset node R low. The pull-up of D is a pfet_01v8 gated by R, next to
+D, in series with the pull-up dual of the stack on the VPWR side: a pfet on
+every input of the stack, in parallel where the stack has them in series and in
+series where the stack has them in parallel. The pull-up therefore conducts
+only once the stack has turned off, and restores D as soon as the inputs fall
+after R has gone low. A pfet_01v8_hvt keeper, gated by X, holds D between
+tokens. The schematics ``cells/awp_buf_dr_8.cdl``, ``cells/awp_and2_dr_2.cdl``
+and ``cells/awp_xor2_dr_2.cdl`` are written by ``cells/generate.py``.
 
 Ports are A_T, A_F, B_T, B_F (not in the buffer), X_T, X_F, VPWR, VGND, VPB and
 VNB. A pair is legal when no more than one of its rails is high, and all rails
-are low between tokens.
+are low between tokens (the spacer).
 
 .. list-table:: Sizes (W/L in um)
    :header-rows: 1
@@ -21,74 +25,98 @@ are low between tokens.
      - awp_buf_dr_8
      - awp_and2_dr_2, awp_xor2_dr_2
    * - evaluate, special_nfet_01v8
-     - 6 fingers of 0.36/0.15 in parallel
-     - 3 fingers of 0.36/0.15 at each position of two-high stacks
-   * - precharge, pfet_01v8
-     - 0.84/0.15
-     - 0.42/0.25
+     - 4 fingers of 0.36/0.15 in parallel
+     - 4 fingers of 0.36/0.15 at the top (A) of each two-high stack, 6 at
+       the bottom (B)
+   * - reset and data pull-up, pfet_01v8
+     - 7.56/0.15
+     - 2.52/0.15 on the AND true rail, 3.36/0.15 on the AND false rail and
+       both XOR rails
    * - keeper, pfet_01v8_hvt
-     - 0.42/0.7
-     - 0.42/0.7
+     - 0.63/0.7
+     - 0.63/0.7
    * - output inverter, nfet_01v8 and pfet_01v8_hvt
      - 5.12/0.15 and 7.68/0.15
-     - 1.28/0.15 and 1.92/0.15
-   * - reset inverters (three), nfet_01v8 and pfet_01v8_hvt
-     - 0.42/0.15 and 0.42/0.15
-     - 0.42/0.15 and 0.42/0.15
+     - 1.92/0.15 and 2.52/0.15
+   * - first reset inverter, nfet_01v8 and pfet_01v8_hvt
+     - 0.42/0.2 and 0.84/0.15
+     - 0.42/0.2 and 0.84/0.15
+   * - second reset inverter
+     - 0.84/0.15 and 0.42/0.2
+     - 0.84/0.15 and 0.42/0.2
+   * - third reset inverter (drives R)
+     - 0.84/0.15 and 0.84/0.15
+     - 0.84/0.15 and 0.84/0.15
 
-The X_F rail of awp_and2_dr_2 shares A_F over B_T and B_F (five stack
-positions); every other rail is one or two two-high stacks.
+The X_F stack of awp_and2_dr_2 shares A_F over B_T and B_F, and its pull-up is
+(A_T ∥ B_F) in series with (A_F ∥ B_T–B_F), so the longest series path from
+VPWR to D holds four pfets (the reset device, B_F, B_T and A_T or B_F). The XOR
+rails have three (the reset device and one pfet of each parallel pair).
 
 Sizing
 ------
 
-The evaluate stack must overpower the precharge device, so that a held input
-leaves the dynamic node low and the output high (the ratio rule). A long
-precharge device meets the rule but restores the node slowly, and every gate
-then stretches a pulse by the difference between restore and evaluation. The
-sizes above trade the two: with three fingers at each stack position and a
-0.25 um precharge device, the held node stays below 9 % of VDD at the worst
-section of the sweep, against 15 % allowed, and a pulse grows by at most about
-220 ps at each level. The buffer has one stack position and a heavy output
-inverter, so a wider and shorter precharge device restores its larger node.
+The reset loop sets the width of a pulse that a gate regenerates: X rises,
+the first two reset inverters are slow in the asserting direction (long nfet of
+the first, long pfet of the second), and the third turns the reset pfet on
+hard. The loop releases fast in the other direction, so that R is high again
+soon after X falls. The loop is sized at ff and −40 °C, where it is shortest
+and the skew tolerance, the regenerated width less the least overlap that
+evaluates a gate, is smallest.
 
-The keeper is 0.7 um long, where its current falls with L in every section
-(``benches/tests/test_keeper_length.py``). At L 0.36 to 0.6 um the ss model of
+The stack is 4 fingers at the top and 6 at the bottom: the lower device's
+source sits at VGND, and the wider bottom position speeds the discharge of the
+middle node. The keeper, 0.63/0.7, is sized by the noise margin in the fast n,
+slow p section at 100 °C and 1.95 V, the section where the keeper is weakest
+against the stack. At 0.42 um (``cells/generate.py --keeper-width 0.42``) the
+keeper bench there gave a margin of 24.95 % of VDD on the lower stack input,
+below the 25 % row. The keeper's length stays 0.7 um, where its
+current falls with L in every section
+(``benches/tests/test_keeper_length.py``); at L 0.36 to 0.6 um the ss model of
 pfet_01v8_hvt is broken, and a longer keeper is stronger there.
+
+The pull-up must restore D within about one evaluation, so its pfets are wide,
+which costs input capacitance on every input. The output inverter's nfet,
+1.92 um, pulls X down within the spacer of two tokens at the least spacing: at
+1.28 um (``cells/generate.py --output-n 1.28``) the spacing bench at tt found
+the output between a true and a false token 0.35 ns apart at 13.1 % of VDD, and
+a least spacing of 0.375 ns. The choice against the ratioed gate and other candidates is measured
+below under Choice of the gate.
 
 Timing of tokens
 ----------------
 
 A token is a pulse on one rail of every pair. A gate's output pulse lasts as
-long as its input pulse plus the difference between restore and evaluation, or
-as long as its reset loop, whichever is longer. Pulses therefore grow along a
-chain, and the least spacing of two tokens is set by the widest pulse at the
-deepest level, not by one gate's reset loop. For chains up to six gates deep
-fed with pulses of 200 ps, the library's least token spacing is 2.0 ns. The
-measured growth is 77 ps a level at tt and 219 ps a level in the fast n, slow p
-section at −40 °C and 1.60 V, where the sixth level's pulse is 1.47 ns wide and
-0.53 ns of spacer remain, against some 0.3 ns that a gate needs to restore its
-node and release its reset. At 1.5 ns the two tokens merged there. Ten stage
-delays (4 + 2n for a reset chain of n = 3) hold for one gate only.
+long as its reset loop, or as long as its input pulse plus the difference
+between restore and evaluation, whichever is longer. A pulse narrower than the
+loop is therefore widened to it, and the width settles along a chain. The
+least spacing of two tokens along a six-deep chain, fed with pulses of 200 ps,
+is 0.35 ns at tt, 25 °C and 1.80 V, and 0.6 ns in every other section of the
+sweep. Both are library figures, stated for every section in the table of
+token figures below, and the spacing bench judges two tokens at the stated
+spacing under ``signoff``.
 
-The late input of a gate shortens its output pulse by the skew. The pulse bench
-delays every B input by 100 ps, an assumed worst arrival skew that stands until
-the routed parity block gives its own.
+The late input of a gate shortens its output pulse by the skew. The largest
+skew of the B inputs at which a six-deep chain keeps its token is a library
+figure too, at least 100 ps in every section. The pulse bench delays every B
+input by 100 ps, an assumed worst arrival skew that stands until the routed
+parity block gives its own.
 
 The Liberty ``max_transition`` of the dual-rail cells is 1.0 ns, the largest
 slew of their tables. A slow input edge hands the dynamic node from the
-precharge device to the weak keeper while the stack still conducts, which can
-give a second token. The slew bench shows one token at every slew up to 1.5 ns
-at the largest load in every section of the sweep.
+pull-up to the weak keeper while the stack still conducts, which can give a
+second token. The slew bench counts the tokens at every slew up to 1.5 ns at
+the largest load.
 
 Rows
 ----
 
-Every row holds at the sign-off corners tt (1.80 V, 25 °C) and ss (1.60 V,
-100 °C) under ``signoff``, on the schematics until the layouts exist, and is
-swept by ``make margins`` over the model sections tt, ss, ff and the two skewed
-sections, at −40 and 100 °C and at 1.60 and 1.95 V. Each figure is the worst
-over the three cells.
+Every row holds at the sign-off corners under ``signoff``, on the schematics
+until the layouts exist: tt (1.80 V, 25 °C), ss (1.60 V, 100 °C) and
+nfast_hot, the kit's sf section at 1.95 V and 100 °C (fast n, slow p), where
+the keeper rows bind. Every row is also swept by ``make margins`` over the
+model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and at
+1.60 and 1.95 V. Each figure is the worst over the three cells.
 
 .. list-table::
    :header-rows: 1
@@ -99,21 +127,27 @@ over the three cells.
      - derivation
    * - held_node (held.d_pct)
      - ≤ 15 % of VDD
-     - The ratio rule. With every sensitising code held high for 100 ns and
-       the precharge on, the evaluating node must stay below the threshold of
-       the output inverter's nfet with margin (15 % is 0.24 V at 1.60 V), so
-       that the output stays at VDD.
+     - With every sensitising code held high for 100 ns and the reset loop
+       free, the evaluating node must stay below the threshold of the output
+       inverter's nfet with margin (15 % is 0.24 V at 1.60 V), so that the
+       output stays at VDD. The pull-up cannot conduct while the stack does,
+       so the node sits near VGND, and the row catches a pull-up that
+       fights the stack.
    * - held_output (held.x_pct)
      - ≥ 90 % of VDD
      - The output of the evaluating rail over the 100 ns of hold stays in the
        valid high band of the logic check (10 % of a rail). A second rising
        edge would need a fall below 50 % first, so the row also excludes one.
-   * - held_current (held.current_ratio)
-     - ≤ 1.05
-     - The held-input current, which Liberty reports as the leakage of the held
-       state, over the current of a lone precharge device of the same size
-       fully on. It must flow through the precharge device alone; 5 % covers
-       the leakage of the other devices and the layout's diffusion geometry.
+   * - held_current (held.current_ua)
+     - ≤ 1 uA
+     - The supply current of a cell with a sensitising code held high, which
+       Liberty reports as the leakage of the held state. The ratioed gate
+       drew a precharge device's full current here and the row compared it
+       with a lone device. The conditioned pull-up is off while its stack
+       conducts, so the same hazard, a path from VPWR to VGND through the
+       held stack, is bounded as an absolute current: 1 uA is several times
+       the leakage of a cell at ff, 100 °C and 1.95 V and far below the
+       tens of microamperes of any conducting pfet.
    * - keeper_noise_margin (keeper.margin_pct)
      - ≥ 25 % of VDD
      - The input level at which the output leaves its valid low (10 % of VDD),
@@ -122,7 +156,8 @@ over the three cells.
        input may sit at 10 % of VDD (the driving gate's valid low) and carry
        15 % of VDD of coupled noise, the share that a full-swing neighbour on
        a minimum-spaced li1 or met1 wire of equal length couples while the
-       victim's own driver holds it.
+       victim's own driver holds it. The input ramps over 2 us, slowly
+       enough for the figure of a DC sweep.
    * - keeper_droop (keeper.droop_pct)
      - ≤ 10 % of VDD
      - The fall of a dynamic node in a spacer of any length (the operating
@@ -141,40 +176,79 @@ over the three cells.
        the binding check of the keeper's contention.
    * - pulse_tokens (pulse.wrong)
      - 0 levels
-     - Two six-deep chains (buffer, four XOR gates, AND) carry two equal
-       tokens and two opposite tokens at the least token spacing of 2.0 ns. At
-       every level each token is one pulse on its own rail.
-   * - pulse_spacer (pulse.spacer_pct)
-     - ≤ 10 % of VDD
-     - Between the two equal tokens every output returns to its valid low, so
-       the next gate sees a full spacer.
-   * - pulse_overlap (pulse.overlap_ps)
-     - 0 ps
-     - For opposite tokens the two rails of a level are never high together,
-       which would be an illegal code.
-   * - pulse_node (pulse.d_pct)
-     - ≤ 10 % of VDD
-     - Every evaluation along the chains takes its dynamic node below 10 % of
-       VDD, so no token leaves charge behind for the next.
+     - Six-deep chains of one cell each (buffers, AND gates with true and
+       with false tokens, XOR gates with true and with false tokens, each
+       after a driving buffer) and the skewed chain carry one token. At every
+       level it is one pulse on its own rail.
+   * - pulse_settle (pulse.settle_pct)
+     - ≤ 5 %
+     - From the third level on, the width of the pulse along each one-cell
+       chain stays within 5 % of the sixth level's width: the gate
+       regenerates its pulse.
+   * - pulse_growth (pulse.growth_pct)
+     - −1 to 1 % a level
+     - The change of the width from the third to the sixth level, a level.
+       A gate whose output follows its input would carry the difference of
+       restore and evaluation into every level, so the width of a long path
+       would have no bound.
+   * - pulse_restore (restore.restore_pct)
+     - ≤ 100 % of evaluate
+     - Restore, from the first input fall to the output fall, over evaluation,
+       from the later input rise to the output rise, with each input driven by
+       a buffer and the two falls 50 ps apart in either order. Restore no
+       slower than evaluation keeps a pulse wider than the reset loop from
+       growing.
    * - pulse_least_margin (pulse.least_margin)
      - ≥ 2
      - The narrowest pulse that any gate emits (along the chains, in the
        skewed chain and from single gates under their least evaluating pulse)
        over the widest of the three cells' least evaluating input pulses
        (found among pulses of 10 to 130 ps). A pulse can then shrink by half
-       along a chain before it stops evaluating the next gate.
+       before it stops evaluating the next gate.
    * - pulse_skewed_width (pulse.skewed_last_ps)
      - ≥ 180 ps
      - The last pulse of a six-deep chain whose B inputs arrive 100 ps late,
        from an input pulse of 200 ps. It must be twice the widest least
-       evaluating pulse of the sweep, 90 ps (awp_xor2_dr_2 in the slow n, fast
-       p section at 100 °C and 1.60 V).
-   * - crowbar_share (pulse.crowbar_pct)
+       evaluating pulse of the first gate's sweep, 90 ps (the ratioed
+       awp_xor2_dr_2 in the slow n, fast p section at 100 °C and 1.60 V).
+   * - pulse_skew (skew.skew_ps)
+     - ≥ 100 ps
+     - The largest arrival skew of the B inputs, on a grid of 25 to 350 ps,
+       up to which the six-deep chain keeps its token at every level. It must
+       cover the skew that the pulse bench assumes.
+   * - pulse_spacing (spacing.spacing_ns), at tt only
+     - ≤ 0.35 ns
+     - The least spacing of two tokens along six-deep chains (a buffer, four
+       XOR gates and an AND, with two equal and with two opposite tokens), on
+       a grid of 25 ps from 250 to 650 ps and 100 ps to 1 ns, from which every
+       wider spacing also passes pulse_separate, pulse_spacer, pulse_overlap
+       and pulse_node. A static sky130_fd_sc_hd path of six gates and a
+       register cycles in about 1 ns.
+   * - pulse_spacing_aim (spacing.spacing_ns)
+     - ≤ 0.6 ns
+     - The same figure in every section.
+   * - pulse_separate (spacing.wrong)
+     - 0 levels
+     - At the stated spacing (0.35 ns at tt, 0.6 ns elsewhere) every level
+       carries two pulses, each on its own rail.
+   * - pulse_spacer (spacing.spacer_pct)
+     - ≤ 10 % of VDD
+     - Between the two tokens at the stated spacing every output returns to
+       its valid low, so the next gate sees a full spacer.
+   * - pulse_overlap (spacing.overlap_ps)
+     - 0 ps
+     - For opposite tokens at the stated spacing the two rails of a level are
+       never high together, which would be an illegal code.
+   * - pulse_node (spacing.d_pct)
+     - ≤ 10 % of VDD
+     - Every evaluation at the stated spacing takes its dynamic node below
+       10 % of VDD, so no token leaves charge behind for the next.
+   * - crowbar_share (spacing.crowbar_pct)
      - ≤ 50 %
-     - The charge drawn while a rail's precharge is on and its output still
-       high, for the two token pairs of the chains at the least spacing, as a
-       share of all charge drawn. At 50 % the overlap costs as much as the
-       switching, and a token at most twice its switching energy.
+     - The charge drawn while a rail's reset is low and its output still
+       high, for the token pairs at the stated spacing, as a share of all
+       charge drawn. At 50 % the overlap costs as much as the switching, and
+       a token at most twice its switching energy.
    * - slew_single_token (slew.single_ns)
      - ≥ 1.0 ns
      - The largest input slew (20 % to 80 %) up to which every cell, driving
@@ -184,20 +258,24 @@ over the three cells.
 Margins
 -------
 
-The table below is written by ``make margins``, which runs the same decks
+The tables below are written by ``make margins``, which runs the same decks
 (``benches/*.sp`` with their post scripts) at every point of the sweep, on the
 schematics of the elbow8 names; the elbow16 schematics are the same circuits.
 Sections are named by the currents of a 1 um nfet_01v8 and pfet_01v8 at 1.8 V
 and 25 °C against tt, because the kit's labels of the skewed sections are the
-other way round. The held and keeper rows are also run with mismatch (the
+other way round. A row that names its corners (pulse_spacing) is judged at
+those corners only. The held and keeper rows are also run with mismatch (the
 ``_mm`` sections) at their worst point of the sweep, and must hold at the mean
 moved four sigma towards the limit. ``make margins-check`` fails CI where the
 recorded sweep is older than the schematics, decks or configuration, or
-records a miss that ``signoff/pending`` does not list. It also runs the held and
-keeper benches at tt, whose figures must agree with those of ``signoff`` at tt
-within 0.05 or 1 %, whichever is larger. The noise margin of awp_and2_dr_2
-with A_T noisy, found on the keeper bench's ramp, must agree within 20 mV with
-one found by bisection over operating points.
+records a miss that ``signoff/pending`` does not list. It also runs the held,
+keeper and spacing benches at tt, whose figures must agree with those of
+``signoff`` at tt within 0.05 or 1 %, whichever is larger. Two figures are
+compared with a second method: the noise margin of awp_and2_dr_2 with A_T and
+with B_T noisy, found on the keeper bench's ramp, must agree within 20 mV with
+one found by bisection over operating points, and the least token spacing at
+tt must agree within 35 ps with a bisection of the spacing in a deck written
+separately.
 
 .. margins-begin
 
@@ -334,3 +412,25 @@ one found by bisection over operating points.
      - yes
 
 .. margins-end
+
+.. tokens-begin
+
+.. tokens-end
+
+Choice of the gate
+------------------
+
+The circuit was chosen by measured figures of five candidates on the
+schematics: the ratioed gate that the library had before, with an
+unconditioned precharge device that loses against a held stack; a larger
+stack with a stronger unconditioned precharge; the pull-up conditioned on the
+data as the full dual of every stack; the same with the AND false rail's
+pull-up reduced to A_F in series with B_F; and a pull-up conditioned on input
+A's rails alone. The reduced AND false rail restores from A_F only, so a
+false token that is wider than the reset loop grows by some 20 ps a level
+along an AND chain, and the A-rails form holds only under the return-to-zero
+protocol (design review, R17).
+
+.. comparison-begin
+
+.. comparison-end

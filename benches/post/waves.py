@@ -1,5 +1,6 @@
 """Waveforms that a bench wrote with wrdata, and the edges, widths and windows read from them."""
 
+import math
 import os
 from pathlib import Path
 
@@ -85,9 +86,27 @@ def bench_folder():
     return Path(folder)
 
 
-def bench_vdd():
-    text = os.environ.get("SIGNOFF_VDD")
+def number(name, kind):
+    text = os.environ.get(name)
     try:
-        return float(text)
+        value = float(text)
     except (TypeError, ValueError) as error:
-        raise WaveError(f"SIGNOFF_VDD is '{text}', not a voltage") from error
+        raise WaveError(f"{name} is '{text}', not a {kind}") from error
+    if not math.isfinite(value):
+        raise WaveError(f"{name} is '{text}', not a {kind}")
+    return value
+
+
+def bench_vdd():
+    return number("SIGNOFF_VDD", "voltage")
+
+
+def bench_temp():
+    return number("SIGNOFF_TEMP", "temperature")
+
+
+def bench_process():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise WaveError(f"SIGNOFF_PROCESS is '{process}', not a model section")
+    return process

@@ -45,7 +45,7 @@ def test_keeper_current_falls_with_length_in_every_section(tmp_path):
     (width, length), = keeper_lengths()
     lengths = [round(length - 0.05, 3), length, round(length + 0.05, 3)]
     jobs = [(section, temp, vdd) for section in margins.SECTIONS for temp, vdd in ((100.0, 1.6), (-40.0, 1.95))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         found = dict(zip(jobs, pool.map(lambda job: currents(*job, width, lengths,
                                                              tmp_path / f"{job[0]}_{job[1]:g}"), jobs)))
     for job, (shorter, chosen, longer) in found.items():

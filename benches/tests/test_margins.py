@@ -1,9 +1,15 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from benches import check_margins, margins
 
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff/elbow8.toml"
 HIGH = margins.Point("ss", 100.0, 1.6)
 LOW = margins.Point("ff", -40.0, 1.95)
+TT = margins.Point("tt", 25.0, 1.8)
 
 
 def test_figures_from_meas_and_post_lines():
@@ -124,3 +130,177 @@ def test_ramp_and_bisection_just_inside_20_mv_agree(ramp, bisected):
 def test_ramp_and_bisection_just_past_20_mv_fail(ramp, bisected):
     with pytest.raises(check_margins.CheckError, match="by ramp against bisection"):
         check_margins.ramp_agrees_with_bisection(ramp, bisected)
+
+
+def spec_row(name):
+    _, _, rows = margins.read_config(CONFIG)
+    (row,) = [row for row in rows if row["name"] == name]
+    return row
+
+
+def test_the_corners_of_the_configuration_and_its_include():
+    corners = margins.read_corners(CONFIG)
+    assert corners["tt"] == TT
+    assert corners["ss"] == margins.Point("ss", 100.0, 1.6)
+    assert corners["nfast_hot"] == margins.Point("sf", 100.0, 1.95)
+
+
+def spacing_results(at_tt, elsewhere):
+    return {("spacing", TT): {"spacing_ns": at_tt}, ("spacing", HIGH): {"spacing_ns": elsewhere},
+            ("spacing", LOW): {"spacing_ns": 0.3}}
+
+
+@pytest.mark.parametrize("at_tt, met", [(0.35, True), (0.375, False)])
+def test_a_tt_only_row_is_judged_at_tt_alone(at_tt, met):
+    row = spec_row("pulse_spacing")
+    assert row["corners"] == ["tt"] and row["max"] == 0.35
+    corners = margins.read_corners(CONFIG)
+    assert margins.judged_at(row, TT, corners)
+    assert not margins.judged_at(row, HIGH, corners)
+    ((_, value, point, judged),) = margins.worst([row], spacing_results(at_tt, 0.55), corners)
+    assert (value, point, judged) == (at_tt, TT, met)
+
+
+@pytest.mark.parametrize("elsewhere, met", [(0.6, True), (0.625, False)])
+def test_a_row_without_corners_is_judged_everywhere(elsewhere, met):
+    row = spec_row("pulse_spacing_aim")
+    corners = margins.read_corners(CONFIG)
+    ((_, value, point, judged),) = margins.worst([row], spacing_results(0.35, elsewhere), corners)
+    assert (value, point, judged) == (elsewhere, HIGH, met)
+
+
+def test_a_row_naming_an_unknown_corner_fails():
+    row = dict(spec_row("pulse_spacing"), corners=["nokit"])
+    with pytest.raises(margins.MarginError, match="no corner named nokit"):
+        margins.worst([row], spacing_results(0.35, 0.55), margins.read_corners(CONFIG))
+    with pytest.raises(margins.MarginError, match="no corner named tt"):
+        margins.worst([spec_row("pulse_spacing")], spacing_results(0.35, 0.55))
+
+
+def test_a_tt_only_row_without_a_run_at_tt_fails():
+    results = {("spacing", HIGH): {"spacing_ns": 0.3}}
+    with pytest.raises(margins.MarginError, match="did not run at a point"):
+        margins.worst([spec_row("pulse_spacing")], results, margins.read_corners(CONFIG))
+
+
+@pytest.mark.parametrize("high, low, value, point, met", [
+    (0.5, -0.9, -0.9, LOW, True), (0.95, -0.2, 0.95, HIGH, True),
+    (0.5, -1.01, -1.01, LOW, False), (1.01, -0.2, 1.01, HIGH, False), (1.01, -1.02, -1.02, LOW, False)])
+def test_the_worst_of_a_two_sided_row_in_either_order(high, low, value, point, met):
+    row = spec_row("pulse_growth")
+    assert (row["min"], row["max"]) == (-1, 1)
+    first = {("pulse", HIGH): {"growth_pct": high}, ("pulse", LOW): {"growth_pct": low}}
+    second = {("pulse", LOW): {"growth_pct": low}, ("pulse", HIGH): {"growth_pct": high}}
+    for results in (first, second):
+        ((_, found, where, judged),) = margins.worst([row], results)
+        assert (found, where, judged) == (value, point, met)
+
+
+def test_the_bounds_of_a_two_sided_row():
+    row = spec_row("pulse_growth")
+    assert margins.bound_text(row) == "≥ -1 and ≤ 1"
+    assert margins.bound_csv(row) == "min -1 max 1"
+    assert margins.bound_csv(spec_row("pulse_skew")) == "min 100"
+
+
+def test_section_figures_give_every_point_in_sweep_order():
+    rows = [spec_row("pulse_growth"), spec_row("pulse_skew")]
+    tt_high = margins.Point("tt", 100.0, 1.6)
+    results = {("pulse", tt_high): {"growth_pct": -1.01}, ("pulse", TT): {"growth_pct": 0.2},
+               ("skew", TT): {"skew_ps": 100.0}, ("skew", tt_high): {"skew_ps": 90.0}}
+    table = margins.section_figures(rows, results, margins.TOKEN_ROWS)
+    assert [(row["name"], value, point, met) for row, value, point, met in table] == [
+        ("pulse_growth", 0.2, TT, True), ("pulse_growth", -1.01, tt_high, False),
+        ("pulse_skew", 100.0, TT, True), ("pulse_skew", 90.0, tt_high, False)]
+    text = margins.token_table(table, {"tt": "typical n, typical p"}, "make margins")
+    assert text.count("(unmet)") == 2
+    assert text.index("25 °C") < text.index("100 °C")
+
+
+def test_a_section_figure_missing_at_a_point_fails():
+    results = {("pulse", TT): {"growth_pct": 0.2}, ("pulse", HIGH): {"settle_pct": 1.0}}
+    with pytest.raises(margins.MarginError, match="printed no growth_pct"):
+        margins.section_figures([spec_row("pulse_growth")], results, margins.TOKEN_ROWS)
+
+
+def test_an_unlisted_section_miss_is_found(tmp_path):
+    sweep_file(tmp_path / "m.csv", ["pulse_growth,section,min -1 max 1,-1.2,ss 100 C 1.60 V,no",
+                                    "pulse_growth,section,min -1 max 1,0.2,tt 25 C 1.80 V,yes"])
+    _, rows = check_margins.read_csv(tmp_path / "m.csv")
+    assert len(check_margins.unlisted_misses(rows, set())) == 1
+    assert check_margins.unlisted_misses(rows, {"margins:pulse_growth"}) == []
+
+
+@pytest.mark.parametrize("noisy, ramp, bisected", [("A_T", 0.4929, 0.473), ("B_T", 0.473, 0.4929)])
+def test_the_lower_input_is_judged_by_the_same_tolerance(noisy, ramp, bisected):
+    check_margins.ramp_agrees_with_bisection(ramp, bisected, noisy)
+    with pytest.raises(check_margins.CheckError, match=f"{noisy} noisy"):
+        check_margins.ramp_agrees_with_bisection(ramp + 0.0002 * (1 if ramp > bisected else -1), bisected, noisy)
+
+
+def test_each_bisection_sets_the_pins_of_the_ramp_it_is_compared_with():
+    lines = (ROOT / "benches/keeper.sp").read_text().splitlines()
+    for noisy, measure in check_margins.RAMP_MEASURES.items():
+        (meas,) = [line.split() for line in lines if line.startswith(f".meas tran {measure} ")]
+        assert meas[3:6] == ["find", "v(n)", "when"]
+        output = re.fullmatch(r"v\((\w+)\)='0.1\*vdd'", meas[6]).group(1)
+        (instance,) = [line.split() for line in lines if line.startswith("xna") and line.split()[5] == output]
+        assert instance[1:5] == check_margins.NOISY_PINS[noisy].split(), noisy
+        assert instance[-1] == "TEMPLATE__awp_and2_dr_2"
+        assert any(line.startswith(f"vr{instance[0][1:]} {instance[0]}.r_t 0 ") for line in lines)
+        deck = check_margins.BISECTION.format(header="", netlist="and2.cdl", cell="and2",
+                                              pins=check_margins.NOISY_PINS[noisy])
+        assert f"x1 {check_margins.NOISY_PINS[noisy]} xt xf vpwr vgnd vpb vnb and2" in deck
+        # from scratch the latch of keeper and output settles discharged with B_T at 0.25 V
+        assert ".nodeset v(x1.d_t)={vdd} v(xt)=0" in deck
+
+
+@pytest.mark.parametrize("bench_ps, bisected_ps", [(350.0, 315.5), (315.5, 350.0), (350.0, 384.5), (384.5, 350.0)])
+def test_spacings_just_inside_35_ps_agree(bench_ps, bisected_ps):
+    check_margins.spacing_agrees(bench_ps, bisected_ps)
+
+
+@pytest.mark.parametrize("bench_ps, bisected_ps", [(350.0, 314.5), (314.5, 350.0), (350.0, 385.5), (385.5, 350.0)])
+def test_spacings_just_past_35_ps_fail(bench_ps, bisected_ps):
+    with pytest.raises(check_margins.CheckError, match="least token spacing"):
+        check_margins.spacing_agrees(bench_ps, bisected_ps)
+
+
+def bisection_output(upper="1", lower="0", spacing="342.578"):
+    lines = ["rise2               =  1.07e-09", "probe 1000 ps apart 1", "rise2               =  1.09e-09",
+             f"upper_apart = {upper}", f"lower_apart = {lower}", f"spacing_ps = {spacing}"]
+    return "\n".join(line for line in lines if not line.endswith("= None")) + "\n"
+
+
+def test_the_bisected_spacing_is_read():
+    assert check_margins.read_spacing(bisection_output()) == pytest.approx(342.578)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"spacing": "None"}, "printed no spacing_ps"), ({"upper": "None"}, "printed no upper_apart"),
+    ({"spacing": "failed"}, "cannot read"), ({"upper": "0"}, "no upper end"), ({"lower": "1"}, "no lower end")])
+def test_a_missing_garbled_or_unbracketed_bisection_fails(changes, message):
+    with pytest.raises((check_margins.CheckError, margins.MarginError), match=message):
+        check_margins.read_spacing(bisection_output(**changes))
+
+
+def test_the_second_deck_builds_the_chain_of_the_spacing_bench():
+    lines = check_margins.spacing_chain("elbow8").splitlines()
+    instances = [line.split() for line in lines if line.startswith("x")]
+    assert [words[-1] for words in instances] == ["elbow8__awp_buf_dr_8"] + ["elbow8__awp_xor2_dr_2"] * 4 + [
+        "elbow8__awp_and2_dr_2"] * 2
+    for level, words in enumerate(instances, 1):
+        rails = [f"t{level - 1}", f"f{level - 1}"]
+        assert words[1:3] == rails and words[-7:-5] == [f"t{level}", f"f{level}"]
+        assert f"ct{level} t{level} 0 5f" in lines and f"cf{level} f{level} 0 5f" in lines
+        if level > 1:
+            # an XOR passes A with B false, an AND with B true
+            b_true, b_false = words[3:5]
+            assert (b_true, b_false) == (("0", f"b{level}") if level < 6 else (f"b{level}", "0"))
+            assert f"bor{level} b{level} 0 v=max(v({rails[0]}), v({rails[1]}))" in lines
+    # the seventh level only loads the sixth, which is the one judged
+    assert "v(t6)" in check_margins.SPACING and "v(t7)" not in check_margins.SPACING
+    deck = check_margins.spacing_deck(TT, ["cells/awp_buf_dr_8.cdl"], "elbow8")
+    assert "pulse(0 {vdd} 0.5n 10p 10p 190p 10n)" in deck
+    assert "let low = 150\nlet high = 1000\n" in deck and "while step < 8 + 2" in deck
+    assert "between lt 0.18" in deck

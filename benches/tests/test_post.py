@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 
 from benches import margins
-from benches.post import pulse, slew, waves
+from benches.post import pulse, skew, slew, spacing, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
+TT = margins.Point("tt", 25.0, VDD)
 
 
 def square(time, pieces):
@@ -16,6 +17,17 @@ def square(time, pieces):
     for start, end in pieces:
         values[(time >= start) & (time <= end)] = VDD
     return values
+
+
+def spec_row(name):
+    _, _, rows = margins.read_config(ROOT / "signoff/elbow8.toml")
+    (row,) = [row for row in rows if row["name"] == name]
+    return row
+
+
+def judged(name, bench, figures):
+    ((_, value, _, met),) = margins.worst([spec_row(name)], {(bench, TT): figures})
+    return value, met
 
 
 def test_one_token_at_every_slew_up_to_the_largest():
@@ -77,103 +89,536 @@ def test_no_evaluating_pulse_fails():
         pulse.least_pulses(least_data({"buf": 20, "and2": 1000, "xor2": 30}), VDD)
 
 
+# spacing bench
+
 def chains(merge_level=None, overlap_level=None):
-    """Chain waveforms: equal tokens at 1 ns and 3 ns, opposite tokens at the same times."""
+    """Spacing waveforms: equal tokens at 1 ns and 3 ns on chain e, a true then a false token at the
+    same times on chain o, and the dynamic nodes fully low under every evaluation."""
     time = np.linspace(0, 6e-9, 6001)
-    e = {"time": time, "v(e_t0)": square(time, [(1e-9, 1.2e-9), (3e-9, 3.2e-9)]), "v(e_f0)": np.zeros(len(time))}
-    o = {"time": time}
-    dyn_e, dyn_o = {"time": time}, {"time": time}
-    for level in range(1, pulse.LEVELS + 1):
+    e, o, nodes = {"time": time}, {"time": time}, {"time": time}
+    for level in range(1, spacing.LEVELS + 1):
         late = level * 0.1e-9
-        pieces = [(1e-9 + late, 1.5e-9 + late), (3e-9 + late, 3.5e-9 + late)]
-        if level == merge_level:
-            pieces = [(1e-9 + late, 3.5e-9 + late)]
-        e[f"v(e_t{level})"] = square(time, pieces)
+        first, second = (1e-9 + late, 1.5e-9 + late), (3e-9 + late, 3.5e-9 + late)
+        e[f"v(e_t{level})"] = square(time, [(first[0], second[1])] if level == merge_level else [first, second])
         e[f"v(e_f{level})"] = np.zeros(len(time))
-        o[f"v(o_t{level})"] = square(time, [pieces[0]])
-        o[f"v(o_f{level})"] = square(time, [(3e-9 + late, 3.5e-9 + late)])
-        if level == overlap_level:
-            o[f"v(o_f{level})"] = square(time, [(1.4e-9 + late, 3.5e-9 + late)])
-        low = VDD - square(time, [(1e-9 + late, 1.4e-9 + late), (3e-9 + late, 3.4e-9 + late)])
-        dyn_e[f"v(xe{level}.x1.d_t)"] = low
-        dyn_o[f"v(xo{level}.x1.d_t)"] = low
-        dyn_o[f"v(xo{level}.x1.d_f)"] = low
-    return e, o, dyn_e, dyn_o
+        o[f"v(o_t{level})"] = square(time, [first])
+        o[f"v(o_f{level})"] = square(time, [(1.4e-9 + late, second[1])] if level == overlap_level else [second])
+        evaluations = [(first[0], first[0] + 0.4e-9), (second[0], second[0] + 0.4e-9)]
+        nodes[f"v(xe{level}.x1.d_t)"] = VDD - square(time, evaluations)
+        nodes[f"v(xo{level}.x1.d_t)"] = VDD - square(time, evaluations[:1])
+        nodes[f"v(xo{level}.x1.d_f)"] = VDD - square(time, evaluations[1:])
+    return e, o, nodes
 
 
-def test_separate_tokens_pass():
-    figures, widths = pulse.chain_figures(*chains(), VDD)
-    assert figures["wrong"] == 0 and figures["spacer_pct"] == 0 and figures["overlap_ps"] == 0
-    assert widths[1] == pytest.approx(500, abs=2)
-
-
-def test_merged_tokens_fail_the_spacer():
-    figures, _ = pulse.chain_figures(*chains(merge_level=4), VDD)
-    assert figures["wrong"] == 1
-    assert figures["spacer_pct"] == 100
-
-
-def test_overlapping_rails_are_timed():
-    figures, _ = pulse.chain_figures(*chains(overlap_level=2), VDD)
-    assert figures["overlap_ps"] == pytest.approx(100, abs=2)
-
-
-def with_spacers(levels):
-    """The chains of `chains()`, with the true rail of each level in `levels` resting at that many volts
-    between its two pulses."""
-    e, o, dyn_e, dyn_o = chains()
+def with_spacers(levels, opposite=None):
+    """The chains of `chains()`, with chain e's true rail at each level in `levels` resting at that
+    many volts between its two pulses, and chain o's true rail likewise for `opposite`."""
+    e, o, nodes = chains()
     time = e["time"]
     for level, volts in levels.items():
         rail = e[f"v(e_t{level})"]
         (_, end), (start, _) = waves.pulses(time, rail, VDD / 2)
         rail[(time > end) & (time < start)] = volts
-    return e, o, dyn_e, dyn_o
+    for level, volts in (opposite or {}).items():
+        rail = o[f"v(o_t{level})"]
+        ((_, end),) = waves.pulses(time, rail, VDD / 2)
+        ((start, _),) = waves.pulses(time, o[f"v(o_f{level})"], VDD / 2)
+        rail[(time > end) & (time < start)] = volts
+    return e, o, nodes
+
+
+def test_separate_tokens_pass():
+    figures = spacing.judge(*chains(), VDD)
+    assert figures == {"wrong": 0, "spacer_pct": 0.0, "overlap_ps": 0.0, "d_pct": 0.0}
+    assert spacing.separated(figures)
+
+
+def test_merged_tokens_fail_the_spacer():
+    figures = spacing.judge(*chains(merge_level=4), VDD)
+    assert figures["wrong"] == 1
+    assert figures["spacer_pct"] == 100
+    assert not spacing.separated(figures)
+
+
+def test_overlapping_rails_are_timed():
+    figures = spacing.judge(*chains(overlap_level=2), VDD)
+    assert figures["overlap_ps"] == pytest.approx(100, abs=2)
+    assert figures["spacer_pct"] == 100
+    assert not spacing.separated(figures)
 
 
 def test_a_partly_discharged_spacer_is_its_share_of_vdd():
     # 0.3 V of 1.8 V is 16.667 %
-    figures, _ = pulse.chain_figures(*with_spacers({3: 0.3}), VDD)
+    figures = spacing.judge(*with_spacers({3: 0.3}), VDD)
     assert round(figures["spacer_pct"], 3) == 16.667
     assert figures["wrong"] == 0
 
 
-def test_the_highest_spacer_is_kept_in_either_order():
+def test_the_spacer_of_opposite_tokens_is_the_higher_rail():
+    figures = spacing.judge(*with_spacers({}, {2: 0.3}), VDD)
+    assert round(figures["spacer_pct"], 3) == 16.667
+
+
+@pytest.mark.parametrize("levels, opposite", [({2: 0.3, 5: 0.09}, None), ({2: 0.09, 5: 0.3}, None),
+                                              ({2: 0.3}, {5: 0.09}), ({2: 0.09}, {5: 0.3})])
+def test_the_highest_spacer_is_kept_in_either_order(levels, opposite):
     # 0.09 V of 1.8 V is 5 %
-    for levels in ({2: 0.3, 5: 0.09}, {2: 0.09, 5: 0.3}):
-        figures, _ = pulse.chain_figures(*with_spacers(levels), VDD)
-        assert round(figures["spacer_pct"], 3) == 16.667
-
-
-def spacer_row():
-    _, _, rows = margins.read_config(ROOT / "signoff/elbow8.toml")
-    (row,) = [row for row in rows if row["name"] == "pulse_spacer"]
-    return row
+    figures = spacing.judge(*with_spacers(levels, opposite), VDD)
+    assert round(figures["spacer_pct"], 3) == 16.667
 
 
 @pytest.mark.parametrize("volts, share, met", [(0.1798, 9.989, True), (0.1802, 10.011, False)])
 def test_a_spacer_just_inside_and_just_past_the_limit(volts, share, met):
-    row = spacer_row()
-    assert row["max"] == 10
-    figures, _ = pulse.chain_figures(*with_spacers({pulse.LEVELS: volts}), VDD)
+    assert spec_row("pulse_spacer")["max"] == 10
+    figures = spacing.judge(*with_spacers({spacing.LEVELS: volts}), VDD)
     assert round(figures["spacer_pct"], 3) == share
-    ((_, _, _, judged),) = margins.worst([row], {("pulse", margins.Point("tt", 25.0, VDD)): figures})
-    assert judged == met
+    assert judged("pulse_spacer", "spacing", figures)[1] == met
+    assert spacing.separated(figures) == met
 
+
+def with_nodes(levels):
+    """The chains of `chains()`, with chain e's dynamic node at each level in `levels` falling only to
+    that many volts under its second evaluation."""
+    e, o, nodes = chains()
+    time = e["time"]
+    for level, volts in levels.items():
+        node = nodes[f"v(xe{level}.x1.d_t)"]
+        node[(time > 2.5e-9) & (node < VDD / 2)] = volts
+    return e, o, nodes
+
+
+@pytest.mark.parametrize("volts, share, met", [(0.1798, 9.989, True), (0.1802, 10.011, False)])
+def test_a_node_just_inside_and_just_past_the_limit(volts, share, met):
+    assert spec_row("pulse_node")["max"] == 10
+    figures = spacing.judge(*with_nodes({3: volts}), VDD)
+    assert round(figures["d_pct"], 3) == share
+    assert judged("pulse_node", "spacing", figures)[1] == met
+    assert spacing.separated(figures) == met
+
+
+@pytest.mark.parametrize("levels", [{2: 0.3, 5: 0.09}, {2: 0.09, 5: 0.3}])
+def test_the_highest_node_is_kept_in_either_order(levels):
+    figures = spacing.judge(*with_nodes(levels), VDD)
+    assert round(figures["d_pct"], 3) == 16.667
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.09), (0.09, 0.3)])
+def test_the_weaker_of_two_evaluations_is_the_node_figure(first, second):
+    time = np.linspace(0, 4e-9, 4001)
+    node = np.full(len(time), VDD)
+    node[(time > 1.0e-9) & (time < 1.2e-9)] = first
+    node[(time > 2.0e-9) & (time < 2.2e-9)] = second
+    pulses = [(1.1e-9, 1.5e-9), (2.1e-9, 2.5e-9)]
+    assert spacing.node_low(time, node, pulses) == pytest.approx(0.3)
+
+
+def test_the_lowest_level_takes_the_interpolated_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([1.0, 1.0, 0.0, 1.0])
+    assert spacing.lowest(time, values, 1.25, 1.75) == pytest.approx(0.25)
+    assert spacing.lowest(time, values, 0.5, 2.5) == pytest.approx(0.0)
+
+
+def at_limits(**changes):
+    return {"wrong": 0, "spacer_pct": 10.0, "overlap_ps": 0.0, "d_pct": 10.0, **changes}
+
+
+@pytest.mark.parametrize("figures, apart", [
+    (at_limits(), True), (at_limits(spacer_pct=10.001), False), (at_limits(d_pct=10.001), False),
+    (at_limits(overlap_ps=0.001), False), (at_limits(wrong=1), False)])
+def test_separation_at_and_just_past_each_limit(figures, apart):
+    assert spacing.separated(figures) == apart
+
+
+def grid(failing):
+    return {spacing_ps: spacing_ps not in failing for spacing_ps in spacing.GRID_PS}
+
+
+def test_the_least_spacing_is_where_the_passing_range_begins():
+    assert spacing.least_spacing(grid(set())) == pytest.approx(0.25)
+    assert spacing.least_spacing(grid({250, 275, 300, 325})) == pytest.approx(0.35)
+
+
+def test_a_failing_spacing_above_a_passing_range_moves_the_least_spacing_up():
+    assert spacing.least_spacing(grid({250, 275, 300, 325, 500})) == pytest.approx(0.525)
+    assert spacing.least_spacing(grid({250, 900})) == pytest.approx(1.0)
+
+
+def test_every_spacing_failing_fails():
+    with pytest.raises(waves.WaveError, match="do not stay apart"):
+        spacing.least_spacing(grid(set(spacing.GRID_PS)))
+    with pytest.raises(waves.WaveError, match="do not stay apart"):
+        spacing.least_spacing(grid({spacing.GRID_PS[-1]}))
+
+
+def test_a_spacing_without_a_result_fails():
+    passed = grid(set())
+    del passed[700]
+    with pytest.raises(waves.WaveError, match="700"):
+        spacing.least_spacing(passed)
+
+
+@pytest.mark.parametrize("process, temp, vdd, stated", [
+    ("tt", 25.0, 1.80, 350), ("tt", 25.0, 1.60, 600), ("tt", 25.0, 1.95, 600), ("tt", 100.0, 1.80, 600),
+    ("tt", -40.0, 1.80, 600), ("ss", 25.0, 1.80, 600), ("ff", 25.0, 1.80, 600), ("sf", 25.0, 1.80, 600)])
+def test_the_stated_spacing_is_the_typical_one_only_at_tt_25_c_and_1_8_v(process, temp, vdd, stated):
+    assert spacing.stated_spacing(process, temp, vdd) == stated
+
+
+def test_both_stated_spacings_are_on_the_grid():
+    assert spacing.STATED_TYPICAL_PS in spacing.GRID_PS and spacing.STATED_PS in spacing.GRID_PS
+
+
+def test_crowbar_charge_is_the_share_drawn_while_reset_and_output_overlap():
+    # 1 mA over 1 ns is 1000 fC a gate; reset low from 0.3 ns to 0.5 ns overlaps the output for 0.1 ns
+    time = np.linspace(0, 1e-9, 1001)
+    chain = {"time": time}
+    for level in range(1, spacing.LEVELS + 1):
+        chain[f"i(v.xe{level}.vp)"] = np.full(len(time), -1e-3)
+        chain[f"v(xe{level}.x1.r_t)"] = VDD - square(time, [(0.3e-9, 0.5e-9)])
+        chain[f"v(e_t{level})"] = square(time, [(0.2e-9, 0.4e-9)])
+    overlap, total = spacing.crowbar(chain, VDD, "e", ("t",))
+    assert total == pytest.approx(6000, rel=1e-6)
+    assert overlap == pytest.approx(600, abs=10)
+
+
+def write(path, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def spacing_folder(folder, least_ps):
+    """Spacing bench files in which chain e merges its tokens at the last level below `least_ps`."""
+    time = np.linspace(0, 4e-9, 2001)
+    for spacing_ps in spacing.GRID_PS:
+        e, o, nodes, resets = {"time": time}, {"time": time}, {"time": time}, {"time": time}
+        for level in range(1, spacing.LEVELS + 1):
+            start = 0.5e-9 + level * 0.05e-9
+            first, second = (start, start + 0.15e-9), (start + spacing_ps * 1e-12, start + spacing_ps * 1e-12 + 0.15e-9)
+            merged = spacing_ps < least_ps and level == spacing.LEVELS
+            e[f"v(e_t{level})"] = square(time, [(first[0], second[1])] if merged else [first, second])
+            e[f"v(e_f{level})"] = np.zeros(len(time))
+            o[f"v(o_t{level})"] = square(time, [first])
+            o[f"v(o_f{level})"] = square(time, [second])
+            nodes[f"v(xe{level}.x1.d_t)"] = VDD - square(time, [first, second])
+            nodes[f"v(xo{level}.x1.d_t)"] = VDD - square(time, [first])
+            nodes[f"v(xo{level}.x1.d_f)"] = VDD - square(time, [second])
+            # each reset falls 20 ps before its output, and a gate draws 1 mA while an output is high
+            for chain, outputs in (("e", {"t": [first, second]}), ("o", {"t": [first], "f": [second]})):
+                for rail, pulses in outputs.items():
+                    windows = [(end - 20e-12, end + 100e-12) for _, end in pulses]
+                    resets[f"v(x{chain}{level}.x1.r_{rail})"] = VDD - square(time, windows)
+                resets[f"i(v.x{chain}{level}.vp)"] = -1e-3 * square(time, [first, second]) / VDD
+        for kind, data in (("e", e), ("o", o), ("d", nodes), ("r", resets)):
+            write(folder / f"spacing_{kind}_{spacing_ps}.dat", data)
+
+
+def run_post(module, folder, monkeypatch, capsys, process="tt", temp="25", vdd="1.8"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert module.main() == 0
+    return margins.parse_figures(capsys.readouterr().out)
+
+
+def test_the_spacing_script_reads_its_grid_at_tt(tmp_path, monkeypatch, capsys):
+    spacing_folder(tmp_path, 375)
+    figures = run_post(spacing, tmp_path, monkeypatch, capsys)
+    assert figures["spacing_ns"] == pytest.approx(0.375)
+    assert figures["stated_ns"] == pytest.approx(0.35)
+    # at the stated 350 ps the last level merges its tokens
+    assert figures["wrong"] == 1 and figures["spacer_pct"] == 100
+
+
+def test_the_spacing_script_judges_other_points_at_600_ps(tmp_path, monkeypatch, capsys):
+    spacing_folder(tmp_path, 375)
+    figures = run_post(spacing, tmp_path, monkeypatch, capsys, process="ss", temp="100", vdd="1.8")
+    assert figures["stated_ns"] == pytest.approx(0.6)
+    assert figures["wrong"] == 0 and figures["spacer_pct"] == 0
+    # a step counts only when the overlap holds at both of its ends, so a 2 ps step loses one of ten
+    assert figures["crowbar_pct"] == pytest.approx(18 / 150 * 100, abs=0.5)
+
+
+def test_a_missing_grid_file_fails(tmp_path, monkeypatch):
+    spacing_folder(tmp_path, 375)
+    (tmp_path / "spacing_o_700.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waves.WaveError, match="spacing_o_700.dat"):
+        spacing.main()
+
+
+@pytest.mark.parametrize("name, text", [("SIGNOFF_PROCESS", "nokit"), ("SIGNOFF_PROCESS", ""),
+                                        ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_TEMP", "")])
+def test_the_spacing_script_refuses_a_garbled_point(tmp_path, monkeypatch, name, text):
+    spacing_folder(tmp_path, 375)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv(name, text)
+    with pytest.raises(waves.WaveError, match=name):
+        spacing.main()
+
+
+# skew bench
+
+def skewed_chain(lost_level=None, false_level=None, split_level=None):
+    time = np.linspace(0, 4e-9, 4001)
+    chain = {"time": time}
+    for level in range(1, skew.LEVELS + 1):
+        start = 0.5e-9 + level * 0.1e-9
+        width = 0.2e-9 - level * 0.01e-9
+        pieces = [(start, start + width)]
+        if level == split_level:
+            pieces = [(start, start + 0.05e-9), (start + 0.1e-9, start + width)]
+        chain[f"v(s_t{level})"] = np.zeros(len(time)) if level == lost_level else square(time, pieces)
+        chain[f"v(s_f{level})"] = square(time, pieces) if level == false_level else np.zeros(len(time))
+    return chain
+
+
+def test_a_kept_token_gives_the_last_width():
+    assert skew.kept(skewed_chain(), VDD) == pytest.approx(140, abs=2)
+
+
+@pytest.mark.parametrize("fault", [{"lost_level": 3}, {"false_level": 6}, {"split_level": 2}])
+def test_a_lost_misplaced_or_split_token_is_not_kept(fault):
+    assert skew.kept(skewed_chain(**fault), VDD) is None
+
+
+def skews(failing, descending=False):
+    order = sorted(skew.GRID_PS, reverse=descending)
+    return {skew_ps: (None if skew_ps in failing else 150.0) for skew_ps in order}
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_a_failing_skew_in_the_middle_ends_the_range(descending):
+    assert skew.largest_skew(skews(set(), descending)) == 350
+    assert skew.largest_skew(skews({110}, descending)) == 100
+    assert skew.largest_skew(skews({110, 300}, descending)) == 100
+    assert skew.largest_skew(skews({25}, descending)) == 0
+
+
+@pytest.mark.parametrize("failing, met", [({110}, True), ({100}, False)])
+def test_the_skew_row_just_inside_and_just_past(failing, met):
+    assert spec_row("pulse_skew")["min"] == 100
+    figures = {"skew_ps": skew.largest_skew(skews(failing))}
+    assert judged("pulse_skew", "skew", figures)[1] == met
+
+
+def test_a_skew_without_a_result_fails():
+    widths = skews(set())
+    del widths[90]
+    with pytest.raises(waves.WaveError, match="90"):
+        skew.largest_skew(widths)
+
+
+def test_a_missing_skew_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waves.WaveError, match="skew_25.dat"):
+        skew.main()
+
+
+# pulse bench
+
+def pulse_chain(prefix, rail, widths_ps):
+    """One token along a chain, `widths_ps[level]` wide at each level; a width of None loses it."""
+    time = np.linspace(0, 4e-9, 8001)
+    other = "f" if rail == "t" else "t"
+    chain = {"time": time}
+    for level in range(0, pulse.LEVELS + 1):
+        start = 0.5e-9 + level * 0.05e-9
+        width = widths_ps.get(level, 200)
+        chain[f"v({prefix}_{rail}{level})"] = np.zeros(len(time)) if width is None else square(time, [(start, start + width * 1e-12)])
+        chain[f"v({prefix}_{other}{level})"] = np.zeros(len(time))
+    return chain
+
+
+def test_the_widths_along_a_chain():
+    widths = pulse.chain_widths(pulse_chain("u", "f", {1: 250, 6: 180}), "u", "f", VDD)
+    assert sorted(widths) == list(range(1, pulse.LEVELS + 1))
+    assert widths[1] == pytest.approx(250, abs=1) and widths[6] == pytest.approx(180, abs=1)
+
+
+def test_a_lost_or_misplaced_token_leaves_its_level_out():
+    widths = pulse.chain_widths(pulse_chain("g", "t", {4: None}), "g", "t", VDD)
+    assert sorted(widths) == [1, 2, 3, 5, 6]
+    chain = pulse_chain("k", "t", {})
+    chain["v(k_f2)"] = chain["v(k_t2)"].copy()
+    assert 2 not in pulse.chain_widths(chain, "k", "t", VDD)
+
+
+def widths_of(third, fourth, last):
+    return {1: 150.0, 2: 120.0, 3: third, 4: fourth, 5: (fourth + last) / 2, 6: last}
+
+
+@pytest.mark.parametrize("widths, settle, met", [
+    (widths_of(100.0, 104.99, 100.0), 4.99, True), (widths_of(100.0, 105.01, 100.0), 5.01, False),
+    (widths_of(100.0, 95.01, 100.0), 4.99, True), (widths_of(100.0, 94.99, 100.0), 5.01, False)])
+def test_settling_just_inside_and_just_past_5_percent(widths, settle, met):
+    assert spec_row("pulse_settle")["max"] == 5
+    found, growth = pulse.regeneration(widths)
+    assert round(found, 3) == settle and growth == 0
+    assert judged("pulse_settle", "pulse", {"settle_pct": found})[1] == met
+
+
+@pytest.mark.parametrize("last, growth, met", [(102.97, 0.99, True), (103.03, 1.01, False),
+                                               (97.03, -0.99, True), (96.97, -1.01, False)])
+def test_growth_just_inside_and_just_past_1_percent_a_level(last, growth, met):
+    row = spec_row("pulse_growth")
+    assert (row["min"], row["max"]) == (-1, 1)
+    _, found = pulse.regeneration(widths_of(100.0, 100.0, last))
+    assert round(found, 3) == growth
+    assert judged("pulse_growth", "pulse", {"growth_pct": found}) == (pytest.approx(found), met)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_chain_in_either_order(reverse):
+    # settles 3 % and grows 1 %, settles 2.913 % and shrinks 0.971 % a level
+    growing, shrinking = widths_of(100.0, 100.0, 103.0), widths_of(103.0, 103.0, 100.0)
+    settle, growth = pulse.worst_regeneration([shrinking, growing][::-1 if reverse else 1])
+    assert round(settle, 3) == 3.0 and round(growth, 3) == 1.0
+    shrinking = widths_of(104.0, 104.0, 100.0)
+    settle, growth = pulse.worst_regeneration([shrinking, growing][::-1 if reverse else 1])
+    assert round(settle, 3) == 4.0 and round(growth, 3) == -1.282
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_chain_that_lost_a_level_fails_both_rows(reverse):
+    broken = widths_of(100.0, 100.0, 100.0)
+    del broken[2]
+    chains = [widths_of(100.0, 100.0, 100.5), broken][::-1 if reverse else 1]
+    assert pulse.worst_regeneration(chains) == (100.0, 100.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
+def test_the_highest_node_low_in_either_order(first, second):
+    time = np.linspace(0, 1, 11)
+    nodes = {"time": time, "v(xg1.x1.d_t)": np.where(time > 0.5, first, VDD),
+             "v(xh1.x1.d_t)": np.where(time > 0.5, second, VDD)}
+    assert pulse.node_lows(nodes, VDD) == pytest.approx(0.2 / VDD * 100)
+
+
+def pulse_folder(folder, widths_of_chain):
+    time = np.linspace(0, 4e-9, 8001)
+    for prefix, rail in pulse.CHAINS.items():
+        write(folder / f"pulse_{prefix}.dat", pulse_chain(prefix, rail, widths_of_chain.get(prefix, {})))
+    skewed = pulse_chain("s", "t", {})
+    write(folder / "pulse_s.dat", {name: values for name, values in skewed.items() if not name.endswith("0)")})
+    nodes = {"time": time}
+    for prefix, rail in pulse.CHAINS.items():
+        for level in range(1, pulse.LEVELS + 1):
+            nodes[f"v(x{prefix}{level}.x1.d_{rail})"] = np.where(time > 1e-9, 0.01, VDD)
+    write(folder / "pulse_d.dat", nodes)
+    write(folder / "pulse_m.dat", least_data({"buf": 20, "and2": 30, "xor2": 30}))
+
+
+def test_the_pulse_script_reports_a_shrinking_chain_beside_a_growing_one(tmp_path, monkeypatch, capsys):
+    # h grows 0.5 % a level, w shrinks 1.5 % a level
+    pulse_folder(tmp_path, {"h": {3: 200, 4: 201, 5: 202, 6: 203}, "w": {3: 200, 4: 197, 5: 194, 6: 191}})
+    figures = run_post(pulse, tmp_path, monkeypatch, capsys)
+    assert figures["wrong"] == 0
+    assert figures["growth_pct"] == pytest.approx(-1.5, abs=0.02)
+    assert not judged("pulse_growth", "pulse", figures)[1]
+    assert figures["least_margin"] == pytest.approx(191 / 30, rel=0.01)
+
+
+def test_the_pulse_script_fails_without_its_node_file(tmp_path, monkeypatch):
+    pulse_folder(tmp_path, {})
+    (tmp_path / "pulse_d.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waves.WaveError, match="pulse_d.dat"):
+        pulse.main()
+
+
+# the decks against what their post scripts read
 
 def deck_lines(name):
     return (ROOT / "benches" / name).read_text().splitlines()
 
 
+def written(lines, file_pattern):
+    """Vectors of the wrdata lines whose file matches `file_pattern`."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["wrdata"] and re.fullmatch(file_pattern, words[1]):
+            found += words[2:]
+    return found
+
+
+def levels_of(lines, chain):
+    """{level: subcircuit} of a chain's instances; the level after the last measured one is its load."""
+    found = {}
+    for line in lines:
+        match = re.match(rf"^x{chain}(\d+) .* (\w+)$", line)
+        if match:
+            found[int(match.group(1))] = match.group(2)
+    return found
+
+
+def cell_of(subcircuit):
+    """andlevel and andskewed are both an AND level"""
+    return re.sub(r"(level|skewed)$", "", subcircuit)
+
+
+def assert_loaded_levels(lines, chain, first, last):
+    levels = levels_of(lines, chain)
+    assert sorted(levels) == list(range(first, last + 2)), chain
+    assert cell_of(levels[last + 1]) == cell_of(levels[last]), chain
+
+
+def foreach_grid(lines):
+    (grid,) = [tuple(int(word) for word in line.split()[2:]) for line in lines if line.strip().startswith("foreach ")]
+    return grid
+
+
 def test_the_pulse_script_reads_every_level_of_the_deck():
     lines = deck_lines("pulse.sp")
-    for chain in "eos":
-        levels = sorted(int(found) for line in lines for found in re.findall(rf"^x{chain}(\d+) ", line))
-        assert levels == list(range(1, pulse.LEVELS + 1)), chain
-    written = " ".join(line for line in lines if line.startswith("wrdata "))
-    for pattern in (r"v\(e_t(\d+)\)", r"v\(o_f(\d+)\)", r"v\(s_t(\d+)\)", r"v\(xe(\d+)\.x1\.d_t\)",
-                    r"v\(xo(\d+)\.x1\.r_f\)", r"i\(v\.xo(\d+)\.vp\)"):
-        found = sorted({int(level) for level in re.findall(pattern, written)})
-        assert found == list(range(found[0], pulse.LEVELS + 1)) and found[0] <= 1, pattern
+    every = list(range(1, pulse.LEVELS + 1))
+    for prefix, rail in pulse.CHAINS.items():
+        assert_loaded_levels(lines, prefix, 0, pulse.LEVELS)
+        vectors = written(lines, f"pulse_{prefix}.dat")
+        for name in (f"v({prefix}_t{level})" for level in every):
+            assert name in vectors
+        for name in (f"v({prefix}_f{level})" for level in every):
+            assert name in vectors
+        nodes = written(lines, "pulse_d.dat")
+        assert [level for level in every if f"v(x{prefix}{level}.x1.d_{rail})" in nodes] == every, prefix
+    assert_loaded_levels(lines, "s", 1, pulse.LEVELS)
+    assert written(lines, "pulse_s.dat") == [f"v(s_{rail}{level})" for level in every for rail in "tf"]
+
+
+def test_the_spacing_script_reads_every_level_and_spacing_of_the_deck():
+    lines = deck_lines("spacing.sp")
+    every = range(1, spacing.LEVELS + 1)
+    for chain in "eo":
+        assert_loaded_levels(lines, chain, 1, spacing.LEVELS)
+        vectors = written(lines, rf"spacing_{chain}_\{{\$s\}}\.dat")
+        assert all(f"v({chain}_{rail}{level})" in vectors for level in every for rail in "tf"), chain
+    nodes = written(lines, r"spacing_d_\{\$s\}\.dat")
+    assert all(f"v(xe{level}.x1.d_t)" in nodes for level in every)
+    assert all(f"v(xo{level}.x1.d_{rail})" in nodes for level in every for rail in "tf")
+    resets = written(lines, r"spacing_r_\{\$s\}\.dat")
+    for chain, rails in (("e", "t"), ("o", "tf")):
+        assert all(f"i(v.x{chain}{level}.vp)" in resets for level in every)
+        assert all(f"v(x{chain}{level}.x1.r_{rail})" in resets for level in every for rail in rails)
+    assert foreach_grid(lines) == spacing.GRID_PS
+
+
+def test_the_skew_script_reads_every_level_and_skew_of_the_deck():
+    lines = deck_lines("skew.sp")
+    every = range(1, skew.LEVELS + 1)
+    assert_loaded_levels(lines, "s", 1, skew.LEVELS)
+    vectors = written(lines, r"skew_\{\$s\}\.dat")
+    assert all(f"v(s_{rail}{level})" in vectors for level in every for rail in "tf")
+    assert foreach_grid(lines) == skew.GRID_PS
 
 
 def test_the_post_scripts_read_every_width_and_slew_of_their_decks():

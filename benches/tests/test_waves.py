@@ -48,3 +48,33 @@ def test_a_masked_integral():
     mask = np.array([True, True, False, False])
     assert waves.integral(time, values) == pytest.approx(3.0)
     assert waves.integral(time, values, mask) == pytest.approx(1.0)
+
+
+def test_the_point_of_a_bench_is_read(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.95")
+    assert waves.bench_temp() == -40.0 and waves.bench_vdd() == 1.95
+    for section in ("tt", "ss", "ff", "sf", "fs"):
+        monkeypatch.setenv("SIGNOFF_PROCESS", section)
+        assert waves.bench_process() == section
+
+
+@pytest.mark.parametrize("text", ["nokit", "TT", "tt_mm", " tt", "", None])
+def test_a_garbled_or_missing_process_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", text)
+    with pytest.raises(waves.WaveError, match="SIGNOFF_PROCESS"):
+        waves.bench_process()
+
+
+@pytest.mark.parametrize("name, read", [("SIGNOFF_TEMP", waves.bench_temp), ("SIGNOFF_VDD", waves.bench_vdd)])
+@pytest.mark.parametrize("text", ["hot", "25 C", "", "nan", "inf", None])
+def test_a_garbled_or_missing_temperature_or_supply_fails(monkeypatch, name, read, text):
+    if text is None:
+        monkeypatch.delenv(name, raising=False)
+    else:
+        monkeypatch.setenv(name, text)
+    with pytest.raises(waves.WaveError, match=name):
+        read()

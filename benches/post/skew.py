@@ -1,0 +1,56 @@
+"""Figures of the skew bench: the largest arrival skew of the B inputs at which a six-deep chain keeps
+its token, and the last pulse at each skew."""
+
+import sys
+
+from benches.post import waves
+
+LEVELS = 6
+GRID_PS = (25, 50, 75, 90, 100, 110, 125, 150, 175, 200, 225, 250, 300, 350)
+
+
+def kept(chain, vdd):
+    """Width of the last pulse in ps if every level carries exactly one pulse on the true rail and
+    none on the false rail, else None."""
+    time = chain["time"]
+    width = None
+    for level in range(1, LEVELS + 1):
+        found = waves.pulses(time, chain[f"v(s_t{level})"], vdd / 2)
+        if len(found) != 1 or found[0][1] is None or waves.pulses(time, chain[f"v(s_f{level})"], vdd / 2):
+            return None
+        width = (found[0][1] - found[0][0]) * 1e12
+    return width
+
+
+def largest_skew(widths):
+    """Largest skew of the grid up to which every smaller skew keeps the token, in ps.
+
+    widths: {skew in ps: last pulse width or None}, one entry for every skew of the grid."""
+    missing = [skew for skew in GRID_PS if skew not in widths]
+    if missing:
+        raise waves.WaveError(f"no result at the skews {missing} ps")
+    largest = 0
+    for skew in sorted(GRID_PS):
+        if widths[skew] is None:
+            break
+        largest = skew
+    return largest
+
+
+def main():
+    folder = waves.bench_folder()
+    vdd = waves.bench_vdd()
+    widths = {skew: kept(waves.load(folder / f"skew_{skew}.dat"), vdd) for skew in GRID_PS}
+    print(f"skew_ps = {largest_skew(widths):g}")
+    for skew in GRID_PS:
+        if widths[skew] is not None:
+            print(f"last_{skew}_ps = {widths[skew]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (waves.WaveError, KeyError) as error:
+        print(f"skew: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+* skew: one token along a six-deep chain whose B inputs arrive late, at each skew of a grid
+
+.param skew_ps=100 width=200p edge=10p t1=0.5n
+.param skew={skew_ps*1e-12}
+
+* a chain level: the cell, its own supply, a wire load, and B carrying the OR of the A rails (their
+* sum, as they are never high together), so that an XOR passes A (B false) and an AND passes A
+* (B true); in the skewed levels B comes late by the
+* skew through a lossless line of 50 ohm; 1 ohm after each source of B keeps the step size of its
+* branch current finite
+.subckt buflevel a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+x1 a_t a_f x_t x_f p vgnd vpb vnb TEMPLATE__awp_buf_dr_8
+ct x_t 0 5f
+cf x_f 0 5f
+.ends
+.subckt xorlevel a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+bb bs 0 v=v(a_t)+v(a_f)
+rb bs b 1
+x1 a_t a_f 0 b x_t x_f p vgnd vpb vnb TEMPLATE__awp_xor2_dr_2
+ct x_t 0 5f
+cf x_f 0 5f
+.ends
+.subckt andlevel a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+bb bs 0 v=v(a_t)+v(a_f)
+rb bs b 1
+x1 a_t a_f b 0 x_t x_f p vgnd vpb vnb TEMPLATE__awp_and2_dr_2
+ct x_t 0 5f
+cf x_f 0 5f
+.ends
+* the ideal line (T) stalled gear in idle levels once a token was lost; the lossless LTRA does not
+.model delay ltra r=0 g=0 l={50*skew} c={skew/50} len=1
+
+.subckt xorskewed a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+bor or 0 v=v(a_t)+v(a_f)
+odl or 0 dl 0 delay
+rdl dl 0 50
+eb bl 0 dl 0 1
+rb bl b 1
+x1 a_t a_f 0 b x_t x_f p vgnd vpb vnb TEMPLATE__awp_xor2_dr_2
+ct x_t 0 5f
+cf x_f 0 5f
+.ends
+.subckt andskewed a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+bor or 0 v=v(a_t)+v(a_f)
+odl or 0 dl 0 delay
+rdl dl 0 50
+eb bl 0 dl 0 1
+rb bl b 1
+x1 a_t a_f b 0 x_t x_f p vgnd vpb vnb TEMPLATE__awp_and2_dr_2
+ct x_t 0 5f
+cf x_f 0 5f
+.ends
+
+vvgnd vgnd 0 0
+vvpb vpb 0 {vdd}
+vvnb vnb 0 0
+vtok tok 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t1+width} {vdd} {t1+width+edge} 0)
+vnil nil 0 0
+
+* a seventh level loads the sixth, and is not measured
+xs1 tok nil s_t1 s_f1 vgnd vpb vnb buflevel
+xs2 s_t1 s_f1 s_t2 s_f2 vgnd vpb vnb xorskewed
+xs3 s_t2 s_f2 s_t3 s_f3 vgnd vpb vnb xorskewed
+xs4 s_t3 s_f3 s_t4 s_f4 vgnd vpb vnb xorskewed
+xs5 s_t4 s_f4 s_t5 s_f5 vgnd vpb vnb xorskewed
+xs6 s_t5 s_f5 s_t6 s_f6 vgnd vpb vnb andskewed
+xs7 s_t6 s_f6 s_t7 s_f7 vgnd vpb vnb andlevel
+
+* with the default trtol of 7, gear stalled on a supply branch of an idle level after a token was
+* lost
+.option method=gear trtol=1 rshunt=1e12
+.tran 2p 4n 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+foreach s 25 50 75 90 100 110 125 150 175 200 225 250 300 350
+  alterparam skew_ps = $s
+  reset
+  run
+  wrdata skew_{$s}.dat v(s_t1) v(s_f1) v(s_t2) v(s_f2) v(s_t3) v(s_f3) v(s_t4) v(s_f4) v(s_t5) v(s_f5) v(s_t6) v(s_f6)
+  destroy all
+end
+.endc
+.end

@@ -157,9 +157,8 @@ xxor260 yxor260 vgnd vpb vnb xor2pulse w=60p
 xxor290 yxor290 vgnd vpb vnb xor2pulse w=90p
 xxor2130 yxor2130 vgnd vpb vnb xor2pulse w=130p
 
-* with the default trtol of 7, gear stalled on a supply branch of an idle level after a token was
-* lost
-.option method=gear trtol=1 rshunt=1e12
+* the operating point of the whole deck at -40 C needs more than the default 100 iterations
+.option method=gear rshunt=1e12 itl1=1000
 .tran 2p {t1+3.5n} 0 10p
 
 .control

@@ -44,7 +44,7 @@ xxortb xortb_at xortb_af xortb_bt xortb_bf xortb_t xortb_f vpwr vgnd vpb vnb TEM
 cxortbt xortb_t 0 5f
 cxortbf xortb_f 0 5f
 
-.option method=gear
+.option method=gear itl1=1000
 .tran 2p {t1+2.5n} 0 10p
 
 .meas tran andta_ar when v(andta_at)='vdd/2' rise=1

@@ -71,9 +71,8 @@ xs5 s_t4 s_f4 s_t5 s_f5 vgnd vpb vnb xorskewed
 xs6 s_t5 s_f5 s_t6 s_f6 vgnd vpb vnb andskewed
 xs7 s_t6 s_f6 s_t7 s_f7 vgnd vpb vnb andlevel
 
-* with the default trtol of 7, gear stalled on a supply branch of an idle level after a token was
-* lost
-.option method=gear trtol=1 rshunt=1e12
+* the operating point of the whole deck at -40 C needs more than the default 100 iterations
+.option method=gear rshunt=1e12 itl1=1000
 .tran 2p 4n 0 10p
 
 .control

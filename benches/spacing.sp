@@ -55,9 +55,8 @@ xo5 o_t4 o_f4 o_t5 o_f5 vgnd vpb vnb xorlevel
 xo6 o_t5 o_f5 o_t6 o_f6 vgnd vpb vnb andlevel
 xo7 o_t6 o_f6 o_t7 o_f7 vgnd vpb vnb andlevel
 
-* with the default trtol of 7, gear stalled on a supply branch of an idle level after a token was
-* lost
-.option method=gear trtol=1 rshunt=1e12
+* the operating point of the whole deck at -40 C needs more than the default 100 iterations
+.option method=gear rshunt=1e12 itl1=1000
 .tran 2p 4n 0 10p
 
 .control

@@ -197,3 +197,81 @@ was run as the shortest simulation that would show it, on the schematics.
        it. ``make margins-check`` fails CI on any recorded miss that
        ``signoff/pending`` does not list.
      - The mismatch table of doc/spec.rst and ``make margins-check``.
+
+Review of the gate change
+-------------------------
+
+The ratio rule made every gate stretch its pulse, and the least token spacing
+of six-deep chains was 2.0 ns. The architecture's review of the gate change
+gave six cases against the plan to regenerate the pulse. Each is entered here
+with what the chosen circuit (a pull-up conditioned on the data, doc/spec.rst)
+does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - A loop that regenerates to a fixed width gives its narrowest pulse in
+       the fast sections, where the arrival skew stays, so a skewed chain
+       loses its token there while tt passes.
+     - high
+     - The skew tolerance is a library figure, found on a grid of skews for
+       the six-deep chain with late B inputs, stated for every section and at
+       least 100 ps. The reset loop was sized with the skew bench in the fast
+       sections at −40 °C and 1.95 V.
+     - Row pulse_skew of ``benches/skew.sp`` under ``signoff`` and in
+       ``make margins``, and the table of token figures in doc/spec.rst.
+   * - R13
+     - Restore through the reset device and the dual of a two-literal stack
+       is slower than evaluation unless the pfets are wide, so pulses on an
+       all-XOR path still grow.
+     - high
+     - Regeneration is measured along six-deep chains of each cell, and
+       restore against evaluation in both fall orders, with edges from gates.
+       The pull-ups are 3.36 um on the XOR rails and the AND false rail.
+       Restore is still slower than evaluation (166 % at tt for the AND false
+       rail when B_T falls first), which stays open on the pending list.
+     - Rows pulse_settle and pulse_growth of ``benches/pulse.sp``; row
+       pulse_restore of ``benches/restore.sp`` (pending).
+   * - R14
+     - A reset device on the VPWR side leaves the data pfets of idle rails on,
+       so evaluation also discharges their internal nodes and the evaluate
+       delay grows with the pull-up width.
+     - medium
+     - The reset pfet sits next to D and the data pfets on the VPWR side
+       (``cells/generate.py``).
+     - Rows pulse_least_margin and keeper_evaluate.
+   * - R15
+     - At the widths that R13 needs, the pull-up costs area and input
+       capacitance, and the conditioned gate approaches static CMOS with a
+       series reset device.
+     - high
+     - Input capacitance and gate width are columns of the comparison table
+       in doc/spec.rst. The area against the ratioed gate is measured when the
+       layouts exist.
+     - The comparison table (Choice of the gate); the area table is pending
+       with the layouts.
+   * - R16
+     - A keeper lengthened from 0.7 to 1.5 um moves the noise margin below 25 %
+       only in the fast n, slow p section at 100 °C and 1.95 V, and signoff ran
+       the benches at tt and ss only, so the fault passed.
+     - high
+     - signoff judges every row at a third corner, nfast_hot (the kit's sf
+       section, 1.95 V, 100 °C). The shrunk-keeper fault lengthens the keepers
+       of awp_and2_dr_2 to 1.5 um; the keeper bench then gives 23.6 % there
+       against 26.2 % for the cell as drawn.
+     - The ``[[fault]]`` shrunk_keeper of ``signoff/elbow8.toml``.
+   * - R17
+     - A pull-up gated by input A's rails alone stays off when B changes while
+       A is held, so the rail stays high while the other rail rises.
+     - medium
+     - Not chosen. The full dual conducts as soon as its stack turns off,
+       whichever input changed.
+     - The design review of the chosen gate below (code change without a
+       spacer).

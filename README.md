@@ -3,10 +3,11 @@
 elbow-grid is a SKY130 library of self-resetting dual-rail dynamic cells in the
 asynchronous wave-pipeline style, together with `elbow`, the C++17 tool that
 draws them. Each cell is written once as a symbolic source (`cells/*.sym`) and
-a hand-written schematic (`cells/*.cdl`). `elbow` folds, places and wires the
-source into Magic layout for two row templates: elbow8, 2.72 um high, which
-abuts `sky130_fd_sc_hd`, and elbow16, the 16-track 5.44 um template. Magic
-writes the GDS and the LEF abstracts.
+a schematic (`cells/*.cdl`); `cells/generate.py` writes the schematics of the
+dual-rail cells. `elbow` folds, places and wires the source into Magic layout
+for two row templates: elbow8, 2.72 um high, which abuts `sky130_fd_sc_hd`, and
+elbow16, the 16-track 5.44 um template. Magic writes the GDS and the LEF
+abstracts.
 
 ## Set-up
 

@@ -3,8 +3,8 @@ Symbolic cell format
 
 A symbolic source describes one cell family on an abstract grid, independent of
 the template and the drive. ``elbow build`` reads it, folds the devices to the
-template and the drive, places them in the order that the rows give, draws the
-wires that the source names and writes one Magic ``.mag`` for each drive. The
+template and the drive, orders the devices of each row, draws the wires that the
+source names and writes one Magic ``.mag`` for each drive. The
 schematic (``cells/CELL.cdl``) is written separately and never derived from the
 source, so a device on which the two disagree is found by LVS.
 
@@ -59,9 +59,10 @@ grid. Names start with a letter or ``_`` and hold letters, digits and ``_``.
        ``pfet_01v8_hvt``. W and L are the drive-1 sizes. ``scaled`` multiplies
        W by the drive.
    * - ``row n|p NET DEVICE NET [DEVICE NET ...]``
-     - The order of the devices in the n or the p row, with the diffusion net
-       between each pair. Each device must join the nets on its two sides with
-       its drain and source. Every device lies in exactly one row.
+     - Optional. A fixed order of the devices in the n or the p row, with the
+       diffusion net between each pair. Each device must join the nets on its
+       two sides with its drain and source. A stated row holds every device of
+       its type, and a row that is not stated is ordered by ``elbow``.
    * - ``track NET li1|poly TRACK``
      - A horizontal wire of NET on an abstract track. A poly track is the gate
        strap of NET, and needs a li1 track of the same net on the same track
@@ -86,12 +87,13 @@ The reader refuses a source with the file, the line and the reason, and
 * a width below 0.36 um or a length below 0.15 um;
 * a port, device or drive named twice, and a second ``cell`` line;
 * a row that names an unknown device or a device of the other type, a device
-  that does not join its neighbouring nets, and a device in no row or in two;
+  that does not join its neighbouring nets, a device named in two rows or
+  twice in one, and a stated row that leaves out a device of its type;
 * a track or a link of an unknown net, a link whose track has no li1 wire of
   its net, and a signal port off every li1 track of a net that has some.
 
 Building a cell fails, naming the net or the device, where a device cannot be
-folded, a track lies outside the template, a contact column has no room for a
+folded, a row that ``elbow`` orders holds more than 64 devices, a track lies outside the template, a contact column has no room for a
 contact, the shapes of two nets that the source draws on li1 or poly come
 closer than the kit's spacing, or the maze router finds no path for a net.
 
@@ -111,14 +113,49 @@ Where no such split exists the cell fails with the device named. For example a
 0.70 um ``nfet_01v8`` fits elbow16 as one finger but would need two 0.35 um
 fingers in elbow8, which have no model.
 
+Row order
+---------
+
+``elbow`` orders the devices of each row from their nets. After folding, each
+device is a run of fingers that abut in turn, so a device with an odd finger
+count leads from one of its diffusion nets to the other, and one with an even
+count returns to the net it started from. Neighbouring devices share diffusion
+where the first ends on the net that the second starts on. Everywhere else the
+row has a diffusion break.
+
+In the diffusion graph of a row each net is a node and each device with an odd
+finger count is an edge between its source and drain. A device with an even
+count is a loop at whichever of the two nets it starts on. A connected part of
+the graph with 2k nodes of odd degree needs k runs of abutting devices (one
+where k is 0), and every run after the first costs a break. A loop costs
+nothing on a net that an odd device also touches. Loops elsewhere need start
+nets of their own, and the fewest such nets form a least vertex cover of those
+loops. Where no break is needed, the row follows an Euler path.
+
+The order is built one device at a time. A device and its flip are taken only
+where the breaks so far, its own break and the fewest breaks that the remaining
+devices still need add up to the least count of the whole row, so every row
+ends with the fewest breaks. Among such orders ``elbow`` searches for the one
+that places the most gates of the n and the p row in the same column position
+with the same gate net. The search extends the row with fewer columns, tries
+the devices that align a gate first and stops after 20 000 steps, or earlier
+once every gate net that the two rows share is aligned. The count of breaks is
+exact, and the alignment is the best that the search has found. Alignment never
+costs a break.
+
+A row that the source states wins over the ordered one and is kept as written,
+breaks included, and the other row is then aligned to it. The committed
+``inv_4`` and ``tap`` layouts come from stated rows. A row that ``elbow``
+orders holds at most 64 devices, because the search grows with the row.
+
 Placement and wiring
 --------------------
 
 Each row is expanded finger by finger into alternating contact and gate
 columns, so neighbouring fingers share diffusion. A device with an even number
-of fingers ends on the net it started from, and the next device then starts a
-new diffusion island. Columns of the n and the p row share x where both rows
-have a column of the same kind at the same position.
+of fingers ends on the net it started from, and a next device that starts on
+another net begins a new diffusion island. Columns of the n and the p row share
+x where both rows have a column of the same kind at the same position.
 
 A contact column whose net appears nowhere else gets no contact. Every other
 contact column gets a vertical li1 strap over its contacts, which fill the part
@@ -147,8 +184,9 @@ tree, until every terminal is joined. Where the tree does not cross the track
 of the net's port, one more wave takes it to the nearest free node of that
 track. The pin is then a label box on the x track nearest the net's middle,
 covered by the net's li1 or by a short li1 stub. A net that finds no path
-fails the cell, named, and no file is written. Nets are routed in the order the
-source first names them in its rows, each around what the earlier ones drew.
+fails the cell, named, and no file is written. Nets are routed in the order in
+which their contact columns first appear, the n row before the p row, each
+around what the earlier ones drew.
 
 Grid cases
 ----------
@@ -188,3 +226,4 @@ then exits non-zero. It refuses:
 
 A case with no ``grid`` line, no ``via`` line or no net is refused with the
 file alone.
+

@@ -25,12 +25,13 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
         check_nets(layout);
     } else {
         std::vector<Folded> folded;
+        Placement placement;
         try {
             folded = fold(source, drive, cell_template);
+            placement = place(source, folded, cell_template);
         } catch (const Error& error) {
             throw Error(source.path + ": " + layout.name + ": " + error.what());
         }
-        Placement placement = place(source, folded, cell_template);
         layout.width = placement.width;
         draw_frame(source, cell_template, layout);
         draw_devices(placement, cell_template, layout);

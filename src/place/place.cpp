@@ -4,16 +4,22 @@
 #include <map>
 
 #include "compact/rules.hpp"
+#include "place/order.hpp"
 
 namespace elbow {
 
 namespace {
 
-PlacedRow expand(const Row& row, bool n, const std::map<std::string, const Folded*>& folded)
+struct PlacedDevice {
+    const Folded* folded = nullptr;
+    bool flipped = false;
+};
+
+PlacedRow expand(const std::vector<PlacedDevice>& devices, bool n)
 {
     PlacedRow placed;
     placed.n = n;
-    if (row.items.empty()) return placed;
+    if (devices.empty()) return placed;
 
     int island = 0;
     auto contact = [&](const std::string& net) {
@@ -23,14 +29,15 @@ PlacedRow expand(const Row& row, bool n, const std::map<std::string, const Folde
         placed.columns.push_back(column);
     };
 
-    contact(row.items[0]);
-    std::string current = row.items[0];
-    for (std::size_t i = 1; i + 1 < row.items.size(); i += 2) {
-        const Folded& device = *folded.at(row.items[i]);
-        const std::string& left = row.items[i - 1];
-        const std::string& right = row.items[i + 1];
+    const Device& first = *devices.front().folded->device;
+    std::string current = devices.front().flipped ? first.drain : first.source;
+    contact(current);
+    for (const PlacedDevice& each : devices) {
+        const Folded& device = *each.folded;
+        const std::string& left = each.flipped ? device.device->drain : device.device->source;
+        const std::string& right = each.flipped ? device.device->source : device.device->drain;
 
-        // an even finger count ends on the net it started from, so the next device needs a new island
+        // an even finger count ends on the net it started from, so the next device may need a new island
         if (current != left) {
             ++island;
             contact(left);
@@ -49,6 +56,41 @@ PlacedRow expand(const Row& row, bool n, const std::map<std::string, const Folde
         current = device.fingers % 2 == 1 ? right : left;
     }
     return placed;
+}
+
+// the devices of one row, and the order that the source states for it
+struct RowInput {
+    std::vector<const Folded*> folded;
+    std::vector<RowDevice> devices;
+    RowOrder stated;
+    bool fixed = false;
+};
+
+RowInput row_input(const Row& row, bool n, const std::vector<Folded>& folded)
+{
+    RowInput input;
+    for (const Folded& each : folded) {
+        if (each.device->is_nmos() != n) continue;
+        input.folded.push_back(&each);
+        const Device& device = *each.device;
+        input.devices.push_back({device.name, device.drain, device.gate, device.source, each.fingers});
+    }
+    input.fixed = !row.items.empty();
+    for (std::size_t i = 1; i + 1 < row.items.size(); i += 2) {
+        auto found = std::find_if(input.devices.begin(), input.devices.end(),
+                                  [&](const RowDevice& device) { return device.name == row.items[i]; });
+        const RowDevice& device = *found;
+        bool forward = device.source == row.items[i - 1] && device.drain == row.items[i + 1];
+        input.stated.devices.push_back({static_cast<std::size_t>(found - input.devices.begin()), !forward});
+    }
+    return input;
+}
+
+std::vector<PlacedDevice> placed_devices(const RowInput& input, const RowOrder& order)
+{
+    std::vector<PlacedDevice> devices;
+    for (const Oriented& each : order.devices) devices.push_back({input.folded[each.device], each.flipped});
+    return devices;
 }
 
 Coord pitch(const Column& previous, const Column& next)
@@ -114,12 +156,14 @@ std::string gate_layer(const Device& device)
 
 Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template)
 {
-    std::map<std::string, const Folded*> by_name;
-    for (const Folded& device : folded) by_name[device.device->name] = &device;
+    // a row that the source states keeps its order
+    RowInput n = row_input(source.n_row, true, folded);
+    RowInput p = row_input(source.p_row, false, folded);
+    RowPair rows = order_rows(n.devices, p.devices, n.fixed ? &n.stated : nullptr, p.fixed ? &p.stated : nullptr);
 
     Placement placement;
-    placement.n_row = expand(source.n_row, true, by_name);
-    placement.p_row = expand(source.p_row, false, by_name);
+    placement.n_row = expand(placed_devices(n, rows.n), true);
+    placement.p_row = expand(placed_devices(p, rows.p), false);
     mark_bare(source, placement);
 
     // gate columns of the two rows share x where both rows have a column of the same kind

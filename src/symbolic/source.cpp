@@ -91,11 +91,7 @@ Coord Parser::parse_length(const std::string& word, const std::string& what) con
 
 void Parser::check_name(const std::string& word, const std::string& what) const
 {
-    bool good = !word.empty() && (std::isalpha(static_cast<unsigned char>(word[0])) || word[0] == '_')
-                && std::all_of(word.begin(), word.end(), [](char c) {
-                       return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
-                   });
-    if (!good) fail("bad " + what + " name '" + word + "'");
+    if (!is_name(word)) fail("bad " + what + " name '" + word + "'");
 }
 
 void Parser::read_cell(const std::vector<std::string>& words)
@@ -259,10 +255,13 @@ void Parser::check_whole()
             }
         }
     }
+    // a row left out is ordered by elbow; a stated row must hold every device of its kind
     for (const Device& device : source_.devices) {
-        if (!placed.count(device.name)) {
+        const Row& row = device.is_nmos() ? source_.n_row : source_.p_row;
+        if (!row.items.empty() && !placed.count(device.name)) {
             line_ = device.line;
-            fail("device " + device.name + " is in no row");
+            fail("device " + device.name + " is missing from the " + (device.is_nmos() ? "n" : "p")
+                 + " row on line " + std::to_string(row.line));
         }
     }
     for (const Track& track : source_.tracks) {

@@ -65,6 +65,29 @@ BOOST_AUTO_TEST_CASE(rows_are_checked)
                              "device MN nfet_01v8 Y A VGND VGND 0.64 0.15 scaled\n";
     BOOST_CHECK_THROW(elbow::parse_source(head + "row p VGND MN Y\n", "t.sym"), elbow::Error);
     BOOST_CHECK_THROW(elbow::parse_source(head + "row n VGND MN A\n", "t.sym"), elbow::Error);
-    BOOST_CHECK_THROW(elbow::parse_source(head, "t.sym"), elbow::Error);
     BOOST_CHECK_THROW(elbow::parse_source("port A input 0\n", "t.sym"), elbow::Error);
+}
+
+BOOST_AUTO_TEST_CASE(rows_may_be_left_to_elbow)
+{
+    const std::string head = "cell x 1\nport VPWR power\nport VGND ground\n"
+                             "device MN nfet_01v8 Y A VGND VGND 0.64 0.15 scaled\n";
+    elbow::Source source = elbow::parse_source(head, "t.sym");
+    BOOST_TEST(source.n_row.items.empty());
+    BOOST_TEST(source.p_row.items.empty());
+}
+
+BOOST_AUTO_TEST_CASE(a_stated_row_holds_every_device_of_its_kind)
+{
+    const std::string text = "cell x 1\nport VPWR power\nport VGND ground\n"
+                             "device MA nfet_01v8 Y A x VGND 0.64 0.15 scaled\n"
+                             "device MB nfet_01v8 x B VGND VGND 0.64 0.15 scaled\n"
+                             "device MP pfet_01v8 Y A VPWR VPWR 0.84 0.15 scaled\n"
+                             "row n x MA Y\n";
+    try {
+        elbow::parse_source(text, "t.sym");
+        BOOST_ERROR("a stated n row without MB was accepted");
+    } catch (const elbow::Error& error) {
+        BOOST_TEST(std::string(error.what()) == "t.sym:5: device MB is missing from the n row on line 7");
+    }
 }

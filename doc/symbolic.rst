@@ -227,3 +227,41 @@ then exits non-zero. It refuses:
 A case with no ``grid`` line, no ``via`` line or no net is refused with the
 file alone.
 
+Ordering cases
+--------------
+
+``elbow order CASE`` orders the rows of a case file as a cell's rows are
+ordered and prints the result. A case holds one line a device::
+
+   device NAME n|p DRAIN GATE SOURCE [FINGERS]
+
+FINGERS is 1 to 99 and is 1 where it is left out. A case may hold one row or
+both, and a row holds at most 64 devices.
+
+For each row that has devices, the output gives a line a device in the chosen
+order and a line at each diffusion break, then the count of breaks. Where the
+case holds both rows a last line gives the aligned gate columns and the most
+that the rows' gate nets allow (the sum over gate nets of the smaller finger
+count of the two rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``ROW NAME forward|flipped LEFT RIGHT``
+     - The device's first finger has LEFT on its left and RIGHT on its right.
+       ``forward`` places the source on the left and ``flipped`` the drain.
+   * - ``ROW break``
+     - The device that follows starts a new diffusion island.
+   * - ``ROW breaks N``
+     - The number of breaks in the row.
+   * - ``aligned A of B``
+     - A gate columns share their position and gate net with a gate of the
+       other row, of B at most.
+
+The reader refuses a case with the file, the line and the reason, and
+``elbow`` then exits non-zero. It refuses an unknown keyword, a line with the
+wrong number of words, a bad name, a row other than ``n`` or ``p``, a device
+named twice, a garbled finger count or one outside 1 to 99, and a 65th device in
+a row. A case without devices is refused with the file alone.

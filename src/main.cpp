@@ -6,6 +6,7 @@
 
 #include "build_cell/build_cell.hpp"
 #include "magic/writer.hpp"
+#include "place/order_case.hpp"
 #include "route/grid_case.hpp"
 #include "symbolic/source.hpp"
 #include "template/template.hpp"
@@ -16,7 +17,8 @@ const char* usage =
     "usage: elbow build --template NAME [--drive N] SOURCE... -o FOLDER\n"
     "       elbow check SOURCE...\n"
     "       elbow site --template NAME -o FILE\n"
-    "       elbow route [--joins] CASE\n";
+    "       elbow route [--joins] CASE\n"
+    "       elbow order CASE\n";
 
 int build(const std::vector<std::string>& arguments)
 {
@@ -86,6 +88,15 @@ int route(const std::vector<std::string>& arguments)
     return 0;
 }
 
+// orders the rows of a case and prints each device with its flip, the breaks and the aligned gates
+int order(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() != 1 || arguments[0].empty() || arguments[0][0] == '-') throw elbow::Error(usage);
+    elbow::OrderCase order_case = elbow::read_order_case(arguments[0]);
+    for (const std::string& line : elbow::report_order(order_case)) std::cout << line << '\n';
+    return 0;
+}
+
 int check(const std::vector<std::string>& arguments)
 {
     if (arguments.empty()) throw elbow::Error(usage);
@@ -109,6 +120,7 @@ int main(int argc, char** argv)
         if (verb == "check") return check(arguments);
         if (verb == "site") return site(arguments);
         if (verb == "route") return route(arguments);
+        if (verb == "order") return order(arguments);
         throw elbow::Error(std::string("unknown command ") + verb + "\n" + usage);
     } catch (const std::exception& error) {
         std::cerr << "elbow: " << error.what() << '\n';

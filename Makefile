@@ -91,6 +91,7 @@ unit: tool
 	cd build/tool && ctest --output-on-failure
 	$(PYTHON) -m pytest -q char/tests benches/tests
 	$(PYTHON) -m pytest -q -s tests/router
+	$(PYTHON) -m pytest -q -s tests/order
 
 test: unit lib
 	$(MAKE) hand-check

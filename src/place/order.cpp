@@ -214,7 +214,7 @@ struct Move {
 
 class Search {
 public:
-    Search(Side& n, Side& p, int possible) : n_(n), p_(p), possible_(possible) {}
+    Search(Side& n, Side& p, int possible, long budget) : n_(n), p_(p), possible_(possible), budget_(budget) {}
 
     void run() { descend(); }
 
@@ -222,7 +222,7 @@ public:
     std::vector<Oriented> best_n, best_p;
 
 private:
-    bool finished() const { return best >= 0 && (nodes_ >= alignment_budget || best == possible_); }
+    bool finished() const { return best >= 0 && (nodes_ >= budget_ || best == possible_); }
 
     // columns that the device adds to the side, and how many of its gates meet the same gate net
     // in the other row
@@ -342,6 +342,7 @@ private:
     Side& n_;
     Side& p_;
     int possible_ = 0;
+    long budget_ = 0;
     int aligned_ = 0;
     long nodes_ = 0;
 };
@@ -450,7 +451,7 @@ int possible_alignment(const std::vector<RowDevice>& n, const std::vector<RowDev
 }
 
 RowPair order_rows(const std::vector<RowDevice>& n, const std::vector<RowDevice>& p, const RowOrder* fixed_n,
-                   const RowOrder* fixed_p)
+                   const RowOrder* fixed_p, long budget)
 {
     check_size(n, fixed_n, "the n row");
     check_size(p, fixed_p, "the p row");
@@ -464,7 +465,7 @@ RowPair order_rows(const std::vector<RowDevice>& n, const std::vector<RowDevice>
 
     RowPair result;
     result.possible = possible_alignment(n, p);
-    Search search(n_side, p_side, result.possible);
+    Search search(n_side, p_side, result.possible, budget);
     search.run();
     if (search.best < 0) throw Error("the row search ended without an order");
 

@@ -34,7 +34,7 @@ struct RowPair {
 // the search for a free row is exact in its breaks and exponential only in rows of this size
 constexpr std::size_t row_device_limit = 64;
 
-// the number of nodes the alignment search visits after its first complete order
+// the alignment search stops at this many nodes, or later where it has no complete order yet
 constexpr long alignment_budget = 20000;
 
 const std::string& left_net(const RowDevice& device, bool flipped);
@@ -52,7 +52,8 @@ int possible_alignment(const std::vector<RowDevice>& n, const std::vector<RowDev
 // Each free row gets the fewest diffusion breaks, and then the two rows share as many gate
 // columns as the search finds. A row passed as fixed keeps that order.
 RowPair order_rows(const std::vector<RowDevice>& n, const std::vector<RowDevice>& p,
-                   const RowOrder* fixed_n = nullptr, const RowOrder* fixed_p = nullptr);
+                   const RowOrder* fixed_n = nullptr, const RowOrder* fixed_p = nullptr,
+                   long budget = alignment_budget);
 RowOrder order_row(const std::vector<RowDevice>& row);
 
 }  // namespace elbow

@@ -218,6 +218,29 @@ BOOST_AUTO_TEST_CASE(alignment_never_costs_a_break)
     }
 }
 
+BOOST_AUTO_TEST_CASE(alignment_budget_at_and_past_its_limit)
+{
+    // the first complete order starts the n row with N0 and aligns nothing; the sixth node of the
+    // search starts it with N1, whose two B gates meet those of P0
+    Row n{device("N0", "n0", "C", "n2", 2), device("N1", "n2", "B", "n1", 2)};
+    Row p{device("P0", "n0", "B", "n1", 2)};
+    elbow::RowPair first = elbow::order_rows(n, p, nullptr, nullptr, 5);
+    elbow::RowPair found = elbow::order_rows(n, p, nullptr, nullptr, 6);
+    BOOST_TEST(first.aligned == 0);
+    BOOST_TEST(found.aligned == 2);
+    BOOST_TEST(elbow::order_rows(n, p).aligned == 2);
+    for (const elbow::RowPair& rows : {first, found}) {
+        BOOST_TEST(rows.n.breaks == 0);
+        BOOST_TEST(rows.p.breaks == 0);
+        BOOST_TEST(rows.possible == 2);
+    }
+
+    // a budget of one node still completes an order
+    elbow::RowPair least = elbow::order_rows(n, p, nullptr, nullptr, 1);
+    BOOST_TEST(least.n.devices.size() == 2u);
+    BOOST_TEST(least.n.breaks == 0);
+}
+
 BOOST_AUTO_TEST_CASE(a_stated_row_keeps_its_order)
 {
     // the stated n order breaks once where none is needed; the p row follows it

@@ -219,6 +219,7 @@ public:
     void run() { descend(); }
 
     int best = -1;
+    long dead_ends = 0;
     std::vector<Oriented> best_n, best_p;
 
 private:
@@ -309,7 +310,9 @@ private:
         Side& side = take_n ? n_ : p_;
         Side& other = take_n ? p_ : n_;
 
-        for (const Move& move : moves(side, other)) {
+        std::vector<Move> list = moves(side, other);
+        if (list.empty()) ++dead_ends;
+        for (const Move& move : list) {
             std::size_t columns = side.columns.size();
             int end = side.end;
             const Arc& arc = side.graph.arcs()[move.placed.device];
@@ -474,6 +477,7 @@ RowPair order_rows(const std::vector<RowDevice>& n, const std::vector<RowDevice>
     result.n.breaks = count_breaks(n, result.n.devices);
     result.p.breaks = count_breaks(p, result.p.devices);
     result.aligned = search.best;
+    result.dead_ends = search.dead_ends;
     return result;
 }
 

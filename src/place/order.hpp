@@ -29,6 +29,7 @@ struct RowPair {
     RowOrder n, p;
     int aligned = 0;   // gate columns at the same position in both rows with the same gate net
     int possible = 0;  // the most that the two rows' gate nets allow
+    long dead_ends = 0;  // partial orders that the search found no way on from; none where the count is exact
 };
 
 // the search for a free row is exact in its breaks and exponential only in rows of this size

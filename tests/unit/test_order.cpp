@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <filesystem>
+#include <random>
 #include <string>
 
 #include <boost/test/unit_test.hpp>
@@ -276,4 +278,36 @@ BOOST_AUTO_TEST_CASE(report_of_a_case)
     BOOST_TEST(std::count(lines.begin(), lines.end(), "p P1 forward VPWR Y") == 1);
     BOOST_TEST(std::count(lines.begin(), lines.end(), "p breaks 0") == 1);
     BOOST_TEST(lines.back() == "aligned 1 of 1");
+}
+
+BOOST_AUTO_TEST_CASE(the_search_never_meets_a_dead_end)
+{
+    // every move is checked against the exact count of breaks that the rest of the row needs, so
+    // a wrong count shows as a partial order with no way on, even where backtracking hides it
+    int cases_read = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(CASES_DIR "/order")) {
+        if (entry.path().extension() != ".case") continue;
+        elbow::OrderCase order_case = elbow::read_order_case(entry.path().string());
+        elbow::RowPair rows = elbow::order_rows(order_case.n, order_case.p);
+        BOOST_TEST_INFO(entry.path().string());
+        BOOST_TEST(rows.dead_ends == 0);
+        ++cases_read;
+    }
+    BOOST_TEST(cases_read >= 300);
+
+    // longer rows than the exhaustive search can take, from a fixed seed
+    std::mt19937 random(2028);
+    for (int trial = 0; trial < 300; ++trial) {
+        Row row;
+        int count = 1 + static_cast<int>(random() % 16);
+        int nets = 2 + static_cast<int>(random() % (count + 1));
+        for (int i = 0; i < count; ++i) {
+            row.push_back(device("M" + std::to_string(i), "n" + std::to_string(random() % nets), "A",
+                                 "n" + std::to_string(random() % nets), 1 + static_cast<int>(random() % 4)));
+        }
+        elbow::RowPair rows = elbow::order_rows(row, {});
+        BOOST_TEST(rows.dead_ends == 0);
+        BOOST_TEST(rows.n.breaks == elbow::least_breaks(row));
+        check_order(row, rows.n);
+    }
 }

@@ -139,10 +139,9 @@ ends with the fewest breaks. Among such orders ``elbow`` searches for the one
 that places the most gates of the n and the p row in the same column position
 with the same gate net. The search extends the row with fewer columns, tries
 the devices that align a gate first and stops after 20 000 steps, or earlier
-once every gate net that the two rows share is aligned. Its first order is always
-completed, whatever the budget. The count of breaks is
-exact, and the alignment is the best that the search has found. Alignment never
-costs a break.
+once every gate net that the two rows share is aligned. Its first order is
+always completed, whatever the budget. The count of breaks is exact, and the
+alignment is the best that the search has found. Alignment never costs a break.
 
 A row that the source states wins over the ordered one and is kept as written,
 breaks included, and the other row is then aligned to it. The committed

@@ -225,8 +225,7 @@ public:
 private:
     bool finished() const { return best >= 0 && (nodes_ >= budget_ || best == possible_); }
 
-    // columns that the device adds to the side, and how many of its gates meet the same gate net
-    // in the other row
+    // gates of the device that meet the same gate net at their position in the other row
     int gain(const Side& side, const Side& other, const Oriented& placed, bool breaks) const
     {
         std::size_t index = side.columns.size() + (side.order.empty() || breaks ? 1 : 0);

@@ -6,10 +6,11 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
-* the noisy input ramps from 0 to 2 V over 2 us, and the step comes after it; a ramp of 100 ns read
-* the margin 0.08 % of VDD higher in the fast n, slow p section at 100 C and 1.95 V, where it binds
-vn n 0 pwl(0 0 10n 0 2010n 2)
-vstep step 0 pwl(0 0 2020n 0 {2020n+20p} {vdd})
+* the noisy input ramps from 0 to 2 V over 2 us once the droop is read, and the step comes after it;
+* a ramp of 100 ns read the margin 0.08 % of VDD higher in the fast n, slow p section at 100 C and
+* 1.95 V, where it binds
+vn n 0 pwl(0 0 60n 0 2060n 2)
+vstep step 0 pwl(0 0 2070n 0 {2070n+20p} {vdd})
 
 * noise on one input, the other input of the stack high; the reset node is driven low for 2 ns to
 * precharge the dynamic node and then held high, so that the precharge stays off and only the keeper
@@ -89,7 +90,7 @@ ceb ebt 0 5f
 cea eat 0 5f
 cex ext 0 5f
 
-.tran 1n 2030n
+.tran 1n 2080n
 
 * noise margin: the input level at which the output leaves its valid low (10 % of VDD); the ramp
 * is slow against every node of the cell, so the figure is that of a DC sweep
@@ -128,26 +129,27 @@ cex ext 0 5f
 .meas tran xor2_contention_pct param='-ikx / isx * 100'
 .meas tran contention_pct param='max(max(buf_contention_pct, and2_contention_pct), xor2_contention_pct)'
 
-* droop of the dynamic nodes in a spacer: the keeper alone has held them since 2 ns, and their level
-* no longer moves, so it is that of a spacer of any length
-.meas tran db1 find v(xnb1.d_t) at=9n
-.meas tran db2 find v(xnb2.d_f) at=9n
-.meas tran da1 find v(xna1.d_t) at=9n
-.meas tran da2 find v(xna2.d_t) at=9n
-.meas tran da3 find v(xna3.d_f) at=9n
-.meas tran da4 find v(xna4.d_f) at=9n
-.meas tran da5 find v(xna5.d_f) at=9n
-.meas tran da6 find v(xna6.d_f) at=9n
-.meas tran da7 find v(xna7.d_f) at=9n
-.meas tran da8 find v(xna8.d_f) at=9n
-.meas tran dx1 find v(xnx1.d_t) at=9n
-.meas tran dx2 find v(xnx2.d_t) at=9n
-.meas tran dx3 find v(xnx3.d_t) at=9n
-.meas tran dx4 find v(xnx4.d_t) at=9n
-.meas tran dx5 find v(xnx5.d_f) at=9n
-.meas tran dx6 find v(xnx6.d_f) at=9n
-.meas tran dx7 find v(xnx7.d_f) at=9n
-.meas tran dx8 find v(xnx8.d_f) at=9n
+* droop of the dynamic nodes in a spacer: the keeper alone has held them since 2 ns. Read at 55 ns,
+* before the noise ramp starts, because the reset edge couples them above VDD at 100 C for some
+* 10 ns, and they settle below VDD by 50 ns
+.meas tran db1 find v(xnb1.d_t) at=55n
+.meas tran db2 find v(xnb2.d_f) at=55n
+.meas tran da1 find v(xna1.d_t) at=55n
+.meas tran da2 find v(xna2.d_t) at=55n
+.meas tran da3 find v(xna3.d_f) at=55n
+.meas tran da4 find v(xna4.d_f) at=55n
+.meas tran da5 find v(xna5.d_f) at=55n
+.meas tran da6 find v(xna6.d_f) at=55n
+.meas tran da7 find v(xna7.d_f) at=55n
+.meas tran da8 find v(xna8.d_f) at=55n
+.meas tran dx1 find v(xnx1.d_t) at=55n
+.meas tran dx2 find v(xnx2.d_t) at=55n
+.meas tran dx3 find v(xnx3.d_t) at=55n
+.meas tran dx4 find v(xnx4.d_t) at=55n
+.meas tran dx5 find v(xnx5.d_f) at=55n
+.meas tran dx6 find v(xnx6.d_f) at=55n
+.meas tran dx7 find v(xnx7.d_f) at=55n
+.meas tran dx8 find v(xnx8.d_f) at=55n
 .meas tran droop_pct param='(vdd - min(min(min(min(db1, db2), min(da1, da2)), min(min(da3, da4), min(da5, da6))), min(min(min(da7, da8), min(dx1, dx2)), min(min(min(dx3, dx4), min(dx5, dx6)), min(dx7, dx8))))) / vdd * 100'
 
 * evaluate delay, input at VDD/2 to output at VDD/2

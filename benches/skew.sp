@@ -5,9 +5,10 @@
 
 * a chain level: the cell, its own supply, a wire load, and B carrying the OR of the A rails (their
 * sum, as they are never high together), so that an XOR passes A (B false) and an AND passes A
-* (B true); in the skewed levels B comes late by the
-* skew through a lossless line of 50 ohm; 1 ohm after each source of B keeps the step size of its
-* branch current finite
+* (B true); in the skewed levels B comes late by the skew through a lossless line of 50 ohm. B is
+* driven as currents into a resistor (100 ohm, about 1 ps with the gate load), with no voltage
+* source on it: a voltage source's branch current into the gates stopped gear with a time step too
+* small at tt in the skew bench
 .subckt buflevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
 x1 a_t a_f x_t x_f p vgnd vpb vnb TEMPLATE__awp_buf_dr_8
@@ -16,41 +17,49 @@ cf x_f 0 5f
 .ends
 .subckt xorlevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bb bs 0 v=v(a_t)+v(a_f)
-rb bs b 1
+gbt 0 b a_t 0 10m
+gbf 0 b a_f 0 10m
+rb b 0 100
 x1 a_t a_f 0 b x_t x_f p vgnd vpb vnb TEMPLATE__awp_xor2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f
 .ends
 .subckt andlevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bb bs 0 v=v(a_t)+v(a_f)
-rb bs b 1
+gbt 0 b a_t 0 10m
+gbf 0 b a_f 0 10m
+rb b 0 100
 x1 a_t a_f b 0 x_t x_f p vgnd vpb vnb TEMPLATE__awp_and2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f
 .ends
 * the ideal line (T) stalled gear in idle levels once a token was lost; the lossless LTRA does not
+* 40 mS into 50 ohm beside the line's own 50 ohm sets the line's input to the sum of the A rails,
+* and 50 ohm at its end matches it
 .model delay ltra r=0 g=0 l={50*skew} c={skew/50} len=1
 
 .subckt xorskewed a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bor or 0 v=v(a_t)+v(a_f)
+gort 0 or a_t 0 40m
+gorf 0 or a_f 0 40m
+ror or 0 50
 odl or 0 dl 0 delay
 rdl dl 0 50
-eb bl 0 dl 0 1
-rb bl b 1
+gb 0 b dl 0 10m
+rb b 0 100
 x1 a_t a_f 0 b x_t x_f p vgnd vpb vnb TEMPLATE__awp_xor2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f
 .ends
 .subckt andskewed a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bor or 0 v=v(a_t)+v(a_f)
+gort 0 or a_t 0 40m
+gorf 0 or a_f 0 40m
+ror or 0 50
 odl or 0 dl 0 delay
 rdl dl 0 50
-eb bl 0 dl 0 1
-rb bl b 1
+gb 0 b dl 0 10m
+rb b 0 100
 x1 a_t a_f b 0 x_t x_f p vgnd vpb vnb TEMPLATE__awp_and2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f

@@ -5,7 +5,9 @@
 
 * a chain level: the cell, its own supply, a wire load, and B carrying the OR of the A rails (their
 * sum, as they are never high together), so that an XOR passes A (B false) and an AND passes A
-* (B true); 1 ohm after each source of B keeps the step size of its branch current finite
+* (B true). B is driven as currents into a resistor (100 ohm, about 1 ps with the gate load), with
+* no voltage source on it: a voltage source's branch current into the gates stopped gear with a time
+* step too small at tt in the skew bench
 .subckt buflevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
 x1 a_t a_f x_t x_f p vgnd vpb vnb TEMPLATE__awp_buf_dr_8
@@ -14,16 +16,18 @@ cf x_f 0 5f
 .ends
 .subckt xorlevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bb bs 0 v=v(a_t)+v(a_f)
-rb bs b 1
+gbt 0 b a_t 0 10m
+gbf 0 b a_f 0 10m
+rb b 0 100
 x1 a_t a_f 0 b x_t x_f p vgnd vpb vnb TEMPLATE__awp_xor2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f
 .ends
 .subckt andlevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
-bb bs 0 v=v(a_t)+v(a_f)
-rb bs b 1
+gbt 0 b a_t 0 10m
+gbf 0 b a_f 0 10m
+rb b 0 100
 x1 a_t a_f b 0 x_t x_f p vgnd vpb vnb TEMPLATE__awp_and2_dr_2
 ct x_t 0 5f
 cf x_f 0 5f

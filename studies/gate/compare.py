@@ -23,8 +23,9 @@ HERE = Path(__file__).resolve().parent
 TEMPLATE = "elbow8"
 RATIOED_COMMIT = "89573e2"
 
-# the chosen row runs last, so that it reads cells/*.cdl as late as possible
-CANDIDATES = ("ratioed", "larger_stack", "full_dual", "a_rails", "chosen")
+# the chosen row runs last, so that it reads cells/*.cdl as late as possible. full_dual is written
+# and compared with the chosen schematics device by device, not run, because they are the same circuit
+CANDIDATES = ("ratioed", "larger_stack", "a_rails", "chosen")
 TYPICAL = margins.Point("tt", 25.0, 1.80)
 SECTIONS = (margins.Point("ss", 100.0, 1.60), margins.Point("fs", -40.0, 1.95),
             margins.Point("sf", -40.0, 1.60), margins.Point("sf", 100.0, 1.95))
@@ -518,7 +519,8 @@ def table_rst(rows, names, command, notes):
         lines.append(("   * - " if index == 0 else "     - ") + title)
     for candidate, row in rows.items():
         for index, (_, cell) in enumerate(COLUMNS):
-            lines.append(("   * - " if index == 0 else "     - ") + (candidate if cell is None else cell(row)))
+            label = "chosen (full dual)" if candidate == "chosen" else candidate
+            lines.append(("   * - " if index == 0 else "     - ") + (label if cell is None else cell(row)))
     lines += [""] + notes
     return "\n".join(lines) + "\n"
 
@@ -556,12 +558,14 @@ def unmeasured_notes(results):
     return notes
 
 
-def chosen_against_full_dual(netlists):
-    differ = [cell for cell, chosen, dual in zip(generate.CELLS, netlists["chosen"], netlists["full_dual"])
-              if not same_devices(Path(chosen).read_text(), Path(dual).read_text(), cell)]
-    if not differ:
-        return "The chosen schematics hold the same devices on the same nets as full_dual."
-    return f"The chosen schematics differ from full_dual in {', '.join(differ)}."
+def chosen_against_full_dual(netlists, work):
+    dual = prepare("full_dual", work)
+    differ = [cell for cell, chosen, generated in zip(generate.CELLS, netlists["chosen"], dual)
+              if not same_devices(Path(chosen).read_text(), Path(generated).read_text(), cell)]
+    if differ:
+        raise CompareError(f"the chosen schematics differ from the generated full dual in {', '.join(differ)}")
+    return ("The chosen schematics hold the same devices on the same nets as the full dual that "
+            "``studies/gate/generate.py`` writes, so that candidate is not run again.")
 
 
 def main(argv=None):
@@ -594,7 +598,7 @@ def main(argv=None):
         + " ".join(f"{cell} {sizes_summary(Path(path).read_text(), cell)}."
                    for cell, path in zip(generate.CELLS, chosen)),
         "",
-        chosen_against_full_dual(netlists),
+        chosen_against_full_dual(netlists, work),
         "",
         "Not run: mismatch samples, the other sections, temperatures and supplies of the sweep, elbow16, and "
         "extracted layout.",

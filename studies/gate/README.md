@@ -9,12 +9,13 @@ that the reset node R switches on.
 |---|---|---|
 | ratioed | one pfet_01v8 gated by R (0.42/0.25, buffer 0.84/0.15), weaker than a held stack | `cells/*.cdl` at 89573e2 |
 | larger_stack | the ratioed gate with 6 fingers at each stack position (buffer 12) and a precharge of 0.42/0.15 (buffer 1.44/0.15) | `generate.py` |
-| full_dual | reset pfet next to D in series with the full pull-up dual of the stack, on every rail | `generate.py` |
 | a_rails | reset pfet next to D in series with pfets gated by A_T and A_F, so D is restored only once A returns to its spacer | `generate.py` |
-| chosen | the schematics in `cells/*.cdl` when the run reaches them | `cells/generate.py` |
+| chosen | reset pfet next to D in series with the full pull-up dual of the stack, on every rail: the schematics in `cells/*.cdl` when the run reaches them | `cells/generate.py` |
 
-full_dual and a_rails take their stack, keeper, output, reset loop and pull-up
-widths from `cells/generate.py`. In the dual, the series groups with the
+a_rails takes its stack, keeper, output, reset loop and pull-up widths from
+`cells/generate.py`. The study also writes the full dual with its own generator
+and stops unless the chosen schematics hold the same devices on the same nets,
+so the chosen row is that circuit and it is not run twice. In the dual, the series groups with the
 shorter branches are placed next to the reset pfet, so the AND false rail
 holds (A_T ‖ B_F) next to the reset pfet and (A_F ‖ (B_T in series with B_F))
 next to VPWR.

@@ -55,18 +55,6 @@ cxf00 xf00 0 5f
 
 .tran 50p 101n
 
-* dynamic node of the rail that evaluates, highest after the input rose
-.meas tran db1 max v(xb1.d_t) from=hold_from to=hold_to
-.meas tran db0 max v(xb0.d_f) from=hold_from to=hold_to
-.meas tran da11 max v(xa11.d_t) from=hold_from to=hold_to
-.meas tran da01 max v(xa01.d_f) from=hold_from to=hold_to
-.meas tran da10 max v(xa10.d_f) from=hold_from to=hold_to
-.meas tran da00 max v(xa00.d_f) from=hold_from to=hold_to
-.meas tran dx11 max v(xx11.d_f) from=hold_from to=hold_to
-.meas tran dx01 max v(xx01.d_t) from=hold_from to=hold_to
-.meas tran dx10 max v(xx10.d_t) from=hold_from to=hold_to
-.meas tran dx00 max v(xx00.d_f) from=hold_from to=hold_to
-
 * output of that rail, lowest over the hold: a second rising edge would need a dip below VDD/2 first
 .meas tran xb1 min v(bt1) from=hold_from to=hold_to
 .meas tran xb0 min v(bf0) from=hold_from to=hold_to
@@ -91,16 +79,50 @@ cxf00 xf00 0 5f
 .meas tran ix10 avg i(vpx10) from=91n to=101n
 .meas tran ix00 avg i(vpx00) from=91n to=101n
 
-.meas tran buf_d_pct param='max(db1, db0) / vdd * 100'
-.meas tran and2_d_pct param='max(max(da11, da01), max(da10, da00)) / vdd * 100'
-.meas tran xor2_d_pct param='max(max(dx11, dx01), max(dx10, dx00)) / vdd * 100'
 .meas tran buf_x_pct param='min(xb1, xb0) / vdd * 100'
 .meas tran and2_x_pct param='min(min(xa11, xa01), min(xa10, xa00)) / vdd * 100'
 .meas tran xor2_x_pct param='min(min(xx11, xx01), min(xx10, xx00)) / vdd * 100'
 .meas tran buf_current_ua param='-min(ib1, ib0) * 1e6'
 .meas tran and2_current_ua param='-min(min(ia11, ia01), min(ia10, ia00)) * 1e6'
 .meas tran xor2_current_ua param='-min(min(ix11, ix01), min(ix10, ix00)) * 1e6'
-.meas tran d_pct param='max(max(buf_d_pct, and2_d_pct), xor2_d_pct)'
 .meas tran x_pct param='min(min(buf_x_pct, and2_x_pct), xor2_x_pct)'
 .meas tran current_ua param='max(max(buf_current_ua, and2_current_ua), xor2_current_ua)'
+
+* dynamic node of the rail that evaluates, highest from its first fall below 2 % of VDD to the end
+* of the hold, so that charge shared with it when R falls, some 150 ps after the output rises,
+* counts; the node is down to a few mV before R falls
+.control
+run
+let low = 0.02 * v(vpb)[0]
+meas tran tdb1 when v(xb1.d_t)=$&low fall=1
+meas tran db1 max v(xb1.d_t) from=$&tdb1 to=101n
+meas tran tdb0 when v(xb0.d_f)=$&low fall=1
+meas tran db0 max v(xb0.d_f) from=$&tdb0 to=101n
+meas tran tda11 when v(xa11.d_t)=$&low fall=1
+meas tran da11 max v(xa11.d_t) from=$&tda11 to=101n
+meas tran tda01 when v(xa01.d_f)=$&low fall=1
+meas tran da01 max v(xa01.d_f) from=$&tda01 to=101n
+meas tran tda10 when v(xa10.d_f)=$&low fall=1
+meas tran da10 max v(xa10.d_f) from=$&tda10 to=101n
+meas tran tda00 when v(xa00.d_f)=$&low fall=1
+meas tran da00 max v(xa00.d_f) from=$&tda00 to=101n
+meas tran tdx11 when v(xx11.d_f)=$&low fall=1
+meas tran dx11 max v(xx11.d_f) from=$&tdx11 to=101n
+meas tran tdx01 when v(xx01.d_t)=$&low fall=1
+meas tran dx01 max v(xx01.d_t) from=$&tdx01 to=101n
+meas tran tdx10 when v(xx10.d_t)=$&low fall=1
+meas tran dx10 max v(xx10.d_t) from=$&tdx10 to=101n
+meas tran tdx00 when v(xx00.d_f)=$&low fall=1
+meas tran dx00 max v(xx00.d_f) from=$&tdx00 to=101n
+let buf_d_pct = max(db1, db0) / v(vpb)[0] * 100
+let and2_d_pct = max(max(da11, da01), max(da10, da00)) / v(vpb)[0] * 100
+let xor2_d_pct = max(max(dx11, dx01), max(dx10, dx00)) / v(vpb)[0] * 100
+let d_pct = max(max(buf_d_pct, and2_d_pct), xor2_d_pct)
+echo buf_d_pct = $&buf_d_pct
+echo and2_d_pct = $&and2_d_pct
+echo xor2_d_pct = $&xor2_d_pct
+echo d_pct = $&d_pct
+* quit before batch mode evaluates the measures above a second time, on a plot they no longer fit
+quit
+.endc
 .end

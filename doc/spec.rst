@@ -132,7 +132,8 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
        inverter's nfet with margin (15 % is 0.24 V at 1.60 V), so that the
        output stays at VDD. The pull-up cannot conduct while the stack does,
        so the node sits near VGND, and the row catches a pull-up that
-       fights the stack.
+       fights the stack. The node is read from its first fall below 2 % of
+       VDD, so charge that the falling R shares with it counts.
    * - held_output (held.x_pct)
      - ≥ 90 % of VDD
      - The output of the evaluating rail over the 100 ns of hold stays in the

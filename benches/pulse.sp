@@ -14,6 +14,11 @@ x1 a_t a_f x_t x_f p vgnd vpb vnb TEMPLATE__awp_buf_dr_8
 ct x_t 0 5f
 cf x_f 0 5f
 .ends
+* a buffer level with no wire, loaded by the next gate alone
+.subckt bufbare a_t a_f x_t x_f vgnd vpb vnb
+vp p 0 {vdd}
+x1 a_t a_f x_t x_f p vgnd vpb vnb TEMPLATE__awp_buf_dr_8
+.ends
 .subckt xorlevel a_t a_f x_t x_f vgnd vpb vnb
 vp p 0 {vdd}
 gbt 0 b a_t 0 10m
@@ -134,6 +139,16 @@ xw5 w_t4 w_f4 w_t5 w_f5 vgnd vpb vnb xorlevel
 xw6 w_t5 w_f5 w_t6 w_f6 vgnd vpb vnb xorlevel
 xw7 w_t6 w_f6 w_t7 w_f7 vgnd vpb vnb xorlevel
 
+* buffers with no wire load: restore against evaluation of a lightly loaded stage
+xq0 tok nil q_t0 q_f0 vgnd vpb vnb bufbare
+xq1 q_t0 q_f0 q_t1 q_f1 vgnd vpb vnb bufbare
+xq2 q_t1 q_f1 q_t2 q_f2 vgnd vpb vnb bufbare
+xq3 q_t2 q_f2 q_t3 q_f3 vgnd vpb vnb bufbare
+xq4 q_t3 q_f3 q_t4 q_f4 vgnd vpb vnb bufbare
+xq5 q_t4 q_f4 q_t5 q_f5 vgnd vpb vnb bufbare
+xq6 q_t5 q_f5 q_t6 q_f6 vgnd vpb vnb bufbare
+xq7 q_t6 q_f6 q_t7 q_f7 vgnd vpb vnb bufbare
+
 * one true token with every B late by the skew, so pulses shrink
 xs1 tok nil s_t1 s_f1 vgnd vpb vnb buflevel
 xs2 s_t1 s_f1 s_t2 s_f2 vgnd vpb vnb xorskewed
@@ -179,7 +194,8 @@ wrdata pulse_h.dat v(h_t0) v(h_f0) v(h_t1) v(h_f1) v(h_t2) v(h_f2) v(h_t3) v(h_f
 wrdata pulse_u.dat v(u_t0) v(u_f0) v(u_t1) v(u_f1) v(u_t2) v(u_f2) v(u_t3) v(u_f3) v(u_t4) v(u_f4) v(u_t5) v(u_f5) v(u_t6) v(u_f6)
 wrdata pulse_k.dat v(k_t0) v(k_f0) v(k_t1) v(k_f1) v(k_t2) v(k_f2) v(k_t3) v(k_f3) v(k_t4) v(k_f4) v(k_t5) v(k_f5) v(k_t6) v(k_f6)
 wrdata pulse_w.dat v(w_t0) v(w_f0) v(w_t1) v(w_f1) v(w_t2) v(w_f2) v(w_t3) v(w_f3) v(w_t4) v(w_f4) v(w_t5) v(w_f5) v(w_t6) v(w_f6)
-wrdata pulse_d.dat v(xg1.x1.d_t) v(xg2.x1.d_t) v(xg3.x1.d_t) v(xg4.x1.d_t) v(xg5.x1.d_t) v(xg6.x1.d_t) v(xh1.x1.d_t) v(xh2.x1.d_t) v(xh3.x1.d_t) v(xh4.x1.d_t) v(xh5.x1.d_t) v(xh6.x1.d_t) v(xu1.x1.d_f) v(xu2.x1.d_f) v(xu3.x1.d_f) v(xu4.x1.d_f) v(xu5.x1.d_f) v(xu6.x1.d_f) v(xk1.x1.d_t) v(xk2.x1.d_t) v(xk3.x1.d_t) v(xk4.x1.d_t) v(xk5.x1.d_t) v(xk6.x1.d_t) v(xw1.x1.d_f) v(xw2.x1.d_f) v(xw3.x1.d_f) v(xw4.x1.d_f) v(xw5.x1.d_f) v(xw6.x1.d_f)
+wrdata pulse_q.dat v(q_t0) v(q_f0) v(q_t1) v(q_f1) v(q_t2) v(q_f2) v(q_t3) v(q_f3) v(q_t4) v(q_f4) v(q_t5) v(q_f5) v(q_t6) v(q_f6)
+wrdata pulse_d.dat v(xg1.x1.d_t) v(xg2.x1.d_t) v(xg3.x1.d_t) v(xg4.x1.d_t) v(xg5.x1.d_t) v(xg6.x1.d_t) v(xh1.x1.d_t) v(xh2.x1.d_t) v(xh3.x1.d_t) v(xh4.x1.d_t) v(xh5.x1.d_t) v(xh6.x1.d_t) v(xu1.x1.d_f) v(xu2.x1.d_f) v(xu3.x1.d_f) v(xu4.x1.d_f) v(xu5.x1.d_f) v(xu6.x1.d_f) v(xk1.x1.d_t) v(xk2.x1.d_t) v(xk3.x1.d_t) v(xk4.x1.d_t) v(xk5.x1.d_t) v(xk6.x1.d_t) v(xw1.x1.d_f) v(xw2.x1.d_f) v(xw3.x1.d_f) v(xw4.x1.d_f) v(xw5.x1.d_f) v(xw6.x1.d_f) v(xq1.x1.d_t) v(xq2.x1.d_t) v(xq3.x1.d_t) v(xq4.x1.d_t) v(xq5.x1.d_t) v(xq6.x1.d_t)
 wrdata pulse_m.dat v(ybuf10) v(ybuf20) v(ybuf30) v(ybuf40) v(ybuf60) v(ybuf90) v(ybuf130) v(yand210) v(yand220) v(yand230) v(yand240) v(yand260) v(yand290) v(yand2130) v(yxor210) v(yxor220) v(yxor230) v(yxor240) v(yxor260) v(yxor290) v(yxor2130)
 wrdata pulse_s.dat v(s_t1) v(s_f1) v(s_t2) v(s_f2) v(s_t3) v(s_f3) v(s_t4) v(s_f4) v(s_t5) v(s_f5) v(s_t6) v(s_f6)
 .endc

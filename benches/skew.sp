@@ -1,4 +1,4 @@
-* skew: one token along a six-deep chain whose B inputs arrive late, at each skew of a grid
+* skew: one token along two six-deep chains whose B inputs arrive late, at each skew of a grid
 
 .param skew_ps=100 width=200p edge=10p t1=0.5n
 .param skew={skew_ps*1e-12}
@@ -79,6 +79,15 @@ xs5 s_t4 s_f4 s_t5 s_f5 vgnd vpb vnb xorskewed
 xs6 s_t5 s_f5 s_t6 s_f6 vgnd vpb vnb andskewed
 xs7 s_t6 s_f6 s_t7 s_f7 vgnd vpb vnb andlevel
 
+* the same with AND gates alone, which lose a token at a smaller skew than the XOR gates
+xn1 tok nil n_t1 n_f1 vgnd vpb vnb buflevel
+xn2 n_t1 n_f1 n_t2 n_f2 vgnd vpb vnb andskewed
+xn3 n_t2 n_f2 n_t3 n_f3 vgnd vpb vnb andskewed
+xn4 n_t3 n_f3 n_t4 n_f4 vgnd vpb vnb andskewed
+xn5 n_t4 n_f4 n_t5 n_f5 vgnd vpb vnb andskewed
+xn6 n_t5 n_f5 n_t6 n_f6 vgnd vpb vnb andskewed
+xn7 n_t6 n_f6 n_t7 n_f7 vgnd vpb vnb andlevel
+
 * the operating point of the whole deck at -40 C needs more than the default 100 iterations
 .option method=gear rshunt=1e12 itl1=1000
 .tran 2p 4n 0 10p
@@ -91,7 +100,7 @@ foreach s 25 50 75 90 100 110 125 150 175 200 225 250 300 350
   alterparam skew_ps = $s
   reset
   run
-  wrdata skew_{$s}.dat v(s_t1) v(s_f1) v(s_t2) v(s_f2) v(s_t3) v(s_f3) v(s_t4) v(s_f4) v(s_t5) v(s_f5) v(s_t6) v(s_f6)
+  wrdata skew_{$s}.dat v(s_t1) v(s_f1) v(s_t2) v(s_f2) v(s_t3) v(s_f3) v(s_t4) v(s_f4) v(s_t5) v(s_f5) v(s_t6) v(s_f6) v(n_t1) v(n_f1) v(n_t2) v(n_f2) v(n_t3) v(n_f3) v(n_t4) v(n_f4) v(n_t5) v(n_f5) v(n_t6) v(n_f6)
   destroy all
 end
 .endc

@@ -275,3 +275,126 @@ does about it.
        whichever input changed.
      - The design review of the chosen gate below (code change without a
        spacer).
+
+Review of the conditioned pull-up
+---------------------------------
+
+A reviewer given only the statement of work, doc/spec.rst and the three
+schematics of the conditioned pull-up (reset pfet next to D) tried to break
+the gate in ngspice on the elbow8 subcircuits, with its own decks and the kit's
+sections. Its decks were not committed. Each finding is entered with the
+project's answer; a figure of the project names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - Six-deep chains of awp_and2_dr_2 alone, with every B input 100 ps
+       late, lose their token in the slow n, fast p section (kit fs) at
+       1.95 V: at level 4 at 100 °C and at level 3 at −40 °C. The loop
+       regenerates only 153 to 177 ps there, and the chains hold at 75 ps.
+     - high
+     - Open. The skew bench's chain (a buffer, four XOR gates and an AND)
+       gives 90 ps at −40 °C and 1.95 V in that section; lengthening the
+       first reset inverter's nfet to L 0.25 um or widening the bottom of
+       the stack to 8 fingers left it at 90 ps (skew bench, trial
+       schematics), and a longer loop costs the spacing at tt. The skew
+       figure of every section is stated in doc/spec.rst, and the miss is on
+       ``signoff/pending``.
+     - Row pulse_skew in ``make margins``; the AND-only chain is not a case
+       of the skew bench yet (pending).
+   * - R19
+     - A twelve-deep chain of awp_buf_dr_8 with no wire load grows its pulse
+       by about 12 ps a level (322 to 431 ps) in the fast n, slow p section
+       (kit sf) at −40 °C and 1.60 V, because restore there is 110 to 113 %
+       of evaluation. In ff at −40 °C and 1.95 V the width shrinks from 193
+       to 147 ps and settles only at level 9.
+     - high
+     - Open. The pulse bench, with 5 fF on every level, gives a flat
+       330 ps for the same section (growth −0.25 % a level) and a shrink of
+       2.7 % a level in ff at −40 °C and 1.95 V (``make margins``). The
+       unloaded chain is not a case of the pulse bench yet; restore against
+       evaluation is row pulse_restore, which misses.
+     - Rows pulse_growth, pulse_settle and pulse_restore in
+       ``make margins``; the unloaded chain is pending.
+   * - R20
+     - Input edges of 3.0 ns (20 to 80 %) give two or three tokens in the
+       fast n, slow p section at 100 °C and 1.95 V.
+     - low
+     - None needed: one token holds up to 2.0 ns, past the Liberty
+       ``max_transition`` of 1.0 ns, which the routed block must meet.
+     - Row slew_single_token.
+   * - R21
+     - Charge sharing into a middle node of the stack, left at VGND by the
+       previous token, lowers the quiet rail's node by 3.7 to 4.7 % of VDD on
+       the schematic, and by 10.6 to 12.5 % with 1 fF of estimated junction
+       on every node (fs, 100 °C, 1.95 V), which is past the 10 % that
+       keeper_droop allows in a spacer. The droop row reads an operating
+       point and cannot see it.
+     - medium
+     - Open until the extracted netlists exist. The sequence is to be added
+       to the keeper bench and judged on the extracted cells.
+     - Pending (keeper bench, charge-sharing sequence).
+   * - R22
+     - At power-up every dynamic node starts low, so both rails of every
+       pair rise together for 60 ps to 3.4 ns, and a gate with a true code
+       at its inputs gives a full token on the wrong rail.
+     - medium
+     - Open. The datasheet states a power-up rule (inputs in the spacer,
+       outputs ignored until the supply is valid); a power-on reset is not
+       part of the library.
+     - Pending (datasheets).
+   * - R23
+     - A code change with no spacer between (forbidden by the protocol)
+       puts both rails of an XOR high for 30 ps, and 21 ps reach the next
+       level.
+     - low
+     - None in the gate: the drivers must give the spacer. The full dual
+       restores a rail as soon as its stack turns off, so no rail stays
+       high (R17).
+     - Not covered by a bench.
+   * - R24
+     - When R falls with the inputs still high, the reset pfet next to D
+       shares the charge of the dual's inner nodes (at VPWR, cut off by the
+       off dual) with D. The reviewer read 14.2 % of VDD in ss at 100 °C and
+       1.60 V and 13.8 % in fs at 100 °C and 1.95 V on the schematic, while
+       the held bench read its node only from 5 ns on, after the step.
+     - high
+     - The held bench reads the node from its first fall below 2 % of VDD.
+       It then gives 21.4 % in ss at 100 °C and 1.60 V and 22.8 % in fs at
+       100 °C and 1.95 V (held bench, ``benches/held.sp``), so held_node
+       misses and is on ``signoff/pending``. The reviewer's fix, the dual
+       next to D and the reset pfet at VPWR, brought the node to 1.9 % but
+       lost the token of the XOR chain with true tokens at level 3 at tt
+       (pulse bench on those schematics): the dual's inner nodes, cut off at
+       VPWR during evaluation, restore D by charge sharing as soon as the
+       inputs fall, before R does, so the loop no longer sets the width.
+       That order was not kept.
+     - Row held_node under ``signoff`` and in ``make margins`` (a miss).
+   * - R25
+     - The held current in the sweep table (about 1 uA, worst at −40 °C)
+       is not the leakage of the held state.
+     - low
+     - The table was that of the ratioed gate. ``make margins`` rewrites it
+       for the chosen gate, where the held current is read over the last
+       10 ns of a 100 ns hold.
+     - Row held_current in ``make margins``.
+   * - R26
+     - The sweep table had no figure for eight rows, and the token and
+       comparison tables were empty.
+     - medium
+     - ``make margins`` writes every row that is not a goal and the token
+       table; the comparison table is written by the gate study.
+     - doc/spec.rst, Margins and Choice of the gate.
+   * - R27
+     - The keeper noise margin (26.18 % in sf at 100 °C and 1.95 V on the
+       lower input) and two tokens at the stated spacing held.
+     - none
+     - None.
+     - Rows keeper_noise_margin and pulse_separate.

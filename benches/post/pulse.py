@@ -10,7 +10,8 @@ CELLS = ("buf", "and2", "xor2")
 WIDTHS_PS = (10, 20, 30, 40, 60, 90, 130)
 
 
-CHAINS = {"g": "t", "h": "t", "u": "f", "k": "t", "w": "f"}
+# g buffers, h and u AND gates, k and w XOR gates, q buffers with no wire load
+CHAINS = {"g": "t", "h": "t", "u": "f", "k": "t", "w": "f", "q": "t"}
 SETTLED_FROM = 3
 
 

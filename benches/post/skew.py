@@ -1,5 +1,5 @@
-"""Figures of the skew bench: the largest arrival skew of the B inputs at which a six-deep chain keeps
-its token, and the last pulse at each skew."""
+"""Figures of the skew bench: the largest arrival skew of the B inputs at which both six-deep chains
+keep their token, and the narrower last pulse at each skew."""
 
 import sys
 
@@ -8,18 +8,29 @@ from benches.post import waves
 LEVELS = 6
 GRID_PS = (25, 50, 75, 90, 100, 110, 125, 150, 175, 200, 225, 250, 300, 350)
 
+# s: a buffer, four XOR gates and an AND; n: a buffer and five AND gates
+CHAINS = ("s", "n")
 
-def kept(chain, vdd):
+
+def kept(chain, vdd, prefix="s"):
     """Width of the last pulse in ps if every level carries exactly one pulse on the true rail and
     none on the false rail, else None."""
     time = chain["time"]
     width = None
     for level in range(1, LEVELS + 1):
-        found = waves.pulses(time, chain[f"v(s_t{level})"], vdd / 2)
-        if len(found) != 1 or found[0][1] is None or waves.pulses(time, chain[f"v(s_f{level})"], vdd / 2):
+        found = waves.pulses(time, chain[f"v({prefix}_t{level})"], vdd / 2)
+        if len(found) != 1 or found[0][1] is None or waves.pulses(time, chain[f"v({prefix}_f{level})"], vdd / 2):
             return None
         width = (found[0][1] - found[0][0]) * 1e12
     return width
+
+
+def kept_by_all(data, vdd):
+    """Narrowest last pulse of the chains in ps, or None if any chain lost its token."""
+    widths = [kept(data, vdd, prefix) for prefix in CHAINS]
+    if any(width is None for width in widths):
+        return None
+    return min(widths)
 
 
 def largest_skew(widths):
@@ -40,7 +51,7 @@ def largest_skew(widths):
 def main():
     folder = waves.bench_folder()
     vdd = waves.bench_vdd()
-    widths = {skew: kept(waves.load(folder / f"skew_{skew}.dat"), vdd) for skew in GRID_PS}
+    widths = {skew: kept_by_all(waves.load(folder / f"skew_{skew}.dat"), vdd) for skew in GRID_PS}
     print(f"skew_ps = {largest_skew(widths):g}")
     for skew in GRID_PS:
         if widths[skew] is not None:

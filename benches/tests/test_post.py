@@ -367,18 +367,23 @@ def test_the_spacing_script_refuses_a_garbled_point(tmp_path, monkeypatch, name,
 
 # skew bench
 
-def skewed_chain(lost_level=None, false_level=None, split_level=None):
+def skewed_chain(lost_level=None, false_level=None, split_level=None, prefix="s", shrink_ps=10):
     time = np.linspace(0, 4e-9, 4001)
     chain = {"time": time}
     for level in range(1, skew.LEVELS + 1):
         start = 0.5e-9 + level * 0.1e-9
-        width = 0.2e-9 - level * 0.01e-9
+        width = 0.2e-9 - level * shrink_ps * 1e-12
         pieces = [(start, start + width)]
         if level == split_level:
             pieces = [(start, start + 0.05e-9), (start + 0.1e-9, start + width)]
-        chain[f"v(s_t{level})"] = np.zeros(len(time)) if level == lost_level else square(time, pieces)
-        chain[f"v(s_f{level})"] = square(time, pieces) if level == false_level else np.zeros(len(time))
+        chain[f"v({prefix}_t{level})"] = np.zeros(len(time)) if level == lost_level else square(time, pieces)
+        chain[f"v({prefix}_f{level})"] = square(time, pieces) if level == false_level else np.zeros(len(time))
     return chain
+
+
+def both_chains(s_fault=None, n_fault=None, s_shrink=10, n_shrink=10):
+    return {**skewed_chain(**(s_fault or {}), shrink_ps=s_shrink),
+            **skewed_chain(**(n_fault or {}), prefix="n", shrink_ps=n_shrink)}
 
 
 def test_a_kept_token_gives_the_last_width():
@@ -388,6 +393,24 @@ def test_a_kept_token_gives_the_last_width():
 @pytest.mark.parametrize("fault", [{"lost_level": 3}, {"false_level": 6}, {"split_level": 2}])
 def test_a_lost_misplaced_or_split_token_is_not_kept(fault):
     assert skew.kept(skewed_chain(**fault), VDD) is None
+
+
+@pytest.mark.parametrize("lost_in", ["s", "n"])
+def test_a_token_lost_in_either_chain_is_not_kept(lost_in):
+    fault = {"lost_level": 4}
+    data = both_chains(s_fault=fault) if lost_in == "s" else both_chains(n_fault=fault)
+    assert skew.kept_by_all(data, VDD) is None
+
+
+@pytest.mark.parametrize("shrinks", [(10, 20), (20, 10)])
+def test_the_narrower_last_pulse_of_the_two_chains(shrinks):
+    data = both_chains(s_shrink=shrinks[0], n_shrink=shrinks[1])
+    assert skew.kept_by_all(data, VDD) == pytest.approx(80, abs=2)
+
+
+def test_a_skew_file_without_the_and_chain_fails():
+    with pytest.raises(KeyError):
+        skew.kept_by_all(skewed_chain(), VDD)
 
 
 def skews(failing, descending=False):
@@ -615,9 +638,10 @@ def test_the_spacing_script_reads_every_level_and_spacing_of_the_deck():
 def test_the_skew_script_reads_every_level_and_skew_of_the_deck():
     lines = deck_lines("skew.sp")
     every = range(1, skew.LEVELS + 1)
-    assert_loaded_levels(lines, "s", 1, skew.LEVELS)
+    for chain in skew.CHAINS:
+        assert_loaded_levels(lines, chain, 1, skew.LEVELS)
     vectors = written(lines, r"skew_\{\$s\}\.dat")
-    assert all(f"v(s_{rail}{level})" in vectors for level in every for rail in "tf")
+    assert all(f"v({chain}_{rail}{level})" in vectors for chain in skew.CHAINS for level in every for rail in "tf")
     assert foreach_grid(lines) == skew.GRID_PS
 
 

@@ -89,7 +89,9 @@ def run_bench(bench, point, netlists, folder, template):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
+    # an aborted transient inside a control loop leaves no Error line, and the loop goes on
+    if done.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted",
+                                         done.stdout + done.stderr, re.M):
         raise MarginError(f"{folder}: ngspice failed; see run.log")
     figures = parse_figures(done.stdout)
     if "post" in bench:

@@ -180,8 +180,9 @@ xxor260 yxor260 vgnd vpb vnb xor2pulse w=60p
 xxor290 yxor290 vgnd vpb vnb xor2pulse w=90p
 xxor2130 yxor2130 vgnd vpb vnb xor2pulse w=130p
 
-* the operating point of the whole deck at -40 C needs more than the default 100 iterations
-.option method=gear rshunt=1e12 itl1=1000
+* the operating point of the whole deck at -40 C needs more than the default 100 iterations, and
+* breakpoints closer than 0.1 ps stopped the skewed chains with a time step too small
+.option method=gear rshunt=1e12 itl1=1000 minbreak=1e-13
 .tran 2p {t1+3.5n} 0 10p
 
 .control

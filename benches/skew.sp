@@ -88,8 +88,9 @@ xn5 n_t4 n_f4 n_t5 n_f5 vgnd vpb vnb andskewed
 xn6 n_t5 n_f5 n_t6 n_f6 vgnd vpb vnb andskewed
 xn7 n_t6 n_f6 n_t7 n_f7 vgnd vpb vnb andlevel
 
-* the operating point of the whole deck at -40 C needs more than the default 100 iterations
-.option method=gear rshunt=1e12 itl1=1000
+* the operating point of the whole deck at -40 C needs more than the default 100 iterations, and
+* breakpoints closer than 0.1 ps stopped the skewed chains with a time step too small
+.option method=gear rshunt=1e12 itl1=1000 minbreak=1e-13
 .tran 2p 4n 0 10p
 
 .control

@@ -300,15 +300,15 @@ project's answer; a figure of the project names the run that made it.
        1.95 V: at level 4 at 100 °C and at level 3 at −40 °C. The loop
        regenerates only 153 to 177 ps there, and the chains hold at 75 ps.
      - high
-     - Open. The skew bench's chain (a buffer, four XOR gates and an AND)
-       gives 90 ps at −40 °C and 1.95 V in that section; lengthening the
-       first reset inverter's nfet to L 0.25 um or widening the bottom of
-       the stack to 8 fingers left it at 90 ps (skew bench, trial
-       schematics), and a longer loop costs the spacing at tt. The skew
-       figure of every section is stated in doc/spec.rst, and the miss is on
-       ``signoff/pending``.
-     - Row pulse_skew in ``make margins``; the AND-only chain is not a case
-       of the skew bench yet (pending).
+     - Open. The skew bench now runs a six-deep chain of AND gates beside
+       its mixed chain (a buffer, four XOR gates and an AND), and its figure
+       is the skew that both keep. The mixed chain alone gave 90 ps at
+       −40 °C and 1.95 V in that section; lengthening the first reset
+       inverter's nfet to L 0.25 um or widening the bottom of the stack to
+       8 fingers left it at 90 ps (skew bench on trial schematics), and a
+       longer loop costs the spacing at tt. The skew figure of every section
+       is stated in doc/spec.rst, and the misses are on ``signoff/pending``.
+     - Row pulse_skew, under ``signoff`` and in ``make margins``.
    * - R19
      - A twelve-deep chain of awp_buf_dr_8 with no wire load grows its pulse
        by about 12 ps a level (322 to 431 ps) in the fast n, slow p section
@@ -316,13 +316,14 @@ project's answer; a figure of the project names the run that made it.
        of evaluation. In ff at −40 °C and 1.95 V the width shrinks from 193
        to 147 ps and settles only at level 9.
      - high
-     - Open. The pulse bench, with 5 fF on every level, gives a flat
-       330 ps for the same section (growth −0.25 % a level) and a shrink of
-       2.7 % a level in ff at −40 °C and 1.95 V (``make margins``). The
-       unloaded chain is not a case of the pulse bench yet; restore against
-       evaluation is row pulse_restore, which misses.
-     - Rows pulse_growth, pulse_settle and pulse_restore in
-       ``make margins``; the unloaded chain is pending.
+     - Open. The pulse bench's chains carry 5 fF on every level, and its
+       buffer chain gave a flat 330 ps in that section (growth −0.25 % a
+       level, pulse bench on the schematics). The bench now runs a buffer
+       chain with no wire load as well, so rows pulse_growth and
+       pulse_settle judge the reviewer's case; restore against evaluation
+       is row pulse_restore, which misses.
+     - Rows pulse_growth, pulse_settle and pulse_restore, under ``signoff``
+       and in ``make margins``.
    * - R20
      - Input edges of 3.0 ns (20 to 80 %) give two or three tokens in the
        fast n, slow p section at 100 °C and 1.95 V.
@@ -398,3 +399,51 @@ project's answer; a figure of the project names the run that made it.
      - none
      - None.
      - Rows keeper_noise_margin and pulse_separate.
+
+The fix that R24 proposed, the dual next to D and the reset pfet at VPWR, was
+given to a second reviewer with the statement of work, doc/spec.rst and those
+schematics alone. It confirmed that the order holds a held node to 9.6 % of
+VDD in ss at 100 °C and 1.60 V (23.7 % for the order kept), and broke it
+otherwise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - When the inputs fall before R, the pull-up reconnects D to inner
+       nodes that were cut off at VDD during evaluation, and the output pulse
+       ends with the input: a 160 ps input on the XOR true rail gave a 73 ps
+       output at 86 % of VDD and no reset (ss, 100 °C, 1.60 V).
+     - high
+     - The order was not kept.
+     - Pulse bench on those schematics: the XOR chain with true tokens lost
+       its token at level 3 at tt.
+   * - R29
+     - Six-deep XOR chains lose their token at level 4 at tt and level 3 in
+       fs; in ff the width shrinks about 14 % a level.
+     - high
+     - The order was not kept.
+     - As R28.
+   * - R30
+     - The pfets next to D that stay on load it, so evaluation slows by up
+       to 86 % (AND false rail with A_F and B_F, 238 ps against 128 ps in ss
+       at 100 °C and 1.60 V), and the least evaluating pulse more than
+       doubles.
+     - high
+     - The order was not kept.
+     - Row pulse_least_margin.
+   * - R31
+     - The held_node figure read from the first fall below 10 % of VDD is
+       the first output sample after the crossing, so it cannot read below
+       about 10 %.
+     - low
+     - The held bench reads from the first fall below 2 % of VDD, where the
+       node has settled to a few mV before R falls; the derivation says that
+       the figure does not read below about 2 %.
+     - Row held_node.

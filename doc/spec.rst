@@ -89,18 +89,21 @@ Timing of tokens
 A token is a pulse on one rail of every pair. A gate's output pulse lasts as
 long as its reset loop, or as long as its input pulse plus the difference
 between restore and evaluation, whichever is longer. A pulse narrower than the
-loop is therefore widened to it, and the width settles along a chain. The
+loop is therefore widened to it. A wider one is passed on, and grows along a
+chain where restore is slower than evaluation and shrinks towards the loop's
+width where it is faster; rows pulse_settle and pulse_growth bound both. The
 least spacing of two tokens along a six-deep chain, fed with pulses of 200 ps,
-is 0.35 ns at tt, 25 °C and 1.80 V, and 0.6 ns in every other section of the
-sweep. Both are library figures, stated for every section in the table of
-token figures below, and the spacing bench judges two tokens at the stated
-spacing under ``signoff``.
+is stated as 0.35 ns at tt, 25 °C and 1.80 V, and 0.6 ns in every other
+section of the sweep. The spacing bench judges two tokens at the stated
+spacing under ``signoff``, and the table of token figures below gives the
+least spacing that each section reaches.
 
 The late input of a gate shortens its output pulse by the skew. The largest
-skew of the B inputs at which a six-deep chain keeps its token is a library
-figure too, at least 100 ps in every section. The pulse bench delays every B
-input by 100 ps, an assumed worst arrival skew that stands until the routed
-parity block gives its own.
+skew of the B inputs at which two six-deep chains (one of XOR gates and an
+AND, one of AND gates) keep their token is a library figure, meant to be at
+least 100 ps in every section. The pulse bench delays every B input by
+100 ps, an assumed worst arrival skew that stands until the routed parity
+block gives its own.
 
 The Liberty ``max_transition`` of the dual-rail cells is 1.0 ns, the largest
 slew of their tables. A slow input edge hands the dynamic node from the
@@ -111,10 +114,11 @@ the largest load.
 Rows
 ----
 
-Every row holds at the sign-off corners under ``signoff``, on the schematics
-until the layouts exist: tt (1.80 V, 25 °C), ss (1.60 V, 100 °C) and
-nfast_hot, the kit's sf section at 1.95 V and 100 °C (fast n, slow p), where
-the keeper rows bind. Every row is also swept by ``make margins`` over the
+Every row is judged at the sign-off corners under ``signoff``, on the
+schematics until the layouts exist: tt (1.80 V, 25 °C), ss (1.60 V, 100 °C)
+and nfast_hot, the kit's sf section at 1.95 V and 100 °C (fast n, slow p),
+where the keeper rows bind. A row that misses is listed with its figure on
+``signoff/pending``. Every row is also swept by ``make margins`` over the
 model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and at
 1.60 and 1.95 V. Each figure is the worst over the three cells.
 
@@ -133,7 +137,8 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
        output stays at VDD. The pull-up cannot conduct while the stack does,
        so the node sits near VGND, and the row catches a pull-up that
        fights the stack. The node is read from its first fall below 2 % of
-       VDD, so charge that the falling R shares with it counts.
+       VDD, so charge that the falling R shares with it counts, and the
+       figure does not read below about 2 %.
    * - held_output (held.x_pct)
      - ≥ 90 % of VDD
      - The output of the evaluating rail over the 100 ns of hold stays in the
@@ -185,7 +190,8 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
      - ≤ 5 %
      - From the third level on, the width of the pulse along each one-cell
        chain stays within 5 % of the sixth level's width: the gate
-       regenerates its pulse.
+       regenerates its pulse. The chains are those of pulse_tokens and a
+       chain of buffers with no wire load, the lightest load a stage sees.
    * - pulse_growth (pulse.growth_pct)
      - −1 to 1 % a level
      - The change of the width from the third to the sixth level, a level.
@@ -215,8 +221,9 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
    * - pulse_skew (skew.skew_ps)
      - ≥ 100 ps
      - The largest arrival skew of the B inputs, on a grid of 25 to 350 ps,
-       up to which the six-deep chain keeps its token at every level. It must
-       cover the skew that the pulse bench assumes.
+       up to which two six-deep chains, a buffer with four XOR gates and an
+       AND, and a buffer with five AND gates, keep their token at every level.
+       It must cover the skew that the pulse bench assumes.
    * - pulse_spacing (spacing.spacing_ns), at tt only
      - ≤ 0.35 ns
      - The least spacing of two tokens along six-deep chains (a buffer, four

@@ -8,6 +8,8 @@ from benches.post import waves
 LEVELS = 6
 CELLS = ("buf", "and2", "xor2")
 WIDTHS_PS = (10, 20, 30, 40, 60, 90, 130)
+# the deck's .tran stop, t1 + 3.5 ns
+STOP_S = 4e-9
 
 
 # g buffers, h and u AND gates, k and w XOR gates, q buffers with no wire load
@@ -80,15 +82,15 @@ def least_pulses(single, vdd):
 def main():
     folder = waves.bench_folder()
     vdd = waves.bench_vdd()
-    single = waves.load(folder / "pulse_m.dat")
-    skewed = waves.load(folder / "pulse_s.dat")
-    nodes = waves.load(folder / "pulse_d.dat")
+    single = waves.load(folder / "pulse_m.dat", STOP_S)
+    skewed = waves.load(folder / "pulse_s.dat", STOP_S)
+    nodes = waves.load(folder / "pulse_d.dat", STOP_S)
 
     figures = {"wrong": 0}
     narrowest = []
     chains = []
     for prefix, rail in CHAINS.items():
-        widths = chain_widths(waves.load(folder / f"pulse_{prefix}.dat"), prefix, rail, vdd)
+        widths = chain_widths(waves.load(folder / f"pulse_{prefix}.dat", STOP_S), prefix, rail, vdd)
         figures["wrong"] += LEVELS - len(widths)
         narrowest += widths.values()
         chains.append(widths)

@@ -7,6 +7,7 @@ from benches.post import waves
 
 LEVELS = 6
 GRID_PS = (25, 50, 75, 90, 100, 110, 125, 150, 175, 200, 225, 250, 300, 350)
+STOP_S = 4e-9
 
 # s: a buffer, four XOR gates and an AND; n: a buffer and five AND gates
 CHAINS = ("s", "n")
@@ -51,7 +52,7 @@ def largest_skew(widths):
 def main():
     folder = waves.bench_folder()
     vdd = waves.bench_vdd()
-    widths = {skew: kept_by_all(waves.load(folder / f"skew_{skew}.dat"), vdd) for skew in GRID_PS}
+    widths = {skew: kept_by_all(waves.load(folder / f"skew_{skew}.dat", STOP_S), vdd) for skew in GRID_PS}
     print(f"skew_ps = {largest_skew(widths):g}")
     for skew in GRID_PS:
         if widths[skew] is not None:

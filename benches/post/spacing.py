@@ -9,6 +9,7 @@ from benches.post import waves
 
 LEVELS = 6
 GRID_PS = tuple(range(250, 675, 25)) + (700, 800, 900, 1000)
+STOP_S = 4e-9
 VALID_LOW_PCT = 10.0
 
 # the spacing stated for the typical corner, and for every other point of the sweep
@@ -127,13 +128,13 @@ def main():
     passed = {}
     at_stated = None
     for spacing in GRID_PS:
-        chain_e = waves.load(folder / f"spacing_e_{spacing}.dat")
-        chain_o = waves.load(folder / f"spacing_o_{spacing}.dat")
-        nodes = waves.load(folder / f"spacing_d_{spacing}.dat")
+        chain_e = waves.load(folder / f"spacing_e_{spacing}.dat", STOP_S)
+        chain_o = waves.load(folder / f"spacing_o_{spacing}.dat", STOP_S)
+        nodes = waves.load(folder / f"spacing_d_{spacing}.dat", STOP_S)
         figures = judge(chain_e, chain_o, nodes, vdd)
         passed[spacing] = separated(figures)
         if spacing == stated:
-            resets = waves.load(folder / f"spacing_r_{spacing}.dat")
+            resets = waves.load(folder / f"spacing_r_{spacing}.dat", STOP_S)
             crowbar_e, total_e = crowbar({**chain_e, **resets}, vdd, "e", ("t",))
             crowbar_o, total_o = crowbar({**chain_o, **resets}, vdd, "o", ("t", "f"))
             figures["crowbar_pct"] = (crowbar_e + crowbar_o) / (total_e + total_o) * 100

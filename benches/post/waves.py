@@ -11,8 +11,9 @@ class WaveError(Exception):
     pass
 
 
-def load(path):
-    """{name: array} of a wrdata file written with wr_singlescale and wr_vecnames; 'time' is the scale."""
+def load(path, until=None):
+    """{name: array} of a wrdata file written with wr_singlescale and wr_vecnames; 'time' is the scale.
+    until: the stop time of the run in s, which the file must reach, so that an aborted run fails."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: the bench wrote no such file")
@@ -34,6 +35,8 @@ def load(path):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise WaveError(f"{path}: time does not increase")
+    if until is not None and table[-1, 0] < until * (1 - 1e-6):
+        raise WaveError(f"{path}: the run stopped at {table[-1, 0]:.4g} s, before {until:.4g} s")
     return {name: table[:, k] for k, name in enumerate(names)}
 
 

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -304,3 +305,18 @@ def test_the_second_deck_builds_the_chain_of_the_spacing_bench():
     assert "pulse(0 {vdd} 0.5n 10p 10p 190p 10n)" in deck
     assert "let low = 150\nlet high = 1000\n" in deck and "while step < 8 + 2" in deck
     assert "between lt 0.18" in deck
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 2.1e-09\n\nrun simulation(s) aborted\n",
+                                 "Error: no such vector v(a)\n"])
+def test_an_aborted_run_fails_though_ngspice_exits_zero(tmp_path, monkeypatch, log):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nprintf '%s' '{log}'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(margins.MarginError, match="ngspice failed"):
+        margins.run_bench({"deck": str(deck)}, margins.Point("tt", 25.0, 1.8), [], tmp_path / "run", "elbow8")

@@ -78,3 +78,14 @@ def test_a_garbled_or_missing_temperature_or_supply_fails(monkeypatch, name, rea
         monkeypatch.setenv(name, text)
     with pytest.raises(waves.WaveError, match=name):
         read()
+
+
+def test_a_run_that_stopped_early_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("time v(a)\n0 0\n1e-9 1\n2.1e-9 0\n")
+    with pytest.raises(waves.WaveError, match="stopped at 2.1e-09"):
+        waves.load(tmp_path / "a.dat", until=4e-9)
+
+
+def test_a_run_that_reached_its_stop_loads(tmp_path):
+    (tmp_path / "a.dat").write_text("time v(a)\n0 0\n1e-9 1\n4e-9 0\n")
+    assert waves.load(tmp_path / "a.dat", until=4e-9)["v(a)"][-1] == 0

@@ -94,12 +94,12 @@ def spacing_figures(folder, point):
     stated = spacing.stated_spacing(point.section, point.temp, point.vdd)
     passed, share = {}, None
     for value in spacing.GRID_PS:
-        chain_e = waves.load(folder / f"spacing_e_{value}.dat")
-        chain_o = waves.load(folder / f"spacing_o_{value}.dat")
-        nodes = waves.load(folder / f"spacing_d_{value}.dat")
+        chain_e = waves.load(folder / f"spacing_e_{value}.dat", spacing.STOP_S)
+        chain_o = waves.load(folder / f"spacing_o_{value}.dat", spacing.STOP_S)
+        nodes = waves.load(folder / f"spacing_d_{value}.dat", spacing.STOP_S)
         passed[value] = spacing.separated(spacing.judge(chain_e, chain_o, nodes, point.vdd))
         if value == stated:
-            resets = waves.load(folder / f"spacing_r_{value}.dat")
+            resets = waves.load(folder / f"spacing_r_{value}.dat", spacing.STOP_S)
             crowbar_e, total_e = spacing.crowbar({**chain_e, **resets}, point.vdd, "e", ("t",))
             crowbar_o, total_o = spacing.crowbar({**chain_o, **resets}, point.vdd, "o", ("t", "f"))
             share = (crowbar_e + crowbar_o) / (total_e + total_o) * 100

@@ -21,8 +21,11 @@ abstracts.
 `make bench-router` routes every router case with `elbow route` and checks
 each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
-and supplies that are not sign-off corners and writes the table of
-`doc/spec.rst`; it takes about 20 minutes on 8 cores and is not part of CI.
+and supplies that are not sign-off corners and writes the tables of
+`doc/spec.rst`; with four ngspice runs at once it took about two hours, and it
+is not part of CI. `python3 -m studies.gate.compare --work DIR` measures the
+candidate gates of `studies/gate/README.md` on their schematics and writes the
+comparison table that `doc/spec.rst` includes; it is not part of CI either.
 
 ## Tools and packages
 

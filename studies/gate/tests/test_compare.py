@@ -265,3 +265,13 @@ def test_figures_not_measured_are_passed_over_in_any_order(order):
 
 def test_no_figure_measured_is_written_as_such():
     assert compare.worst_text([compare.NOT_MEASURED, compare.NOT_MEASURED], "min") == "not measured"
+
+
+def test_a_section_is_read_from_its_text():
+    assert compare.parse_section("ss 100 1.60") == margins.Point("ss", 100.0, 1.6)
+
+
+@pytest.mark.parametrize("text", ["ss 100", "nokit 100 1.60", "ss hot 1.60"])
+def test_a_garbled_section_fails(text):
+    with pytest.raises(compare.CompareError):
+        compare.parse_section(text)

@@ -47,8 +47,10 @@ candidate's input capacitance does not slow its own evaluation there.
 ## Running
 
     python3 -m studies.gate.compare --work DIR --jobs 3
+    python3 -m studies.gate.compare --work DIR --jobs 2 --section 'ss 100 1.60'
 
-The command writes every candidate's schematics and runs into DIR, then
+The second form runs tt and the named sections in place of the four, and the
+table's caption names them. The command writes every candidate's schematics and runs into DIR, then
 `table.rst` and `figures.csv` in this folder. Every ngspice run uses one
 thread, and `--jobs` bounds the runs at once. A run that fails, a missing
 waveform or a failed measure stops the command without writing the table. The

@@ -428,17 +428,30 @@ separately.
 Choice of the gate
 ------------------
 
-The circuit was chosen by measured figures of five candidates on the
-schematics: the ratioed gate that the library had before, with an
-unconditioned precharge device that loses against a held stack; a larger
-stack with a stronger unconditioned precharge; the pull-up conditioned on the
-data as the full dual of every stack; the same with the AND false rail's
-pull-up reduced to A_F in series with B_F; and a pull-up conditioned on input
-A's rails alone. The reduced AND false rail restores from A_F only, so a
-false token that is wider than the reset loop grows by some 20 ps a level
-along an AND chain, and the A-rails form holds only under the return-to-zero
-protocol (design review, R17).
+The circuit was chosen by measured figures of four candidates on the elbow8
+schematics, in the table below: the ratioed gate that the library had before
+(``cells/*.cdl`` at 89573e2), whose unconditioned precharge device loses
+against a held stack; a larger stack with a stronger unconditioned precharge;
+a pull-up conditioned on input A's rails alone; and the chosen pull-up, the
+full dual of every stack. Both unconditioned gates carry the difference of
+restore and evaluation into every level (15.0 and 12.7 % a level at tt), so
+their least spacing is 0.9 and 0.625 ns, and they draw 155 and 264 uA while
+an input is held. The two conditioned gates regenerate. The full dual restores
+51 ps slower than it evaluates at tt against 103 ps for the A-rails form, and
+reaches 0.35 ns against 0.4 ns. Unlike the A-rails form it does not rely on
+the return-to-zero protocol (design review, R17), because it restores as soon
+as its stack turns off. Its cost is input capacitance, 3.3 to 6.6 times that
+of the ratioed gate rail by rail, and gate width, 1.8 to 3.1 times.
+
+Two further circuits were measured on the benches of this project and left
+out of the table. The AND false rail's pull-up reduced to A_F in series with
+B_F restores from A_F alone, so at tt a false token grew by some 20 ps a level
+along an AND chain. The full dual with the reset pfet at VPWR holds a held node
+low, but restores a node by charge sharing as soon as the inputs fall, so the
+XOR chain lost its token (design review, R28 to R30). Neither run was kept.
 
 .. comparison-begin
+
+.. include:: ../studies/gate/table.rst
 
 .. comparison-end

@@ -297,42 +297,87 @@ separately.
      - met
    * - held_node
      - ≤ 15 % of VDD
-     - 8.559
-     - slow n, fast p (fs), 100 °C, 1.95 V
-     - yes
+     - 23.22
+     - slow n, fast p (fs), 100 °C, 1.60 V
+     - no
    * - held_output
      - ≥ 90 % of VDD
      - 99.97
      - slow n, fast p (fs), 100 °C, 1.95 V
      - yes
    * - held_current
-     - ≤ 1.05
-     - 0.9985
-     - fast n, slow p (sf), -40 °C, 1.60 V
+     - ≤ 1 uA
+     - 0.2196
+     - fast n, fast p (ff), 100 °C, 1.95 V
      - yes
    * - keeper_noise_margin
      - ≥ 25 % of VDD
-     - 26.26
+     - 26.19
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_droop
      - ≤ 10 % of VDD
-     - 0.005577
+     - 0.005339
      - fast n, slow p (sf), 100 °C, 1.60 V
      - yes
    * - keeper_contention
      - ≤ 10 %
-     - 9.81
+     - 8.266
      - slow n, fast p (fs), 100 °C, 1.95 V
      - yes
    * - pulse_tokens
+     - ≤ 0 levels
+     - 3
+     - slow n, fast p (fs), -40 °C, 1.95 V
+     - no
+   * - pulse_settle
+     - ≤ 5 %
+     - 12.67
+     - fast n, fast p (ff), -40 °C, 1.95 V
+     - no
+   * - pulse_growth
+     - ≥ -1 and ≤ 1 % a level
+     - -3.748
+     - fast n, fast p (ff), -40 °C, 1.95 V
+     - no
+   * - pulse_restore
+     - ≤ 100 % of evaluate
+     - 195.9
+     - fast n, slow p (sf), 100 °C, 1.95 V
+     - no
+   * - pulse_least_margin
+     - ≥ 2
+     - 2.546
+     - slow n, fast p (fs), -40 °C, 1.95 V
+     - yes
+   * - pulse_skewed_width
+     - ≥ 180 ps
+     - 0
+     - slow n, fast p (fs), -40 °C, 1.95 V
+     - no
+   * - pulse_skew
+     - ≥ 100 ps
+     - 90
+     - slow n, fast p (fs), -40 °C, 1.95 V
+     - no
+   * - pulse_spacing
+     - ≤ 0.35 ns
+     - 0.35
+     - typical n, typical p (tt), 25 °C, 1.80 V
+     - yes
+   * - pulse_spacing_aim
+     - ≤ 0.6 ns
+     - 0.6
+     - slow n, slow p (ss), -40 °C, 1.60 V
+     - yes
+   * - pulse_separate
      - ≤ 0 levels
      - 0
      - typical n, typical p (tt), 25 °C, 1.80 V
      - yes
    * - pulse_spacer
      - ≤ 10 % of VDD
-     - 0
+     - 6.698
      - typical n, typical p (tt), 25 °C, 1.80 V
      - yes
    * - pulse_overlap
@@ -342,22 +387,12 @@ separately.
      - yes
    * - pulse_node
      - ≤ 10 % of VDD
-     - 1.095
-     - slow n, fast p (fs), 100 °C, 1.95 V
+     - 0.5633
+     - slow n, slow p (ss), 100 °C, 1.60 V
      - yes
-   * - pulse_least_margin
-     - ≥ 2
-     - 2.308
-     - slow n, fast p (fs), 100 °C, 1.95 V
-     - yes
-   * - pulse_skewed_width
-     - ≥ 180 ps
-     - 152.9
-     - slow n, fast p (fs), 100 °C, 1.95 V
-     - no
    * - crowbar_share
      - ≤ 50 %
-     - 38.28
+     - 25.26
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - slew_single_token
@@ -378,50 +413,142 @@ separately.
      - met
    * - held_node
      - ≤ 15
-     - 8.941
-     - 0.166
-     - 9.606
-     - slow n, fast p (fs), 100 °C, 1.95 V
-     - yes
+     - 22.92
+     - 0.846
+     - 26.3
+     - slow n, fast p (fs), 100 °C, 1.60 V
+     - no
    * - held_output
      - ≥ 90
-     - 99.97
-     - 0.00111
-     - 99.96
-     - slow n, fast p (fs), 100 °C, 1.95 V
+     - 99.99
+     - 0.00281
+     - 99.98
+     - slow n, fast p (fs), 100 °C, 1.60 V
      - yes
    * - held_current
-     - ≤ 1.05
-     - 1.028
-     - 0.0245
-     - 1.126
-     - slow n, fast p (fs), 100 °C, 1.95 V
-     - no
+     - ≤ 1
+     - 0.05785
+     - 0.00282
+     - 0.06914
+     - slow n, fast p (fs), 100 °C, 1.60 V
+     - yes
    * - keeper_noise_margin
      - ≥ 25
-     - 25.71
-     - 0.511
-     - 23.66
+     - 25.17
+     - 0.32
+     - 23.89
      - fast n, slow p (sf), 100 °C, 1.95 V
      - no
    * - keeper_droop
      - ≤ 10
-     - 0.007634
-     - 0.00144
-     - 0.0134
+     - 0.006704
+     - 0.00125
+     - 0.01169
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_contention
      - ≤ 10
-     - 3.525
-     - 0.0576
-     - 3.755
+     - 3.168
+     - 0.0475
+     - 3.358
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
 
 .. margins-end
 
 .. tokens-begin
+
+.. list-table:: Token figures at every point of the sweep (schematics), from ``make margins (benches/margins.py --config signoff/elbow8.toml)``
+   :header-rows: 1
+
+   * - section, temperature, supply
+     - pulse_growth
+     - pulse_skew
+     - pulse_spacing_aim
+   * - typical n, typical p (tt), 25 °C, 1.80 V
+     - 0.2362
+     - 125
+     - 0.35
+   * - typical n, typical p (tt), -40 °C, 1.60 V
+     - 0.08098
+     - 175
+     - 0.475
+   * - typical n, typical p (tt), -40 °C, 1.95 V
+     - 0.2332
+     - 110
+     - 0.3
+   * - typical n, typical p (tt), 100 °C, 1.60 V
+     - 0.05909
+     - 175
+     - 0.45
+   * - typical n, typical p (tt), 100 °C, 1.95 V
+     - -0.07846
+     - 125
+     - 0.325
+   * - slow n, slow p (ss), -40 °C, 1.60 V
+     - 0.2128
+     - 200
+     - 0.6
+   * - slow n, slow p (ss), -40 °C, 1.95 V
+     - -0.2224
+     - 125
+     - 0.35
+   * - slow n, slow p (ss), 100 °C, 1.60 V
+     - -0.1487
+     - 200
+     - 0.55
+   * - slow n, slow p (ss), 100 °C, 1.95 V
+     - 0.1272
+     - 125
+     - 0.375
+   * - fast n, fast p (ff), -40 °C, 1.60 V
+     - 0.2948
+     - 175
+     - 0.425
+   * - fast n, fast p (ff), -40 °C, 1.95 V
+     - -3.748 (unmet)
+     - 110
+     - 0.275
+   * - fast n, fast p (ff), 100 °C, 1.60 V
+     - 0.1806
+     - 175
+     - 0.4
+   * - fast n, fast p (ff), 100 °C, 1.95 V
+     - -2.506 (unmet)
+     - 125
+     - 0.3
+   * - fast n, slow p (sf), -40 °C, 1.60 V
+     - 3.132 (unmet)
+     - 250
+     - 0.55
+   * - fast n, slow p (sf), -40 °C, 1.95 V
+     - 0.5445
+     - 150
+     - 0.325
+   * - fast n, slow p (sf), 100 °C, 1.60 V
+     - 2.235 (unmet)
+     - 225
+     - 0.475
+   * - fast n, slow p (sf), 100 °C, 1.95 V
+     - 0.3945
+     - 150
+     - 0.325
+   * - slow n, fast p (fs), -40 °C, 1.60 V
+     - 0.1563
+     - 125
+     - 0.425
+   * - slow n, fast p (fs), -40 °C, 1.95 V
+     - 0.1367
+     - 90 (unmet)
+     - 0.3
+   * - slow n, fast p (fs), 100 °C, 1.60 V
+     - -0.08963
+     - 125
+     - 0.45
+   * - slow n, fast p (fs), 100 °C, 1.95 V
+     - 0.268
+     - 100
+     - 0.325
 
 .. tokens-end
 
@@ -448,7 +575,8 @@ out of the table. The AND false rail's pull-up reduced to A_F in series with
 B_F restores from A_F alone, so at tt a false token grew by some 20 ps a level
 along an AND chain. The full dual with the reset pfet at VPWR holds a held node
 low, but restores a node by charge sharing as soon as the inputs fall, so the
-XOR chain lost its token (design review, R28 to R30). Neither run was kept.
+XOR chain lost its token (design review, R28 to R30). Neither is a row of the
+study.
 
 .. comparison-begin
 

@@ -302,7 +302,9 @@ project's answer; a figure of the project names the run that made it.
      - high
      - Open. The skew bench now runs a six-deep chain of AND gates beside
        its mixed chain (a buffer, four XOR gates and an AND), and its figure
-       is the skew that both keep. The mixed chain alone gave 90 ps at
+       is the skew that both keep: 125 ps at tt, and 90 ps, the one miss,
+       at −40 °C and 1.95 V in that section (``make margins``). The mixed
+       chain alone gave 90 ps at
        −40 °C and 1.95 V in that section; lengthening the first reset
        inverter's nfet to L 0.25 um or widening the bottom of the stack to
        8 fingers left it at 90 ps (skew bench on trial schematics), and a
@@ -320,8 +322,10 @@ project's answer; a figure of the project names the run that made it.
        buffer chain gave a flat 330 ps in that section (growth −0.25 % a
        level, pulse bench on the schematics). The bench now runs a buffer
        chain with no wire load as well, so rows pulse_growth and
-       pulse_settle judge the reviewer's case; restore against evaluation
-       is row pulse_restore, which misses.
+       pulse_settle judge the reviewer's case. That chain grows 3.1 % a
+       level there and shrinks 3.7 % a level in ff at −40 °C and 1.95 V
+       (``make margins``), both misses on ``signoff/pending``; restore
+       against evaluation is row pulse_restore, which misses too.
      - Rows pulse_growth, pulse_settle and pulse_restore, under ``signoff``
        and in ``make margins``.
    * - R20

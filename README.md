@@ -22,8 +22,8 @@ abstracts.
 each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the tables of
-`doc/spec.rst`; with four ngspice runs at once it took about two hours, and it
-is not part of CI. `python3 -m studies.gate.compare --work DIR` measures the
+`doc/spec.rst`; with six ngspice runs at once it took 57 minutes, and it is
+not part of CI. `python3 -m studies.gate.compare --work DIR` measures the
 candidate gates of `studies/gate/README.md` on their schematics and writes the
 comparison table that `doc/spec.rst` includes; it is not part of CI either.
 

@@ -60,9 +60,11 @@ The reset loop sets the width of a pulse that a gate regenerates: X rises,
 the first two reset inverters are slow in the asserting direction (long nfet of
 the first, long pfet of the second), and the third turns the reset pfet on
 hard. The loop releases fast in the other direction, so that R is high again
-soon after X falls. The loop is sized at ff and −40 °C, where it is shortest
-and the skew tolerance, the regenerated width less the least overlap that
-evaluates a gate, is smallest.
+soon after X falls. The skew tolerance is the regenerated width less the
+least overlap that evaluates a gate. The loop is shortest at ff and −40 °C
+(110 ps of skew at 1.95 V), but the tolerance is smallest in the slow n, fast p
+section at −40 °C and 1.95 V (90 ps), where a short loop meets a slow stack.
+A longer loop there lengthens it at tt as well, and costs the spacing.
 
 The stack is 4 fingers at the top and 6 at the bottom: the lower device's
 source sits at VGND, and the wider bottom position speeds the discharge of the

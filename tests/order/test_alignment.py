@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from test_exhaustive import CASES, arrangements, count_breaks, ordered, parse  # noqa: E402
+from test_exhaustive import CASES, arrangements, count_breaks, listed_misses, ordered, parse  # noqa: E402
 
 MISSES = CASES / "alignment_misses"
 
@@ -48,20 +48,10 @@ def best_alignment(n_devices, p_devices):
     return max(aligned(n_row, p_row) for n_row in n_rows for p_row in p_rows)
 
 
-def listed_misses():
-    found = {}
-    if MISSES.is_file():
-        for line in MISSES.read_text().splitlines():
-            words = line.split(None, 1)
-            if words and not words[0].startswith("#"):
-                found[words[0]] = words[1] if len(words) > 1 else ""
-    return found
-
-
 def test_alignment_against_exhaustive_search():
     cases = [case for case in sorted(CASES.glob("*.case")) if len(parse(case)) == 2]
     assert len([case for case in cases if case.name.startswith("pair_")]) >= 60
-    misses = listed_misses()
+    misses = listed_misses(MISSES)
     short, total, best_total, possible_total = [], 0, 0, 0
     for case in cases:
         rows = parse(case)

@@ -107,10 +107,10 @@ def row_faults(devices, arrangement, printed, marks):
     return faults
 
 
-def listed_misses():
+def listed_misses(path=MISSES):
     found = {}
-    if MISSES.is_file():
-        for line in MISSES.read_text().splitlines():
+    if path.is_file():
+        for line in path.read_text().splitlines():
             words = line.split(None, 1)
             if words and not words[0].startswith("#"):
                 found[words[0]] = words[1] if len(words) > 1 else ""

@@ -11,7 +11,6 @@
 
 import argparse
 import csv
-import os
 import re
 import sys
 from pathlib import Path
@@ -69,20 +68,29 @@ def sweep_inputs(config):
 
 
 def signoff_values(path, corner):
-    """{row: value} of signoff's spec/values.csv at one corner, on the schematic."""
+    """{row: value as printed} of signoff's spec/values.csv at one corner, on the schematic."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no signoff values (run signoff first)")
     found = {}
     for row in csv.DictReader(path.read_text().splitlines()):
         if row.get("where") == corner and row.get("netlist") == "schematic":
-            found[row["row"]] = float(row["value"])
+            if not re.fullmatch(r"-?\d+(\.\d+)?", row["value"] or ""):
+                raise CheckError(f"{path}: {row['row']} at {corner} is '{row['value']}', not a number")
+            found[row["row"]] = row["value"]
     return found
 
 
 def agree(name, first, second, absolute, relative):
     if abs(first - second) > max(absolute, relative * abs(second)):
         raise CheckError(f"{name}: {first:.5g} against {second:.5g}")
+
+
+def agree_to_digits(name, ours, printed):
+    """Our figure must round to signoff's as printed, within one unit of its last digit."""
+    decimals = len(printed.split(".")[1]) if "." in printed else 0
+    if abs(ours - float(printed)) > 10.0 ** -decimals * (1 + 1e-9):
+        raise CheckError(f"{name}: {ours:.10g} against {printed} as signoff printed it")
 
 
 def ramp_agrees_with_bisection(ramp, bisected, noisy="A_T"):
@@ -144,11 +152,9 @@ def bisected_margin(folder, noisy="A_T"):
     point = margins.Point("tt", 25.0, 1.8)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(margins.SPICEINIT)
     text = BISECTION.format(header=margins.header(point), netlist=(ROOT / "cells/awp_and2_dr_2.cdl"),
                             cell="elbow8__awp_and2_dr_2", pins=NOISY_PINS[noisy])
-    (folder / "deck.sp").write_text(text)
-    done = margins.subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    done = margins.batch(text, folder)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     figures = margins.parse_figures(done.stdout)
     if done.returncode != 0 or "margin_v" not in figures:
@@ -156,30 +162,38 @@ def bisected_margin(folder, noisy="A_T"):
     return figures["margin_v"]
 
 
-SPACING_LOWER_PS = 150
+SPACING_LOWER_PS = 250
 SPACING_UPPER_PS = 1000
-SPACING_STEPS = 8
-CHAIN_CELLS = ("awp_buf_dr_8", "awp_xor2_dr_2", "awp_xor2_dr_2", "awp_xor2_dr_2", "awp_xor2_dr_2",
-               "awp_and2_dr_2")
+SPACING_STEPS = 5
+# each chain's cells from level 1 to 6, and whether a buffer drives its first level
+CHAINS = {
+    "b": (("awp_buf_dr_8",) * 6, True),
+    "a": (("awp_and2_dr_2",) * 6, True),
+    "x": (("awp_xor2_dr_2",) * 6, True),
+    "m": (("awp_buf_dr_8",) + ("awp_xor2_dr_2",) * 4 + ("awp_and2_dr_2",), False),
+}
 
-SPACING = """* least spacing of two true tokens along a six-deep chain, by bisection
+SPACING = """* least spacing of a stream of five tokens along four six-deep chains, by bisection
 {header}{includes}vvpwr vpwr 0 {{vdd}}
 vvgnd vgnd 0 0
 vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0
 
-* two tokens of 200 ps with 10 ps edges, the second one gap ps after the first; the larger of two
-* sources keeps the input legal when the tokens overlap at the lower end of the search
+* tokens true, true, false, false, true of 200 ps with 10 ps edges, gap ps apart from 0.5 ns; a
+* rail is the sum of one pulse source a token in series
 .param gap={upper}
-vfirst first 0 pulse(0 {{vdd}} 0.5n 10p 10p 190p 10n)
-vsecond second 0 pulse(0 {{vdd}} {{0.5n+gap*1e-12}} 10p 10p 190p 10n)
-btoken t0 0 v=max(v(first), v(second))
-vnil f0 0 0
+vt0 in_t t01 pulse(0 {{vdd}} 0.5n 10p 10p 190p 1)
+vt1 t01 t14 pulse(0 {{vdd}} {{0.5n+gap*1e-12}} 10p 10p 190p 1)
+vt4 t14 0 pulse(0 {{vdd}} {{0.5n+4*gap*1e-12}} 10p 10p 190p 1)
+vf2 in_f f23 pulse(0 {{vdd}} {{0.5n+2*gap*1e-12}} 10p 10p 190p 1)
+vf3 f23 0 pulse(0 {{vdd}} {{0.5n+3*gap*1e-12}} 10p 10p 190p 1)
 
-{chain}
+{chains}
 .option method=gear
 
 .control
+let half = {half}
+let valid = {valid}
 let low = {lower}
 let high = {upper}
 let step = 0
@@ -197,24 +211,10 @@ while step < {steps} + 2
   end
   alterparam gap = $&probe
   reset
-  tran 2p 4n 0 10p
-
-  * two pulses on the true rail of the last level, a valid low between them, none on the false rail
-  let rise2 = -1
-  let rise3 = -1
-  let fall1 = -1
-  let fall2 = -1
-  let between = {vdd:g}
-  let other = {vdd:g}
-  meas tran rise2 when v(t6)={half:g} rise=2
-  meas tran rise3 when v(t6)={half:g} rise=3
-  meas tran fall1 when v(t6)={half:g} fall=1
-  meas tran fall2 when v(t6)={half:g} fall=2
-  meas tran other max v(f6)
-  if (rise2 gt 0) and (fall1 gt 0) and (rise2 gt fall1)
-    meas tran between min v(t6) from=$&fall1 to=$&rise2
-  end
-  let apart = (rise2 gt 0) and (rise3 lt 0) and (fall2 gt 0) and (between lt {valid:g}) and (other lt {half:g})
+  let stop = 2.5n + 4 * probe * 1e-12
+  tran 2p $&stop 0 10p
+  let apart = 1
+{judge}
   echo probe $&probe ps apart $&apart
   if step = 0
     let upper_apart = apart
@@ -239,28 +239,67 @@ echo spacing_ps = $&high
 """
 
 
-def spacing_chain(template):
-    """Instances of the chain: a buffer, four XOR gates and an AND, B of each two-input gate the OR
-    of its A rails, 5 fF on every output, and a seventh level that loads the sixth as in the bench."""
+def spacing_chains(template):
+    """Instances of the four chains: B of each two-input gate the OR of its A rails by a behavioural
+    source, 5 fF on every output, a seventh level that loads the sixth, and the higher of the sixth
+    level's rails as a node of its own."""
     lines = []
-    for level, cell in enumerate(CHAIN_CELLS + CHAIN_CELLS[-1:], 1):
-        inputs = f"t{level - 1} f{level - 1}"
-        if cell == "awp_xor2_dr_2":
-            inputs += f" 0 b{level}"
-        elif cell == "awp_and2_dr_2":
-            inputs += f" b{level} 0"
-        if cell != "awp_buf_dr_8":
-            lines.append(f"bor{level} b{level} 0 v=max(v(t{level - 1}), v(f{level - 1}))")
-        lines += [f"x{level} {inputs} t{level} f{level} vpwr vgnd vpb vnb {template}__{cell}",
-                  f"ct{level} t{level} 0 5f", f"cf{level} f{level} 0 5f"]
+    for prefix, (cells, driven) in CHAINS.items():
+        previous = ("in_t", "in_f")
+        levels = list(enumerate(cells + cells[-1:], 1))
+        if driven:
+            levels = [(0, "awp_buf_dr_8")] + levels
+        for level, cell in levels:
+            rails = (f"{prefix}t{level}", f"{prefix}f{level}")
+            inputs = " ".join(previous)
+            if cell == "awp_xor2_dr_2":
+                inputs += f" 0 {prefix}b{level}"
+            elif cell == "awp_and2_dr_2":
+                inputs += f" {prefix}b{level} 0"
+            if cell != "awp_buf_dr_8":
+                lines.append(f"b{prefix}or{level} {prefix}b{level} 0 v=max(v({previous[0]}), v({previous[1]}))")
+            lines += [f"x{prefix}{level} {inputs} {' '.join(rails)} vpwr vgnd vpb vnb {template}__{cell}",
+                      f"c{prefix}t{level} {rails[0]} 0 5f", f"c{prefix}f{level} {rails[1]} 0 5f"]
+            previous = rails
+        lines.append(f"b{prefix}high {prefix}high 0 v=max(v({prefix}t6), v({prefix}f6))")
     return "\n".join(lines) + "\n"
+
+
+def spacing_judge():
+    """Control lines that clear `apart` unless the sixth level of every chain carries exactly three
+    true and two false pulses in the order of the stream, with both rails below a tenth of VDD
+    between each two."""
+    lines = []
+    for prefix in CHAINS:
+        names = [f"{prefix}{kind}{k}" for kind, count in (("r", 4), ("q", 3), ("s", 3), ("u", 2))
+                 for k in range(1, count + 1)]
+        lines += [f"  let {name} = -1" for name in names]
+        for k in range(1, 5):
+            lines.append(f"  meas tran {prefix}r{k} when v({prefix}t6)=$&half rise={k}")
+        for k in range(1, 4):
+            lines.append(f"  meas tran {prefix}q{k} when v({prefix}f6)=$&half rise={k}")
+        for k in range(1, 4):
+            lines.append(f"  meas tran {prefix}s{k} when v({prefix}t6)=$&half fall={k}")
+        for k in range(1, 3):
+            lines.append(f"  meas tran {prefix}u{k} when v({prefix}f6)=$&half fall={k}")
+        r, q, s, u = (lambda k: f"{prefix}r{k}"), (lambda k: f"{prefix}q{k}"), (lambda k: f"{prefix}s{k}"), \
+            (lambda k: f"{prefix}u{k}")
+        order = (f"({r(4)} lt 0) and ({q(3)} lt 0) and ({r(1)} gt 0) and ({s(1)} gt {r(1)}) and ({r(2)} gt {s(1)})"
+                 f" and ({s(2)} gt {r(2)}) and ({q(1)} gt {s(2)}) and ({u(1)} gt {q(1)}) and ({q(2)} gt {u(1)})"
+                 f" and ({u(2)} gt {q(2)}) and ({r(3)} gt {u(2)}) and ({s(3)} gt {r(3)})")
+        lines += [f"  if {order}"]
+        for k, (end, start) in enumerate(((s(1), r(2)), (s(2), q(1)), (u(1), q(2)), (u(2), r(3))), 1):
+            lines += [f"    meas tran {prefix}low{k} min v({prefix}high) from=$&{end} to=$&{start}",
+                      f"    if {prefix}low{k} gt valid", "      let apart = 0", "    end"]
+        lines += ["  else", "    let apart = 0", "  end"]
+    return "\n".join(lines)
 
 
 def spacing_deck(point, netlists, template):
     includes = "".join(f".include {(ROOT / path).resolve()}\n" for path in netlists)
-    return SPACING.format(header=margins.header(point), includes=includes, chain=spacing_chain(template),
-                          lower=SPACING_LOWER_PS, upper=SPACING_UPPER_PS, steps=SPACING_STEPS,
-                          vdd=point.vdd, half=point.vdd / 2, valid=point.vdd / 10)
+    return SPACING.format(header=margins.header(point), includes=includes, chains=spacing_chains(template),
+                          judge=spacing_judge(), lower=SPACING_LOWER_PS, upper=SPACING_UPPER_PS,
+                          steps=SPACING_STEPS, half=point.vdd / 2, valid=point.vdd / 10)
 
 
 def read_spacing(text):
@@ -273,19 +312,15 @@ def read_spacing(text):
         if name not in figures:
             raise CheckError(f"the spacing bisection printed no {name}")
     if figures["upper_apart"] != 1:
-        raise CheckError(f"two tokens {SPACING_UPPER_PS} ps apart do not stay apart; the bisection has no upper end")
+        raise CheckError(f"a stream {SPACING_UPPER_PS} ps apart does not stay apart; the bisection has no upper end")
     if figures["lower_apart"] != 0:
-        raise CheckError(f"two tokens {SPACING_LOWER_PS} ps apart stay apart; the bisection has no lower end")
+        raise CheckError(f"a stream {SPACING_LOWER_PS} ps apart stays apart; the bisection has no lower end")
     return figures["spacing_ps"]
 
 
 def bisected_spacing(folder, netlists, point=margins.Point("tt", 25.0, 1.8), template="elbow8"):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(margins.SPICEINIT)
-    (folder / "deck.sp").write_text(spacing_deck(point, netlists, template))
-    done = margins.subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+    done = margins.batch(spacing_deck(point, netlists, template), folder)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CheckError(f"{folder}: ngspice failed; see run.log")
@@ -317,14 +352,17 @@ def main(argv=None):
     benches, netlists, _ = margins.read_config(arguments.config)
     tt = margins.Point("tt", 25.0, 1.8)
     signed = signoff_values(arguments.values, "tt")
-    ran = {}
-    for bench, figure, row in (("held", "d_pct", "held_node"), ("keeper", "margin_pct", "keeper_noise_margin")):
+    for row in ("held_node", "keeper_noise_margin", "pulse_spacing"):
         if row not in signed:
             raise CheckError(f"signoff recorded no {row} at tt")
+
+    # the sweep loads only the model cards that the cells use, signoff the whole section
+    ran = {}
+    for bench, figure, row in (("held", "d_pct", "held_node"), ("keeper", "margin_pct", "keeper_noise_margin")):
         ran[bench] = margins.run_bench(benches[bench], tt, netlists, Path(arguments.work) / bench, "elbow8")
         ours = ran[bench][figure]
-        agree(f"{bench}.{figure} of the sweep against signoff at tt", ours, signed[row], 0.05, 0.01)
-        print(f"margins-check: {bench}.{figure} {ours:.4g} in the sweep, {signed[row]:.4g} in signoff")
+        agree_to_digits(f"{bench}.{figure} of the sweep against signoff at tt", ours, signed[row])
+        print(f"margins-check: {bench}.{figure} {ours:.6g} in the sweep, {signed[row]} in signoff")
 
     for noisy, measure in RAMP_MEASURES.items():
         if measure not in ran["keeper"]:
@@ -335,10 +373,7 @@ def main(argv=None):
         print(f"margins-check: noise margin with {noisy} noisy {ramp:.4f} V by the bench's ramp, "
               f"{bisected:.4f} V by bisection")
 
-    figures = margins.run_bench(benches["spacing"], tt, netlists, Path(arguments.work) / "spacing", "elbow8")
-    if "spacing_ns" not in figures:
-        raise CheckError("the spacing bench printed no spacing_ns")
-    bench_ps = figures["spacing_ns"] * 1000
+    bench_ps = float(signed["pulse_spacing"]) * 1000
     bisected_ps = bisected_spacing(Path(arguments.work) / "spacing_bisection", netlists, tt)
     spacing_agrees(bench_ps, bisected_ps)
     print(f"margins-check: least token spacing {bench_ps:.0f} ps by the spacing bench, {bisected_ps:.1f} ps by bisection")

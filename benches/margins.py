@@ -7,6 +7,7 @@ folder, as it does under signoff."""
 
 import argparse
 import concurrent.futures
+import hashlib
 import itertools
 import os
 import re
@@ -17,12 +18,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from char import models, spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 100.0)
 SUPPLIES = (1.60, 1.95)
 TOKEN_ROWS = ("pulse_spacing_aim", "pulse_skew", "pulse_growth")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -42,20 +44,25 @@ class Point:
         return text + (f" seed {self.seed}" if self.seed else "")
 
 
-def header(point):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+def header(point, full=False):
+    """Models, seed, temperature and supply. The models are the cards of the section that the cells
+    use (char/models.py), or with `full` the whole section of the kit's library."""
     section = point.section + ("_mm" if point.seed else "")
-    return (f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
+    try:
+        loads = [models.full_section(section)] if full else models.section_lines(section)
+    except models.ModelError as error:
+        raise MarginError(str(error)) from error
+    return ("\n".join(loads) + "\n"
             f".option seed={point.seed or 1}\n.temp {point.temp:g}\n.param vdd={point.vdd:g}\n")
 
 
-def compose(deck_text, point, netlists):
+def compose(deck_text, point, netlists, full=False):
     """The bench deck under a header of models, temperature and supply, with the cells included."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MarginError("a deck starts with its title line")
     includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
-    return lines[0] + "\n" + header(point) + includes + "\n".join(lines[1:]) + "\n"
+    return lines[0] + "\n" + header(point, full) + includes + "\n".join(lines[1:]) + "\n"
 
 
 def parse_figures(text):
@@ -77,17 +84,21 @@ def parse_figures(text):
     return found
 
 
-def run_bench(bench, point, netlists, folder, template):
+def batch(deck, folder, timeout=None):
+    try:
+        return spice.batch(deck, folder, timeout)
+    except spice.SpiceError as error:
+        raise MarginError(str(error)) from error
+
+
+def run_bench(bench, point, netlists, folder, template, full=False):
     """Figures of one bench at one point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = Path(bench["deck"])
     if not deck.is_file():
         raise MarginError(f"{deck}: no such deck (run make benches)")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(compose(deck.read_text(), point, netlists))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    done = batch(compose(deck.read_text(), point, netlists, full), folder)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     # an aborted transient inside a control loop leaves no Error line, and the loop goes on
     if done.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted",
@@ -196,15 +207,13 @@ def section_names(folder):
     for section in SECTIONS:
         run_folder = Path(folder) / f"currents_{section}"
         run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / ".spiceinit").write_text(SPICEINIT)
         deck = ("* device currents\n" + header(Point(section, 25.0, 1.8)) +
                 "vd d 0 1.8\nvn dn 0 1.8\nvp dp 0 0\n"
                 "xn dn d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
                 "xp dp 0 d d sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
                 ".op\n.control\nrun\nlet in = abs(vn#branch)\nlet ip = abs(vp#branch)\n"
                 "echo in_a = $&in\necho ip_a = $&ip\n.endc\n.end\n")
-        (run_folder / "deck.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
+        done = batch(deck, run_folder)
         figures = parse_figures(done.stdout)
         if done.returncode != 0 or "in_a" not in figures or "ip_a" not in figures:
             raise MarginError(f"{run_folder}: no device currents")
@@ -225,6 +234,39 @@ def label_sections(currents):
             return "typical"
         names[section] = f"{word(n, typical_n)} n, {word(p, typical_p)} p"
     return names
+
+
+def grid_from_spec(text):
+    """(sections, temperatures, supplies) of the table 'Points of the sweep' in the specification."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == ".. list-table:: Points of the sweep"]
+    if len(starts) != 1:
+        raise MarginError("the specification has no single table 'Points of the sweep'")
+    cells = []
+    for line in lines[starts[0] + 1:]:
+        stripped = line.strip()
+        if stripped.startswith(("* - ", "- ")):
+            cells.append(stripped.split("- ", 1)[1])
+        elif stripped and not stripped.startswith(":"):
+            break
+    if len(cells) != 6:
+        raise MarginError(f"the table 'Points of the sweep' has {len(cells)} cells, not a header and a row of three")
+    sections = tuple(word.strip() for word in cells[3].split(","))
+    try:
+        temperatures = tuple(float(word.replace("−", "-")) for word in cells[4].split(","))
+        supplies = tuple(float(word) for word in cells[5].split(","))
+    except ValueError as error:
+        raise MarginError(f"the table 'Points of the sweep' holds a value that is not a number: {error}") from error
+    return sections, temperatures, supplies
+
+
+def check_grid(spec_text):
+    """The sweep's own sections, temperatures and supplies must be those of the specification."""
+    stated = grid_from_spec(spec_text)
+    own = (SECTIONS, TEMPERATURES, SUPPLIES)
+    for name, first, second in zip(("sections", "temperatures", "supplies"), own, stated):
+        if sorted(first) != sorted(second):
+            raise MarginError(f"the sweep's {name} {list(first)} are not the specification's {list(second)}")
 
 
 def sweep_points():
@@ -264,12 +306,19 @@ def mismatch_rows(rows, results, point_of, sigmas):
     return table
 
 
-def fingerprint(paths):
-    import hashlib
+def fingerprint(paths, base=None):
+    """A hash of the files' names and contents. Each name is taken relative to `base` where one is
+    given, and must not be absolute, so that the hash is the same in every checkout."""
+    keyed = {}
+    for path in paths:
+        name = os.path.relpath(path, base) if base else str(path)
+        if os.path.isabs(name) or name.startswith(".."):
+            raise MarginError(f"{path}: an input named outside the folder it is hashed from")
+        keyed[name] = Path(path)
     digest = hashlib.sha256()
-    for path in sorted(str(p) for p in paths):
-        digest.update(path.encode())
-        digest.update(Path(path).read_bytes())
+    for name in sorted(keyed):
+        digest.update(name.encode())
+        digest.update(keyed[name].read_bytes())
     return digest.hexdigest()[:16]
 
 
@@ -348,6 +397,7 @@ def main(argv=None):
     parser.add_argument("--only", action="append", help="benches to run (all by default)")
     arguments = parser.parse_args(argv)
 
+    check_grid(Path(arguments.spec).read_text())
     benches, netlists, rows = read_config(arguments.config)
     template = Path(arguments.config).stem
     if arguments.only:

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from char import models as kit
+
 
 class SpiceError(Exception):
     pass
@@ -21,6 +23,7 @@ class Corner:
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+THREADS = re.compile(r"num_threads\s*=\s*(\S+)", re.I)
 RESULT = re.compile(r"^@ (\S+) (\S+) (\S*)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -38,8 +41,11 @@ def subckt_ports(netlist, cell):
 
 
 def models(corner):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"
+    """The model cards of the corner's section that the cells use (char/models.py)."""
+    try:
+        return "\n".join(kit.section_lines(corner.process))
+    except kit.ModelError as error:
+        raise SpiceError(str(error)) from error
 
 
 def parse_results(text, expected):
@@ -67,19 +73,29 @@ def parse_results(text, expected):
     return found
 
 
-def run(deck, folder, expected, timeout=3600):
-    """Runs one deck in its own folder with one thread, and returns its figures."""
+def batch(deck, folder, timeout=None):
+    """Runs one deck with ngspice in batch mode, in its own folder and on one thread, and returns the
+    finished process. A deck that asks for more threads is refused."""
+    asked = [count for count in THREADS.findall(deck) if count != "1"]
+    if asked:
+        raise SpiceError(f"{folder}: the deck asks for {asked[0]} threads; every ngspice run has one")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{folder}: ngspice ran past {timeout} s") from error
+
+
+def run(deck, folder, expected, timeout=3600):
+    """Runs one deck in its own folder with one thread, and returns its figures."""
+    folder = Path(folder)
+    done = batch(deck, folder, timeout)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {done.returncode}; see ngspice.log")

@@ -4,7 +4,13 @@ Characterisation
 The characteriser (``char/``) simulates the netlist that ``signoff extract``
 writes for each cell (``build/extracted/CELL.spice``) with ngspice 45 and the
 kit's combined models (``libs.tech/combined/sky130.lib.spice``) at every corner
-of the library's locked limits file. ``make lib`` runs it for both templates and
+of the library's locked limits file. Of each section it loads only the cards
+that the cells use (``char/models.py``): the section's parameters, the
+continuous FET models and the special_nfet_01v8 cards, read from the kit at run
+time. A deck of four devices and a 1 ns transient runs in 7 to 9 s with the
+whole section, most of it loading the legacy discrete and passive models, and
+in 0.3 to 0.6 s with the cells' cards, with the same currents and delays to 12
+digits in every section and its mismatch form. ``make lib`` runs it for both templates and
 then writes ``build/TEMPLATE/lib/CORNER.lib`` and
 ``build/TEMPLATE/verilog/CELL.v``. ``make update-views`` copies both into
 ``views/``.
@@ -12,8 +18,7 @@ then writes ``build/TEMPLATE/lib/CORNER.lib`` and
 Runs
 ----
 
-One ngspice process characterises one cell at one corner, because loading the
-models takes about 10 s on the development machine. Each process runs one
+One ngspice process characterises one cell at one corner. Each process runs one
 thread in its own folder (``build/char/TEMPLATE/CORNER/CELL/``), and up to
 ``nproc`` processes run at once. Inside a process every table point is one
 transient: the input rises, the output settles, the input falls and the output

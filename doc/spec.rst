@@ -94,11 +94,23 @@ between restore and evaluation, whichever is longer. A pulse narrower than the
 loop is therefore widened to it. A wider one is passed on, and grows along a
 chain where restore is slower than evaluation and shrinks towards the loop's
 width where it is faster; rows pulse_settle and pulse_growth bound both. The
-least spacing of two tokens along a six-deep chain, fed with pulses of 200 ps,
-is stated as 0.35 ns at tt, 25 °C and 1.80 V, and 0.6 ns in every other
-section of the sweep. The spacing bench judges two tokens at the stated
-spacing under ``signoff``, and the table of token figures below gives the
-least spacing that each section reaches.
+least spacing of tokens along a six-deep chain, fed with pulses of 200 ps, is
+stated as 0.35 ns at tt, 25 °C and 1.80 V, and 0.6 ns in every other section
+of the sweep.
+
+The spacing bench sends a stream of five tokens, true, true, false, false and
+true, one spacing apart, so that each order of two tokens meets: two equal
+tokens on either rail, and two opposite ones with either rail first. The stream
+runs along four six-deep chains, one of each cell (buffers, AND gates and XOR
+gates, each after a driving buffer) and the mixed chain of a buffer, four XOR
+gates and an AND, because a block can hold any of them. The least spacing is
+the narrowest from which every wider spacing of the grid keeps the stream apart
+on every chain. The bench runs the grid from the widest spacing down, and below
+the first spacing at which some level loses the order of the stream or a full
+spacer between two tokens it runs only the stated spacings; these checks are
+part of the post script's own, so the spacings left out all lie below its
+first failure. ``signoff`` judges the figures at the stated spacing, and the
+table of token figures below gives the least spacing that each section reaches.
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
@@ -121,8 +133,8 @@ schematics until the layouts exist: tt (1.80 V, 25 °C), ss (1.60 V, 100 °C)
 and nfast_hot, the kit's sf section at 1.95 V and 100 °C (fast n, slow p),
 where the keeper rows bind. A row that misses is listed with its figure on
 ``signoff/pending``. Every row is also swept by ``make margins`` over the
-model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and at
-1.60 and 1.95 V. Each figure is the worst over the three cells.
+points of the sweep given under Margins. Each figure is the worst over the
+three cells.
 
 .. list-table::
    :header-rows: 1
@@ -228,27 +240,28 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
        It must cover the skew that the pulse bench assumes.
    * - pulse_spacing (spacing.spacing_ns), at tt only
      - ≤ 0.35 ns
-     - The least spacing of two tokens along six-deep chains (a buffer, four
-       XOR gates and an AND, with two equal and with two opposite tokens), on
-       a grid of 25 ps from 250 to 650 ps and 100 ps to 1 ns, from which every
-       wider spacing also passes pulse_separate, pulse_spacer, pulse_overlap
-       and pulse_node. A static sky130_fd_sc_hd path of six gates and a
-       register cycles in about 1 ns.
+     - The least spacing of the stream of five tokens along the four six-deep
+       chains of the spacing bench, on a grid of 25 ps from 250 to 650 ps
+       and 100 ps to 1 ns, from which every wider spacing also passes
+       pulse_separate, pulse_spacer, pulse_overlap and pulse_node. A static
+       sky130_fd_sc_hd path of six gates and a register cycles in about
+       1 ns.
    * - pulse_spacing_aim (spacing.spacing_ns)
      - ≤ 0.6 ns
      - The same figure in every section.
    * - pulse_separate (spacing.wrong)
      - 0 levels
      - At the stated spacing (0.35 ns at tt, 0.6 ns elsewhere) every level
-       carries two pulses, each on its own rail.
+       of every chain carries the five tokens of the stream in order, each a
+       pulse of its own on its own rail.
    * - pulse_spacer (spacing.spacer_pct)
      - ≤ 10 % of VDD
-     - Between the two tokens at the stated spacing every output returns to
+     - Between two tokens at the stated spacing every output returns to
        its valid low, so the next gate sees a full spacer.
    * - pulse_overlap (spacing.overlap_ps)
      - 0 ps
-     - For opposite tokens at the stated spacing the two rails of a level are
-       never high together, which would be an illegal code.
+     - At the stated spacing the two rails of a level are never high
+       together, which would be an illegal code.
    * - pulse_node (spacing.d_pct)
      - ≤ 10 % of VDD
      - Every evaluation at the stated spacing takes its dynamic node below
@@ -256,7 +269,7 @@ model sections tt, ss, ff and the two skewed sections, at −40 and 100 °C and 
    * - crowbar_share (spacing.crowbar_pct)
      - ≤ 50 %
      - The charge drawn while a rail's reset is low and its output still
-       high, for the token pairs at the stated spacing, as a share of all
+       high, for the streams at the stated spacing, as a share of all
        charge drawn. At 50 % the overlap costs as much as the switching, and
        a token at most twice its switching energy.
    * - slew_single_token (slew.single_ns)
@@ -271,6 +284,20 @@ Margins
 The tables below are written by ``make margins``, which runs the same decks
 (``benches/*.sp`` with their post scripts) at every point of the sweep, on the
 schematics of the elbow8 names; the elbow16 schematics are the same circuits.
+The points are every combination of the model sections, temperatures and
+supplies below, and tt at 25 °C and 1.80 V. ``make margins`` refuses to run
+where its own points differ from this table.
+
+.. list-table:: Points of the sweep
+   :header-rows: 1
+
+   * - model sections
+     - temperatures (°C)
+     - supplies (V)
+   * - tt, ss, ff, sf, fs
+     - −40, 100
+     - 1.60, 1.95
+
 Sections are named by the currents of a 1 um nfet_01v8 and pfet_01v8 at 1.8 V
 and 25 °C against tt, because the kit's labels of the skewed sections are the
 other way round. A row that names its corners (pulse_spacing) is judged at
@@ -278,14 +305,21 @@ those corners only. The held and keeper rows are also run with mismatch (the
 ``_mm`` sections) at their worst point of the sweep, and must hold at the mean
 moved four sigma towards the limit. ``make margins-check`` fails CI where the
 recorded sweep is older than the schematics, decks or configuration, or
-records a miss that ``signoff/pending`` does not list. It also runs the held,
-keeper and spacing benches at tt, whose figures must agree with those of
-``signoff`` at tt within 0.05 or 1 %, whichever is larger. Two figures are
-compared with a second method: the noise margin of awp_and2_dr_2 with A_T and
-with B_T noisy, found on the keeper bench's ramp, must agree within 20 mV with
-one found by bisection over operating points, and the least token spacing at
-tt must agree within 35 ps with a bisection of the spacing in a deck written
-separately.
+records a miss that ``signoff/pending`` does not list.
+
+The sweep loads only the model cards that the cells use (``char/models.py``),
+where ``signoff`` loads the whole section of the kit's library. ``make
+margins-check`` runs the held and keeper benches at tt in the sweep's way, and
+their figures must agree with those of ``signoff`` at tt to the digits that
+``signoff`` prints (one unit in the last). Two figures are compared with a
+second method: the noise margin of awp_and2_dr_2 with A_T and with B_T noisy,
+found on the keeper bench's ramp, must agree within 20 mV with one found by
+bisection over operating points, and the least token spacing that ``signoff``
+gives at tt must agree within 35 ps with a bisection of the spacing in a deck
+written separately. That deck sends the same stream along the same four
+chains from pulse sources in series, derives B by behavioural sources, and
+judges the sixth level of each chain alone: the order of the stream and a full
+spacer between each two tokens.
 
 .. margins-begin
 

@@ -3,7 +3,6 @@ pfet_01v8_hvt is broken between L 0.36 and 0.6 um, where a longer keeper gets st
 
 import concurrent.futures
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,8 +24,6 @@ def keeper_lengths():
 
 
 def currents(section, temp, vdd, width, lengths, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(margins.SPICEINIT)
     lines = ["* keeper current against length", margins.header(margins.Point(section, temp, vdd)).rstrip(),
              f"vs s 0 {vdd}"]
     for k, length in enumerate(lengths):
@@ -34,8 +31,7 @@ def currents(section, temp, vdd, width, lengths, folder):
     lines += [".op", ".control", "run"]
     lines += [f"let i{k} = abs(vd{k}#branch)\necho i{k} = $&i{k}" for k in range(len(lengths))]
     lines += [".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    done = margins.batch("\n".join(lines) + "\n", folder)
     figures = margins.parse_figures(done.stdout)
     assert done.returncode == 0, done.stdout[-500:] + done.stderr[-500:]
     return [figures[f"i{k}"] for k in range(len(lengths))]

@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from benches import check_margins, margins
+from benches import check_margins, margins, model_subset
+from benches.post import spacing
+from char import models, spice
+from studies.gate import compare
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff/elbow8.toml"
@@ -88,7 +91,8 @@ def test_the_header_follows_the_title():
     text = margins.compose("* title\nv1 a 0 1\n.end\n", margins.Point("sf", 100.0, 1.95, 3), [])
     lines = text.splitlines()
     assert lines[0] == "* title"
-    assert lines[1].endswith("sky130.lib.spice sf_mm")
+    assert lines[1] == ".param MC_MM_SWITCH=1"
+    assert "continuous/parameters_fet_sf.spice" in text and "special_nfet_01v8__sf.pm3.spice" in text
     assert ".temp 100" in text and ".param vdd=1.95" in text and ".option seed=3" in text
 
 
@@ -114,6 +118,29 @@ def test_a_garbled_sweep_file_fails(tmp_path):
         check_margins.read_csv(tmp_path / "n.csv")
     with pytest.raises(check_margins.CheckError, match="no sweep"):
         check_margins.read_csv(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("ours, printed, met", [
+    (10.619, "10.619", True), (10.6199, "10.619", True), (10.6201, "10.619", False), (10.6179, "10.619", False),
+    (21.39425, "21.3942", True), (21.3944, "21.3942", False), (26.0, "26", True), (27.5, "26", False)])
+def test_a_figure_agrees_with_signoff_to_its_printed_digits(ours, printed, met):
+    if met:
+        check_margins.agree_to_digits("x", ours, printed)
+    else:
+        with pytest.raises(check_margins.CheckError, match="as signoff printed it"):
+            check_margins.agree_to_digits("x", ours, printed)
+
+
+def test_signoff_values_are_read_as_printed(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nheld_node,tt,10.619,% of VDD,schematic\n"
+                    "held_node,ss,21.3942,% of VDD,schematic\n")
+    assert check_margins.signoff_values(path, "tt") == {"held_node": "10.619"}
+    path.write_text("row,where,value,unit,netlist\nheld_node,tt,nan,% of VDD,schematic\n")
+    with pytest.raises(check_margins.CheckError, match="not a number"):
+        check_margins.signoff_values(path, "tt")
+    with pytest.raises(check_margins.CheckError, match="no signoff values"):
+        check_margins.signoff_values(tmp_path / "none.csv", "tt")
 
 
 def test_second_runs_must_agree():
@@ -285,26 +312,53 @@ def test_a_missing_garbled_or_unbracketed_bisection_fails(changes, message):
         check_margins.read_spacing(bisection_output(**changes))
 
 
-def test_the_second_deck_builds_the_chain_of_the_spacing_bench():
-    lines = check_margins.spacing_chain("elbow8").splitlines()
-    instances = [line.split() for line in lines if line.startswith("x")]
-    assert [words[-1] for words in instances] == ["elbow8__awp_buf_dr_8"] + ["elbow8__awp_xor2_dr_2"] * 4 + [
-        "elbow8__awp_and2_dr_2"] * 2
-    for level, words in enumerate(instances, 1):
-        rails = [f"t{level - 1}", f"f{level - 1}"]
-        assert words[1:3] == rails and words[-7:-5] == [f"t{level}", f"f{level}"]
-        assert f"ct{level} t{level} 0 5f" in lines and f"cf{level} f{level} 0 5f" in lines
-        if level > 1:
-            # an XOR passes A with B false, an AND with B true
-            b_true, b_false = words[3:5]
-            assert (b_true, b_false) == (("0", f"b{level}") if level < 6 else (f"b{level}", "0"))
-            assert f"bor{level} b{level} 0 v=max(v({rails[0]}), v({rails[1]}))" in lines
-    # the seventh level only loads the sixth, which is the one judged
-    assert "v(t6)" in check_margins.SPACING and "v(t7)" not in check_margins.SPACING
+def test_the_second_deck_builds_the_chains_of_the_spacing_bench():
+    lines = check_margins.spacing_chains("elbow8").splitlines()
+    instances = {}
+    for words in (line.split() for line in lines if line.startswith("x")):
+        instances.setdefault(words[0][1], []).append(words)
+    expected = {"b": ["awp_buf_dr_8"] * 8, "a": ["awp_buf_dr_8"] + ["awp_and2_dr_2"] * 7,
+                "x": ["awp_buf_dr_8"] + ["awp_xor2_dr_2"] * 7,
+                "m": ["awp_buf_dr_8"] + ["awp_xor2_dr_2"] * 4 + ["awp_and2_dr_2"] * 2}
+    assert {chain: [words[-1] for words in found] for chain, found in instances.items()} == {
+        chain: [f"elbow8__{cell}" for cell in cells] for chain, cells in expected.items()}
+    for chain, found in instances.items():
+        first = 1 if chain == "m" else 0
+        previous = ["in_t", "in_f"]
+        for level, words in enumerate(found, first):
+            assert words[1:3] == previous and words[-7:-5] == [f"{chain}t{level}", f"{chain}f{level}"]
+            assert f"c{chain}t{level} {chain}t{level} 0 5f" in lines
+            if words[-1].endswith("dr_2"):
+                # an XOR passes A with B false, an AND with B true
+                b_true, b_false = words[3:5]
+                b = f"{chain}b{level}"
+                assert (b_true, b_false) == ((b, "0") if "and2" in words[-1] else ("0", b))
+                assert f"b{chain}or{level} {b} 0 v=max(v({previous[0]}), v({previous[1]}))" in lines
+            previous = [f"{chain}t{level}", f"{chain}f{level}"]
+        # the seventh level only loads the sixth, which is the one judged
+        assert f"b{chain}high {chain}high 0 v=max(v({chain}t6), v({chain}f6))" in lines
     deck = check_margins.spacing_deck(TT, ["cells/awp_buf_dr_8.cdl"], "elbow8")
-    assert "pulse(0 {vdd} 0.5n 10p 10p 190p 10n)" in deck
-    assert "let low = 150\nlet high = 1000\n" in deck and "while step < 8 + 2" in deck
-    assert "between lt 0.18" in deck
+    assert "let low = 250\nlet high = 1000\n" in deck and "while step < 5 + 2" in deck
+    assert "let valid = 0.18" in deck and "let half = 0.9" in deck
+
+
+def test_the_second_deck_sends_the_stream_of_the_bench():
+    deck = check_margins.SPACING
+    delays = {}
+    for words in (line.split() for line in deck.splitlines() if line.startswith("v") and "pulse(" in line):
+        delay = words[5]
+        tokens = re.search(r"\+(\d)\*gap|\+gap", delay)
+        index = 0 if tokens is None else int(tokens.group(1)) if tokens.group(1) else 1
+        delays[index] = words[1]
+    assert "".join("t" if delays[k] in ("in_t", "t01", "t14") else "f" for k in sorted(delays)) == spacing.STREAM
+
+
+def test_the_second_deck_judges_every_chain_of_the_bench():
+    judge = check_margins.spacing_judge()
+    for chain in spacing.CHAINS:
+        assert f"meas tran {chain}r4 when v({chain}t6)=$&half rise=4" in judge
+        assert f"meas tran {chain}q3 when v({chain}f6)=$&half rise=3" in judge
+        assert judge.count(f"min v({chain}high)") == len(spacing.STREAM) - 1
 
 
 @pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 2.1e-09\n\nrun simulation(s) aborted\n",
@@ -320,3 +374,132 @@ def test_an_aborted_run_fails_though_ngspice_exits_zero(tmp_path, monkeypatch, l
     deck.write_text("* deck\n.end\n")
     with pytest.raises(margins.MarginError, match="ngspice failed"):
         margins.run_bench({"deck": str(deck)}, margins.Point("tt", 25.0, 1.8), [], tmp_path / "run", "elbow8")
+
+
+# the sweep's grid against the specification
+
+def test_the_sweep_runs_the_points_of_the_specification():
+    text = (ROOT / "doc/spec.rst").read_text()
+    margins.check_grid(text)
+    sections, temperatures, supplies = margins.grid_from_spec(text)
+    points = margins.sweep_points()
+    assert len(points) == 1 + len(sections) * len(temperatures) * len(supplies)
+    assert {point.vdd for point in points[1:]} == set(supplies)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("1.60, 1.95", "1.60, 2.95", "supplies"), ("1.60, 1.95", "1.60, 1.94", "supplies"),
+    ("−40, 100", "−40, 101", "temperatures"), ("tt, ss, ff, sf, fs", "tt, ss, ff, sf", "sections")])
+def test_a_grid_just_off_the_specification_is_refused(old, new, message):
+    text = (ROOT / "doc/spec.rst").read_text()
+    assert old in text
+    with pytest.raises(margins.MarginError, match=message):
+        margins.check_grid(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".. list-table:: Points of the sweep", ".. list-table:: Sweep", "no single table"),
+    ("1.60, 1.95", "1.60, high", "not a number"), ("     - 1.60, 1.95\n", "", "cells")])
+def test_a_missing_or_garbled_grid_table_fails(old, new, message):
+    text = (ROOT / "doc/spec.rst").read_text()
+    with pytest.raises(margins.MarginError, match=message):
+        margins.grid_from_spec(text.replace(old, new, 1))
+
+
+def test_the_sweep_refuses_to_run_off_the_specification(tmp_path, monkeypatch):
+    monkeypatch.setattr(margins, "SUPPLIES", (1.60, 2.95))
+    with pytest.raises(margins.MarginError, match="supplies"):
+        margins.main(["--work", str(tmp_path)])
+
+
+# one thread a ngspice run
+
+def captured_runs(monkeypatch):
+    runs = []
+
+    def fake(command, cwd, env, **_):
+        runs.append({"command": command, "cwd": Path(cwd), "env": env,
+                     "spiceinit": (Path(cwd) / ".spiceinit").read_text(), "deck": (Path(cwd) / "deck.sp").read_text()})
+        return margins.subprocess.CompletedProcess(command, 0, "in_a = 1e-4\nip_a = 5e-5\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    return runs
+
+
+def threads(run):
+    settings = re.findall(r"num_threads\s*=\s*(\S+)", run["spiceinit"] + run["deck"])
+    return settings, run["env"].get("OMP_NUM_THREADS")
+
+
+def test_the_sweep_writes_one_thread_into_every_run(tmp_path, monkeypatch):
+    runs = captured_runs(monkeypatch)
+    bench = {"deck": str(ROOT / "benches/restore.sp")}
+    margins.run_bench(bench, TT, [], tmp_path / "restore", "elbow8")
+    margins.section_names(tmp_path / "sections")
+    assert len(runs) == 1 + len(margins.SECTIONS)
+    for run in runs:
+        assert threads(run) == (["1"], "1")
+
+
+def test_the_study_and_the_second_decks_run_on_one_thread(tmp_path, monkeypatch):
+    runs = captured_runs(monkeypatch)
+    with pytest.raises(check_margins.CheckError):
+        check_margins.bisected_spacing(tmp_path / "spacing", [])
+    with pytest.raises(check_margins.CheckError):
+        check_margins.bisected_margin(tmp_path / "margin")
+    monkeypatch.setattr(compare, "CANDIDATES", ("chosen",))
+    monkeypatch.setattr(compare, "BENCHES", ("held",))
+    monkeypatch.setattr(compare, "OWN_DECKS", ("evaluate",))
+    with pytest.raises(compare.CompareError, match="printed no"):
+        compare.run_all(tmp_path / "study", 1)
+    assert len(runs) == 2 + 1 + len(compare.SECTIONS) + 1
+    for run in runs:
+        assert threads(run) == (["1"], "1")
+
+
+@pytest.mark.parametrize("line", ["set num_threads=4", ".options num_threads = 2"])
+def test_a_deck_that_asks_for_more_threads_is_refused(tmp_path, monkeypatch, line):
+    runs = captured_runs(monkeypatch)
+    with pytest.raises(spice.SpiceError, match="threads"):
+        spice.batch(f"* deck\n{line}\n.end\n", tmp_path)
+    assert runs == []
+
+
+def test_no_deck_of_the_sweep_or_the_study_asks_for_threads():
+    decks = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "studies/gate").glob("*.sp"))
+    assert len(decks) >= 9
+    for deck in decks:
+        assert "num_threads" not in deck.read_text(), deck.name
+
+
+# the cells' model cards against the whole section
+
+def test_equal_figures_show_no_difference():
+    assert model_subset.differences({"d_pct": 10.619, "x_pct": 99.9}, {"x_pct": 99.9, "d_pct": 10.619}) == []
+
+
+@pytest.mark.parametrize("first, second", [(10.619, 10.6191), (10.6191, 10.619)])
+def test_a_figure_off_in_its_last_digit_differs_in_either_order(first, second):
+    (text,) = model_subset.differences({"d_pct": first}, {"d_pct": second})
+    assert text.startswith("d_pct")
+
+
+@pytest.mark.parametrize("first, second", [({"d_pct": 1.0}, {}), ({}, {"d_pct": 1.0})])
+def test_a_figure_printed_by_one_run_only_differs(first, second):
+    assert model_subset.differences(first, second) == ["d_pct printed by one run only"]
+
+
+def test_the_whole_section_is_the_kit_library_line():
+    text = margins.header(TT, full=True)
+    assert text.splitlines()[0] == f".lib {models.library()} tt"
+    assert "models_fet.spice" in margins.header(TT) and ".lib " not in margins.header(TT)
+
+
+def test_a_deck_without_analyses_keeps_its_circuit_only():
+    deck = "* title\nv1 a 0 1\n.tran 1p 1n\n.control\nrun\nwrdata x v(a)\n.endc\n.meas tran t when v(a)=1\nr1 a 0 1k\n.end\n"
+    assert model_subset.without_analyses(deck) == "* title\nv1 a 0 1\nr1 a 0 1k\n.end\n"
+
+
+def test_a_deck_with_an_open_control_block_fails():
+    with pytest.raises(margins.MarginError, match="endc"):
+        model_subset.without_analyses("* title\n.control\nrun\n.end\n")

@@ -91,115 +91,158 @@ def test_no_evaluating_pulse_fails():
 
 # spacing bench
 
-def chains(merge_level=None, overlap_level=None):
-    """Spacing waveforms: equal tokens at 1 ns and 3 ns on chain e, a true then a false token at the
-    same times on chain o, and the dynamic nodes fully low under every evaluation."""
-    time = np.linspace(0, 6e-9, 6001)
-    e, o, nodes = {"time": time}, {"time": time}, {"time": time}
-    for level in range(1, spacing.LEVELS + 1):
-        late = level * 0.1e-9
-        first, second = (1e-9 + late, 1.5e-9 + late), (3e-9 + late, 3.5e-9 + late)
-        e[f"v(e_t{level})"] = square(time, [(first[0], second[1])] if level == merge_level else [first, second])
-        e[f"v(e_f{level})"] = np.zeros(len(time))
-        o[f"v(o_t{level})"] = square(time, [first])
-        o[f"v(o_f{level})"] = square(time, [(1.4e-9 + late, second[1])] if level == overlap_level else [second])
-        evaluations = [(first[0], first[0] + 0.4e-9), (second[0], second[0] + 0.4e-9)]
-        nodes[f"v(xe{level}.x1.d_t)"] = VDD - square(time, evaluations)
-        nodes[f"v(xo{level}.x1.d_t)"] = VDD - square(time, evaluations[:1])
-        nodes[f"v(xo{level}.x1.d_f)"] = VDD - square(time, evaluations[1:])
-    return e, o, nodes
+TOKEN_S = 1e-9
 
 
-def with_spacers(levels, opposite=None):
-    """The chains of `chains()`, with chain e's true rail at each level in `levels` resting at that
-    many volts between its two pulses, and chain o's true rail likewise for `opposite`."""
-    e, o, nodes = chains()
-    time = e["time"]
-    for level, volts in levels.items():
-        rail = e[f"v(e_t{level})"]
-        (_, end), (start, _) = waves.pulses(time, rail, VDD / 2)
-        rail[(time > end) & (time < start)] = volts
-    for level, volts in (opposite or {}).items():
-        rail = o[f"v(o_t{level})"]
-        ((_, end),) = waves.pulses(time, rail, VDD / 2)
-        ((start, _),) = waves.pulses(time, o[f"v(o_f{level})"], VDD / 2)
-        rail[(time > end) & (time < start)] = volts
-    return e, o, nodes
+def token_windows(level, spacing_s=TOKEN_S, width_s=0.5e-9):
+    """(start, end) of each token of the stream at one level"""
+    late = level * 0.1e-9
+    return [(TOKEN_S + k * spacing_s + late, TOKEN_S + k * spacing_s + late + width_s)
+            for k in range(len(spacing.STREAM))]
 
 
-def test_separate_tokens_pass():
-    figures = spacing.judge(*chains(), VDD)
-    assert figures == {"wrong": 0, "spacer_pct": 0.0, "overlap_ps": 0.0, "d_pct": 0.0}
-    assert spacing.separated(figures)
+def stream(time=None, spacing_s=TOKEN_S):
+    """Rails and dynamic nodes of every chain carrying the stream apart, each node fully low under
+    each evaluation of its rail."""
+    if time is None:
+        time = np.linspace(0, 8e-9, 8001)
+    rails, nodes = {"time": time}, {"time": time}
+    for prefix in spacing.CHAINS:
+        for level in range(1, spacing.LEVELS + 1):
+            windows = token_windows(level, spacing_s)
+            for rail in "tf":
+                mine = [window for window, token in zip(windows, spacing.STREAM) if token == rail]
+                rails[f"v({prefix}_{rail}{level})"] = square(time, mine)
+                nodes[f"v(x{prefix}{level}.x1.d_{rail})"] = VDD - square(time, [(start, start + 0.4e-9)
+                                                                               for start, _ in mine])
+    return rails, nodes
 
 
-def test_merged_tokens_fail_the_spacer():
-    figures = spacing.judge(*chains(merge_level=4), VDD)
-    assert figures["wrong"] == 1
-    assert figures["spacer_pct"] == 100
-    assert not spacing.separated(figures)
+def between(rails, prefix, level, token, volts):
+    """Rests the rail of `token` at `volts` between its end and the start of the next token."""
+    time = rails["time"]
+    windows = token_windows(level)
+    rail = rails[f"v({prefix}_{spacing.STREAM[token]}{level})"]
+    rail[(time > windows[token][1]) & (time < windows[token + 1][0])] = volts
+
+
+def test_a_stream_apart_passes_on_every_chain():
+    worst, chains = spacing.judge(*stream(), VDD)
+    assert worst == {"wrong": 0, "spacer_pct": 0.0, "overlap_ps": 0.0, "d_pct": 0.0}
+    assert set(chains) == set(spacing.CHAINS)
+    assert all(spacing.separated(figures) for figures in chains.values())
+
+
+def test_the_stream_covers_each_order_of_two_tokens():
+    pairs = {spacing.STREAM[k:k + 2] for k in range(len(spacing.STREAM) - 1)}
+    assert pairs == {"tt", "tf", "ff", "ft"}
+
+
+@pytest.mark.parametrize("prefix", list(spacing.CHAINS))
+def test_merged_tokens_fail_the_chain_that_merged_them(prefix):
+    rails, nodes = stream()
+    between(rails, prefix, 4, 0, VDD)
+    worst, chains = spacing.judge(rails, nodes, VDD)
+    assert worst["wrong"] == 1 and worst["spacer_pct"] == 100
+    assert [name for name, figures in chains.items() if not spacing.separated(figures)] == [prefix]
+
+
+def test_a_token_on_the_wrong_rail_fails():
+    rails, nodes = stream()
+    time = rails["time"]
+    windows = token_windows(2)
+    # the third token, a false one, arrives on the true rail
+    rails["v(m_t2)"] = square(time, [windows[0], windows[1], windows[2], windows[4]])
+    rails["v(m_f2)"] = square(time, [windows[3]])
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert worst["wrong"] == 1
+
+
+def test_a_token_still_high_at_the_end_fails():
+    rails, nodes = stream()
+    time = rails["time"]
+    (start, _) = token_windows(6)[4]
+    rails["v(a_t6)"][time > start] = VDD
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert worst["wrong"] == 1
 
 
 def test_overlapping_rails_are_timed():
-    figures = spacing.judge(*chains(overlap_level=2), VDD)
-    assert figures["overlap_ps"] == pytest.approx(100, abs=2)
-    assert figures["spacer_pct"] == 100
-    assert not spacing.separated(figures)
+    rails, nodes = stream()
+    time = rails["time"]
+    windows = token_windows(2)
+    # the first false token starts 100 ps before the second true one ends
+    rails["v(x_f2)"] = square(time, [(windows[1][1] - 0.1e-9, windows[2][1]), windows[3]])
+    worst, chains = spacing.judge(rails, nodes, VDD)
+    assert worst["overlap_ps"] == pytest.approx(100, abs=2)
+    assert chains["x"]["spacer_pct"] == 100
+    assert not spacing.separated(worst)
 
 
-def test_a_partly_discharged_spacer_is_its_share_of_vdd():
+@pytest.mark.parametrize("token", [0, 1, 2, 3])
+def test_the_spacer_after_each_token_of_the_stream_is_read(token):
     # 0.3 V of 1.8 V is 16.667 %
-    figures = spacing.judge(*with_spacers({3: 0.3}), VDD)
-    assert round(figures["spacer_pct"], 3) == 16.667
-    assert figures["wrong"] == 0
+    rails, nodes = stream()
+    between(rails, "b", 3, token, 0.3)
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["spacer_pct"], 3) == 16.667
+    assert worst["wrong"] == 0
 
 
-def test_the_spacer_of_opposite_tokens_is_the_higher_rail():
-    figures = spacing.judge(*with_spacers({}, {2: 0.3}), VDD)
-    assert round(figures["spacer_pct"], 3) == 16.667
-
-
-@pytest.mark.parametrize("levels, opposite", [({2: 0.3, 5: 0.09}, None), ({2: 0.09, 5: 0.3}, None),
-                                              ({2: 0.3}, {5: 0.09}), ({2: 0.09}, {5: 0.3})])
-def test_the_highest_spacer_is_kept_in_either_order(levels, opposite):
-    # 0.09 V of 1.8 V is 5 %
-    figures = spacing.judge(*with_spacers(levels, opposite), VDD)
-    assert round(figures["spacer_pct"], 3) == 16.667
+@pytest.mark.parametrize("first, second", [(("a", 0.3), ("m", 0.09)), (("a", 0.09), ("m", 0.3))])
+def test_the_highest_spacer_of_the_chains_is_kept_in_either_order(first, second):
+    rails, nodes = stream()
+    between(rails, first[0], 2, 1, first[1])
+    between(rails, second[0], 5, 2, second[1])
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["spacer_pct"], 3) == 16.667
 
 
 @pytest.mark.parametrize("volts, share, met", [(0.1798, 9.989, True), (0.1802, 10.011, False)])
 def test_a_spacer_just_inside_and_just_past_the_limit(volts, share, met):
     assert spec_row("pulse_spacer")["max"] == 10
-    figures = spacing.judge(*with_spacers({spacing.LEVELS: volts}), VDD)
-    assert round(figures["spacer_pct"], 3) == share
-    assert judged("pulse_spacer", "spacing", figures)[1] == met
-    assert spacing.separated(figures) == met
+    rails, nodes = stream()
+    between(rails, "x", spacing.LEVELS, 2, volts)
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["spacer_pct"], 3) == share
+    assert judged("pulse_spacer", "spacing", worst)[1] == met
+    assert spacing.separated(worst) == met
 
 
-def with_nodes(levels):
-    """The chains of `chains()`, with chain e's dynamic node at each level in `levels` falling only to
-    that many volts under its second evaluation."""
-    e, o, nodes = chains()
-    time = e["time"]
-    for level, volts in levels.items():
-        node = nodes[f"v(xe{level}.x1.d_t)"]
-        node[(time > 2.5e-9) & (node < VDD / 2)] = volts
-    return e, o, nodes
+def weak_evaluation(nodes, prefix, level, rail, volts):
+    """The node of `rail` falls only to `volts` under its second evaluation."""
+    time = nodes["time"]
+    node = nodes[f"v(x{prefix}{level}.x1.d_{rail})"]
+    second = [window for window, token in zip(token_windows(level), spacing.STREAM) if token == rail][1]
+    node[(time > second[0]) & (node < VDD / 2)] = volts
 
 
 @pytest.mark.parametrize("volts, share, met", [(0.1798, 9.989, True), (0.1802, 10.011, False)])
 def test_a_node_just_inside_and_just_past_the_limit(volts, share, met):
     assert spec_row("pulse_node")["max"] == 10
-    figures = spacing.judge(*with_nodes({3: volts}), VDD)
-    assert round(figures["d_pct"], 3) == share
-    assert judged("pulse_node", "spacing", figures)[1] == met
-    assert spacing.separated(figures) == met
+    rails, nodes = stream()
+    weak_evaluation(nodes, "a", 3, "t", volts)
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["d_pct"], 3) == share
+    assert judged("pulse_node", "spacing", worst)[1] == met
+    assert spacing.separated(worst) == met
+
+
+@pytest.mark.parametrize("rail", ["t", "f"])
+def test_the_node_of_each_rail_is_read_under_its_own_tokens(rail):
+    rails, nodes = stream()
+    weak_evaluation(nodes, "m", 4, rail, 0.3)
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["d_pct"], 3) == 16.667
 
 
 @pytest.mark.parametrize("levels", [{2: 0.3, 5: 0.09}, {2: 0.09, 5: 0.3}])
 def test_the_highest_node_is_kept_in_either_order(levels):
-    figures = spacing.judge(*with_nodes(levels), VDD)
-    assert round(figures["d_pct"], 3) == 16.667
+    rails, nodes = stream()
+    for level, volts in levels.items():
+        weak_evaluation(nodes, "x", level, "f", volts)
+    worst, _ = spacing.judge(rails, nodes, VDD)
+    assert round(worst["d_pct"], 3) == 16.667
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.09), (0.09, 0.3)])
@@ -258,6 +301,29 @@ def test_a_spacing_without_a_result_fails():
         spacing.least_spacing(passed)
 
 
+def test_spacings_below_the_first_failure_need_no_result():
+    passed = {spacing_ps: True for spacing_ps in spacing.GRID_PS if spacing_ps >= 450}
+    passed[425] = False
+    passed[350] = False
+    assert spacing.least_spacing(passed) == pytest.approx(0.45)
+
+
+def test_the_deck_runs_the_stated_spacings_after_its_first_failure():
+    text = (ROOT / "benches" / "spacing.sp").read_text()
+    (skipped,) = re.findall(r"^\s*if \(failed = 1\) and (.*)$", text, re.M)
+    kept = {int(value) for value in re.findall(r"\$s <> (\d+)", skipped)}
+    assert kept == {spacing.STATED_TYPICAL_PS, spacing.STATED_PS}
+    assert foreach_grid(text.splitlines()) == tuple(sorted(spacing.GRID_PS, reverse=True))
+
+
+@pytest.mark.parametrize("order", [("b", "m"), ("m", "b")])
+def test_a_spacing_passes_only_where_every_chain_passes(order):
+    passed = {prefix: grid(set()) for prefix in spacing.CHAINS}
+    passed[order[0]] = grid({250, 275})
+    passed[order[1]] = grid({250, 275, 300, 325, 350, 375})
+    assert spacing.least_spacing(spacing.all_chains(passed)) == pytest.approx(0.4)
+
+
 @pytest.mark.parametrize("process, temp, vdd, stated", [
     ("tt", 25.0, 1.80, 350), ("tt", 25.0, 1.60, 600), ("tt", 25.0, 1.95, 600), ("tt", 100.0, 1.80, 600),
     ("tt", -40.0, 1.80, 600), ("ss", 25.0, 1.80, 600), ("ff", 25.0, 1.80, 600), ("sf", 25.0, 1.80, 600)])
@@ -269,49 +335,64 @@ def test_both_stated_spacings_are_on_the_grid():
     assert spacing.STATED_TYPICAL_PS in spacing.GRID_PS and spacing.STATED_PS in spacing.GRID_PS
 
 
-def test_crowbar_charge_is_the_share_drawn_while_reset_and_output_overlap():
-    # 1 mA over 1 ns is 1000 fC a gate; reset low from 0.3 ns to 0.5 ns overlaps the output for 0.1 ns
+def test_the_stop_time_grows_with_the_spacing():
+    # five tokens from 0.5 ns, the last one four spacings later, and 2 ns after it
+    assert spacing.stop_time(250) == pytest.approx(3.5e-9)
+    assert spacing.stop_time(1000) == pytest.approx(6.5e-9)
+
+
+@pytest.mark.parametrize("rails", [("t",), ("f",), ("t", "f")])
+def test_crowbar_charge_counts_the_overlap_of_either_rail(rails):
+    # 1 mA over 1 ns is 1000 fC a gate; each rail's reset falls 0.1 ns before its output does, so a
+    # rail that pulses adds 0.1 ns of overlap, and the false rail pulses 0.3 ns after the true one
     time = np.linspace(0, 1e-9, 1001)
-    chain = {"time": time}
+    data = {"time": time}
+    windows = {"t": (0.2e-9, 0.4e-9), "f": (0.5e-9, 0.7e-9)}
     for level in range(1, spacing.LEVELS + 1):
-        chain[f"i(v.xe{level}.vp)"] = np.full(len(time), -1e-3)
-        chain[f"v(xe{level}.x1.r_t)"] = VDD - square(time, [(0.3e-9, 0.5e-9)])
-        chain[f"v(e_t{level})"] = square(time, [(0.2e-9, 0.4e-9)])
-    overlap, total = spacing.crowbar(chain, VDD, "e", ("t",))
+        data[f"i(v.xb{level}.vp)"] = np.full(len(time), -1e-3)
+        for rail, (start, end) in windows.items():
+            pulsed = rail in rails
+            data[f"v(xb{level}.x1.r_{rail})"] = VDD - square(time, [(end - 0.1e-9, end + 0.1e-9)] if pulsed else [])
+            data[f"v(b_{rail}{level})"] = square(time, [(start, end)] if pulsed else [])
+    overlap, total = spacing.crowbar(data, VDD, "b")
     assert total == pytest.approx(6000, rel=1e-6)
-    assert overlap == pytest.approx(600, abs=10)
+    assert overlap == pytest.approx(600 * len(rails), abs=10 * len(rails))
 
 
 def write(path, data):
     names = list(data)
     rows = np.column_stack([data[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
-def spacing_folder(folder, least_ps):
-    """Spacing bench files in which chain e merges its tokens at the last level below `least_ps`."""
-    time = np.linspace(0, 4e-9, 2001)
+def spacing_folder(folder, least_ps, merging="a"):
+    """Spacing bench files in which chain `merging` merges the last two tokens at its last level below
+    `least_ps`; every gate draws 1 mA while its output is high, and each reset falls 50 ps before
+    its output does."""
     for spacing_ps in spacing.GRID_PS:
-        e, o, nodes, resets = {"time": time}, {"time": time}, {"time": time}, {"time": time}
-        for level in range(1, spacing.LEVELS + 1):
-            start = 0.5e-9 + level * 0.05e-9
-            first, second = (start, start + 0.15e-9), (start + spacing_ps * 1e-12, start + spacing_ps * 1e-12 + 0.15e-9)
-            merged = spacing_ps < least_ps and level == spacing.LEVELS
-            e[f"v(e_t{level})"] = square(time, [(first[0], second[1])] if merged else [first, second])
-            e[f"v(e_f{level})"] = np.zeros(len(time))
-            o[f"v(o_t{level})"] = square(time, [first])
-            o[f"v(o_f{level})"] = square(time, [second])
-            nodes[f"v(xe{level}.x1.d_t)"] = VDD - square(time, [first, second])
-            nodes[f"v(xo{level}.x1.d_t)"] = VDD - square(time, [first])
-            nodes[f"v(xo{level}.x1.d_f)"] = VDD - square(time, [second])
-            # each reset falls 20 ps before its output, and a gate draws 1 mA while an output is high
-            for chain, outputs in (("e", {"t": [first, second]}), ("o", {"t": [first], "f": [second]})):
-                for rail, pulses in outputs.items():
-                    windows = [(end - 20e-12, end + 100e-12) for _, end in pulses]
-                    resets[f"v(x{chain}{level}.x1.r_{rail})"] = VDD - square(time, windows)
-                resets[f"i(v.x{chain}{level}.vp)"] = -1e-3 * square(time, [first, second]) / VDD
-        for kind, data in (("e", e), ("o", o), ("d", nodes), ("r", resets)):
-            write(folder / f"spacing_{kind}_{spacing_ps}.dat", data)
+        time = np.linspace(0, spacing.stop_time(spacing_ps), 1201)
+        rails, nodes = {"time": time}, {"time": time}
+        resets = {"time": time}
+        gap = spacing_ps * 1e-12
+        for prefix in spacing.CHAINS:
+            for level in range(1, spacing.LEVELS + 1):
+                windows = [(0.5e-9 + k * gap + level * 0.05e-9, 0.5e-9 + k * gap + level * 0.05e-9 + 0.15e-9)
+                           for k in range(len(spacing.STREAM))]
+                if prefix == merging and level == spacing.LEVELS and spacing_ps < least_ps:
+                    windows = windows[:3] + [(windows[3][0], windows[4][1])]
+                    stream_rails = "ttff"
+                else:
+                    stream_rails = spacing.STREAM
+                for rail in "tf":
+                    mine = [window for window, token in zip(windows, stream_rails) if token == rail]
+                    rails[f"v({prefix}_{rail}{level})"] = square(time, mine)
+                    nodes[f"v(x{prefix}{level}.x1.d_{rail})"] = VDD - square(time, mine)
+                    resets[f"v(x{prefix}{level}.x1.r_{rail})"] = VDD - square(time, [(end - 50e-12, end + 100e-12)
+                                                                                     for _, end in mine])
+                resets[f"i(v.x{prefix}{level}.vp)"] = -1e-3 * square(time, windows) / VDD
+        write(folder / f"spacing_{spacing_ps}.dat", rails)
+        write(folder / f"spacing_d_{spacing_ps}.dat", nodes)
+        write(folder / f"spacing_r_{spacing_ps}.dat", resets)
 
 
 def run_post(module, folder, monkeypatch, capsys, process="tt", temp="25", vdd="1.8"):
@@ -323,40 +404,77 @@ def run_post(module, folder, monkeypatch, capsys, process="tt", temp="25", vdd="
     return margins.parse_figures(capsys.readouterr().out)
 
 
-def test_the_spacing_script_reads_its_grid_at_tt(tmp_path, monkeypatch, capsys):
-    spacing_folder(tmp_path, 375)
-    figures = run_post(spacing, tmp_path, monkeypatch, capsys)
+@pytest.fixture(scope="module")
+def spacing_files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spacing")
+    spacing_folder(folder, 375)
+    return folder
+
+
+def test_the_spacing_script_reads_its_grid_at_tt(spacing_files, monkeypatch, capsys):
+    figures = run_post(spacing, spacing_files, monkeypatch, capsys)
     assert figures["spacing_ns"] == pytest.approx(0.375)
+    assert figures["spacing_and2_ns"] == pytest.approx(0.375)
+    assert figures["spacing_buf_ns"] == figures["spacing_xor2_ns"] == figures["spacing_mixed_ns"] == pytest.approx(0.25)
     assert figures["stated_ns"] == pytest.approx(0.35)
-    # at the stated 350 ps the last level merges its tokens
+    # at the stated 350 ps the last level of the AND chain merges its last two tokens
     assert figures["wrong"] == 1 and figures["spacer_pct"] == 100
 
 
-def test_the_spacing_script_judges_other_points_at_600_ps(tmp_path, monkeypatch, capsys):
-    spacing_folder(tmp_path, 375)
-    figures = run_post(spacing, tmp_path, monkeypatch, capsys, process="ss", temp="100", vdd="1.8")
+def test_the_spacing_script_judges_other_points_at_600_ps(spacing_files, monkeypatch, capsys):
+    figures = run_post(spacing, spacing_files, monkeypatch, capsys, process="ss", temp="100", vdd="1.8")
     assert figures["stated_ns"] == pytest.approx(0.6)
     assert figures["wrong"] == 0 and figures["spacer_pct"] == 0
-    # a step counts only when the overlap holds at both of its ends, so a 2 ps step loses one of ten
-    assert figures["crowbar_pct"] == pytest.approx(18 / 150 * 100, abs=0.5)
+    # the reset overlaps the last 50 ps of each 150 ps output; a step (4.1 ps here) counts only when
+    # the overlap holds at both of its ends, which loses up to a step at each end
+    assert 50 / 150 * 100 * 0.83 <= figures["crowbar_pct"] <= 50 / 150 * 100
+    assert 50 * 0.83 <= figures["crowbar_fc"] <= 50
 
 
-def test_a_missing_grid_file_fails(tmp_path, monkeypatch):
+def test_files_missing_below_the_first_failure_are_not_read(tmp_path, monkeypatch, capsys):
     spacing_folder(tmp_path, 375)
-    (tmp_path / "spacing_o_700.dat").unlink()
+    for kind in ("", "d_", "r_"):
+        (tmp_path / f"spacing_{kind}325.dat").unlink()
+    figures = run_post(spacing, tmp_path, monkeypatch, capsys)
+    assert figures["spacing_ns"] == pytest.approx(0.375)
+    assert figures["spacing_and2_ns"] == pytest.approx(0.375)
+    # the other chains passed at every spacing run, so their own least spacing is not known
+    assert "spacing_buf_ns" not in figures
+
+
+def test_a_missing_stated_spacing_fails(tmp_path, monkeypatch):
+    spacing_folder(tmp_path, 375)
+    (tmp_path / "spacing_350.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(waves.WaveError, match="spacing_o_700.dat"):
+    with pytest.raises(waves.WaveError, match="spacing_350.dat"):
         spacing.main()
+
+
+def test_a_missing_grid_file_fails(tmp_path, monkeypatch):
+    spacing_folder(tmp_path, 375)
+    (tmp_path / "spacing_d_700.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waves.WaveError, match="spacing_d_700.dat"):
+        spacing.main()
+
+
+def test_a_run_that_stops_before_its_stop_time_fails(tmp_path):
+    time = np.linspace(0, spacing.stop_time(500) * 0.9, 11)
+    write(tmp_path / "spacing_500.dat", {"time": time, "v(b_t1)": np.zeros(len(time))})
+    with pytest.raises(waves.WaveError, match="stopped"):
+        spacing.load(tmp_path, 500)
 
 
 @pytest.mark.parametrize("name, text", [("SIGNOFF_PROCESS", "nokit"), ("SIGNOFF_PROCESS", ""),
                                         ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_TEMP", "")])
-def test_the_spacing_script_refuses_a_garbled_point(tmp_path, monkeypatch, name, text):
-    spacing_folder(tmp_path, 375)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_the_spacing_script_refuses_a_garbled_point(spacing_files, monkeypatch, name, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(spacing_files))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -598,7 +716,7 @@ def assert_loaded_levels(lines, chain, first, last):
 
 
 def foreach_grid(lines):
-    (grid,) = [tuple(int(word) for word in line.split()[2:]) for line in lines if line.strip().startswith("foreach ")]
+    (grid,) = [tuple(int(word) for word in line.split()[2:]) for line in lines if line.strip().startswith("foreach s ")]
     return grid
 
 
@@ -621,18 +739,31 @@ def test_the_pulse_script_reads_every_level_of_the_deck():
 def test_the_spacing_script_reads_every_level_and_spacing_of_the_deck():
     lines = deck_lines("spacing.sp")
     every = range(1, spacing.LEVELS + 1)
-    for chain in "eo":
-        assert_loaded_levels(lines, chain, 1, spacing.LEVELS)
-        vectors = written(lines, rf"spacing_{chain}_\{{\$s\}}\.dat")
-        assert all(f"v({chain}_{rail}{level})" in vectors for level in every for rail in "tf"), chain
+    for chain in spacing.CHAINS:
+        first = 1 if chain == "m" else 0
+        assert_loaded_levels(lines, chain, first, spacing.LEVELS)
+    vectors = written(lines, r"spacing_\{\$s\}\.dat")
     nodes = written(lines, r"spacing_d_\{\$s\}\.dat")
-    assert all(f"v(xe{level}.x1.d_t)" in nodes for level in every)
-    assert all(f"v(xo{level}.x1.d_{rail})" in nodes for level in every for rail in "tf")
     resets = written(lines, r"spacing_r_\{\$s\}\.dat")
-    for chain, rails in (("e", "t"), ("o", "tf")):
-        assert all(f"i(v.x{chain}{level}.vp)" in resets for level in every)
-        assert all(f"v(x{chain}{level}.x1.r_{rail})" in resets for level in every for rail in rails)
-    assert foreach_grid(lines) == spacing.GRID_PS
+    for chain in spacing.CHAINS:
+        assert all(f"v({chain}_{rail}{level})" in vectors for level in every for rail in "tf"), chain
+        assert all(f"v(x{chain}{level}.x1.d_{rail})" in nodes for level in every for rail in "tf"), chain
+        assert all(f"v(x{chain}{level}.x1.r_{rail})" in resets for level in every for rail in "tf"), chain
+        assert all(f"i(v.x{chain}{level}.vp)" in resets for level in every), chain
+    assert sorted(foreach_grid(lines)) == sorted(spacing.GRID_PS)
+
+
+def test_the_spacing_deck_sends_the_stream_that_its_script_reads():
+    text = (ROOT / "benches" / "spacing.sp").read_text()
+    (tokens,) = re.findall(r"^\s*foreach k ([\d ]+)$", text, re.M)
+    (false_tokens,) = re.findall(r"^\s*if (\(\$k = \d\)(?: or \(\$k = \d\))*)$", text, re.M)
+    count = len(tokens.split())
+    falses = {int(k) for k in re.findall(r"\$k = (\d)", false_tokens)}
+    assert "".join("f" if k in falses else "t" for k in range(count)) == spacing.STREAM
+    seconds = {name: float(value.replace("n", "e-9")) for name, value in re.findall(r"^\s*let (t1|tail) = (\S+)$", text, re.M)}
+    assert seconds == {"t1": spacing.FIRST_S, "tail": spacing.TAIL_S}
+    assert re.search(r"^\s*let stop = t1 \+ 4 \* gap \+ tail$", text, re.M)
+    assert len(spacing.STREAM) - 1 == 4
 
 
 def test_the_skew_script_reads_every_level_and_skew_of_the_deck():

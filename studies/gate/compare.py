@@ -90,22 +90,11 @@ def spacing_figures(folder, point):
 
     The bench's post script stops where no spacing of its grid separates the tokens, so its own
     functions are called here instead, and that case is written as a bound."""
-    folder = Path(folder)
     stated = spacing.stated_spacing(point.section, point.temp, point.vdd)
-    passed, share = {}, None
-    for value in spacing.GRID_PS:
-        chain_e = waves.load(folder / f"spacing_e_{value}.dat", spacing.STOP_S)
-        chain_o = waves.load(folder / f"spacing_o_{value}.dat", spacing.STOP_S)
-        nodes = waves.load(folder / f"spacing_d_{value}.dat", spacing.STOP_S)
-        passed[value] = spacing.separated(spacing.judge(chain_e, chain_o, nodes, point.vdd))
-        if value == stated:
-            resets = waves.load(folder / f"spacing_r_{value}.dat", spacing.STOP_S)
-            crowbar_e, total_e = spacing.crowbar({**chain_e, **resets}, point.vdd, "e", ("t",))
-            crowbar_o, total_o = spacing.crowbar({**chain_o, **resets}, point.vdd, "o", ("t", "f"))
-            share = (crowbar_e + crowbar_o) / (total_e + total_o) * 100
-    least = least_spacing(passed)
+    passed, at_stated = spacing.results(Path(folder), point.vdd, stated)
+    least = least_spacing(spacing.all_chains(passed))
     found = Figure(math.inf, f"> {max(spacing.GRID_PS) / 1000:g}") if least is None else number(least, 3)
-    return {"spacing_ns": found, "crowbar_pct": number(share, 1)}
+    return {"spacing_ns": found, "crowbar_pct": number(at_stated["crowbar_pct"], 1)}
 
 
 def capacitances(figures):
@@ -578,9 +567,19 @@ def parse_section(text):
         raise CompareError(f"'{text}': temperature and supply are numbers") from error
 
 
+def shown_work(work):
+    """The work folder as the generated files name it: relative to the project where it lies
+    inside, else by its role, so that the files read the same on every machine."""
+    work = Path(work).resolve()
+    if work.is_relative_to(ROOT):
+        return str(work.relative_to(ROOT))
+    return "WORK"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", required=True, help="folder of the candidates' schematics and every run")
+    parser.add_argument("--work", default="build/gate-study",
+                        help="scratch folder of the candidates' schematics and every run")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--out", default=str(HERE), help="folder that receives table.rst and figures.csv")
     parser.add_argument("--section", action="append", metavar="'SECTION TEMP VDD'",
@@ -592,7 +591,7 @@ def main(argv=None):
     if arguments.section:
         SECTIONS = tuple(parse_section(text) for text in arguments.section)
     work = Path(arguments.work).resolve()
-    command = f"python3 -m studies.gate.compare --work {arguments.work} --jobs {arguments.jobs}"
+    command = f"python3 -m studies.gate.compare --work {shown_work(work)} --jobs {arguments.jobs}"
     command += "".join(f" --section '{text}'" for text in arguments.section or ())
 
     start = time.monotonic()
@@ -603,8 +602,8 @@ def main(argv=None):
     rows, csv = collect(results, netlists)
     chosen = netlists["chosen"]
     notes = [
-        f"The runs are in ``{work}/runs`` and took {minutes:.0f} minutes with {arguments.jobs} ngspice runs at "
-        f"once. The decks were copied into ``{work}/decks`` when the run began, from "
+        f"The runs are in ``runs/`` of the work folder and took {minutes:.0f} minutes with {arguments.jobs} "
+        f"ngspice runs at once. The decks were copied into its ``decks/`` when the run began, from "
         f"{', '.join(sorted(set(sources.values())))}. The post scripts are ``benches/post/pulse.py``, "
         "``skew.py`` and the functions of ``spacing.py``.",
         "",
@@ -623,7 +622,7 @@ def main(argv=None):
     inputs = [path for paths in netlists.values() for path in paths]
     inputs += [work / "decks" / f"{bench}.sp" for bench in BENCHES + OWN_DECKS]
     (out / "table.rst").write_text(table_rst(rows, names, command, notes))
-    (out / "figures.csv").write_text(figures_csv(csv, command, margins.fingerprint(inputs)))
+    (out / "figures.csv").write_text(figures_csv(csv, command, margins.fingerprint(inputs, work)))
     print(f"compare: {minutes:.1f} minutes", file=sys.stderr)
     return 0
 

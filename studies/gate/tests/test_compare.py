@@ -4,6 +4,7 @@ import pytest
 
 from benches import margins
 from benches.post import skew, spacing, waves
+from benches.tests import test_post
 from studies.gate import compare
 
 SCHEMATIC = """* a test cell
@@ -106,10 +107,30 @@ def test_the_spacing_figures_of_a_folder_without_waveforms_fail(tmp_path):
 
 def test_a_garbled_spacing_waveform_fails(tmp_path):
     value = spacing.GRID_PS[0]
-    for chain in "eodr":
-        (tmp_path / f"spacing_{chain}_{value}.dat").write_text("time v(e_t1)\n0 0\n1e-12 0.9x\n2e-12 1.8\n")
+    for kind in ("", "d_", "r_"):
+        (tmp_path / f"spacing_{kind}{value}.dat").write_text("time v(b_t1)\n0 0\n1e-12 0.9x\n2e-12 1.8\n")
     with pytest.raises(waves.WaveError, match="garbled"):
         compare.spacing_figures(tmp_path, margins.Point("tt", 25.0, 1.8))
+
+
+@pytest.fixture(scope="module")
+def spacing_files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spacing")
+    test_post.spacing_folder(folder, 400, merging="x")
+    return folder
+
+
+def test_the_spacing_figures_are_the_bench_script_figures(spacing_files):
+    found = compare.spacing_figures(spacing_files, margins.Point("ss", 100.0, 1.6))
+    assert found["spacing_ns"].text == "0.400"
+    # the resets overlap the last 50 ps of each 150 ps output on both rails of every chain
+    assert 27 <= found["crowbar_pct"].value <= 33.4
+
+
+def test_a_spacing_at_which_no_chain_is_apart_is_a_bound(tmp_path):
+    test_post.spacing_folder(tmp_path, 2000, merging="b")
+    found = compare.spacing_figures(tmp_path, margins.Point("ss", 100.0, 1.6))
+    assert found["spacing_ns"].text == "> 1" and found["spacing_ns"].value == math.inf
 
 
 def capacitance_figures():
@@ -151,6 +172,59 @@ def test_a_bench_that_printed_no_figure_fails(bench, figures):
         compare.bench_figures(bench, figures, None, compare.TYPICAL)
 
 
+def test_each_bench_gives_its_own_figures():
+    folder, point = None, compare.TYPICAL
+    assert compare.bench_figures("pulse", pulse_figures(), folder, point)["growth_pct"].text == "2.5"
+    assert compare.bench_figures("skew", {"skew_ps": 150.0}, folder, point)["skew_ps"].text == "150"
+    assert compare.bench_figures("restore", {"excess_ps": 51.04}, folder, point)["excess_ps"].text == "51.0"
+    held = compare.bench_figures("held", {"current_ua": 0.2196, "d_pct": 21.42}, folder, point)
+    assert (held["current_ua"].text, held["held_d_pct"].text) == ("0.22", "21.42")
+    assert compare.bench_figures("keeper", {"margin_pct": 26.19}, folder, point)["margin_pct"].text == "26.2"
+    delays = compare.bench_figures("evaluate", {f"{cell}_evaluate_ps": 60.0 + k for k, cell in enumerate(compare.RAILS)},
+                                   folder, point)
+    assert [delays[f"{cell}_evaluate_ps"].text for cell in compare.RAILS] == ["60.0", "61.0", "62.0"]
+
+
+def test_a_bench_the_study_does_not_read_fails():
+    with pytest.raises(compare.CompareError, match="no figures"):
+        compare.bench_figures("slew", {"single_ns": 1.5}, None, compare.TYPICAL)
+
+
+def results_of(value_at):
+    """Results of every job in the study's order, each figure value_at(candidate, point)."""
+    results = {}
+    for candidate, bench, point in compare.jobs_in_order():
+        if bench in compare.OWN_DECKS:
+            names = capacitance_figures() if bench == "capacitance" else {f"{cell}_evaluate_ps": 60.0 for cell in compare.RAILS}
+            results[(candidate, bench, point)] = {name: figure(value) for name, value in names.items()}
+        else:
+            results[(candidate, bench, point)] = {name: figure(value_at(candidate, point))
+                                                  for name, (owner, _) in compare.SWEPT.items() if owner == bench}
+    return results
+
+
+@pytest.mark.parametrize("sections", [((1.0, 2.0), 2.0, 1.0), ((2.0, 1.0), 2.0, 1.0)])
+def test_the_table_takes_the_worst_section_of_each_row_in_its_sense(sections, tmp_path):
+    (first, second), greatest, least = sections
+    chosen = {point: value for point, value in zip(compare.SECTIONS, (first, second) * len(compare.SECTIONS))}
+    results = results_of(lambda candidate, point: 0.5 if point == compare.TYPICAL else chosen[point])
+    netlists = {candidate: [tmp_path / f"{cell}.cdl" for cell in compare.generate.CELLS] for candidate in compare.CANDIDATES}
+    for cell in compare.generate.CELLS:
+        (tmp_path / f"{cell}.cdl").write_text(UNEQUAL_RAILS.replace("awp_buf_dr_8", cell))
+    rows, csv = compare.collect(results, netlists)
+    row = rows["chosen"]
+    assert row["spacing_ns"] == ("0.5", f"{greatest:g}")
+    assert row["margin_pct"] == ("0.5", f"{least:g}")
+    assert row["skew_ps"] == ("0.5", f"{least:g}")
+    assert row["awp_xor2_dr_2_width"] == "7.59"
+    assert ("ratioed", "spacing_ns", compare.TYPICAL.label(), "0.5") in csv
+
+
+def test_the_work_folder_is_named_relative_to_the_project_or_by_its_role(tmp_path):
+    assert compare.shown_work(compare.ROOT / "build" / "gate-study") == "build/gate-study"
+    assert compare.shown_work(tmp_path) == "WORK"
+
+
 def test_a_figure_that_is_not_a_number_fails():
     with pytest.raises(compare.CompareError):
         compare.number(float("nan"), 1)
@@ -175,6 +249,33 @@ def test_a_missing_cell_fails():
 def test_the_sizes_of_each_rail_are_read():
     text = compare.sizes_summary(SCHEMATIC, "awp_buf_dr_8")
     assert text.startswith("T: 1 fingers, reset pfet w=0.84 l=0.15, 0 data pfets, keeper w=0.42 l=0.7")
+
+
+UNEQUAL_RAILS = """* rails of unequal sizes
+.subckt elbow8__awp_buf_dr_8 A_T A_F X_T X_F VPWR VGND VPB VNB
+XET_A0 D_T A_T VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XPT D_T R_T U_T VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XU0_T U_T A_T VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XKT D_T X_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.7
+XEF_A0 D_F A_F VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XEF_A1 D_F A_F VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XPF D_F R_F U_F VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XU0_F U_F A_F W_F VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XU1_F W_F A_F VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XKF D_F X_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.8
+.ends
+"""
+
+
+def test_each_rail_summary_is_read_from_its_own_devices():
+    assert compare.sizes_summary(UNEQUAL_RAILS, "awp_buf_dr_8") == (
+        "T: 1 fingers, reset pfet w=0.84 l=0.15, 1 data pfets, keeper w=0.42 l=0.7; "
+        "F: 2 fingers, reset pfet w=1.26 l=0.15, 2 data pfets, keeper w=0.63 l=0.8")
+
+
+def test_the_gate_width_of_unequal_rails():
+    # T: 0.36 + 0.84 + 0.84 + 0.42, F: 2 x 0.36 + 3 x 1.26 + 0.63
+    assert compare.gate_width(UNEQUAL_RAILS, "awp_buf_dr_8") == pytest.approx(2.46 + 5.13)
 
 
 def test_a_rail_without_a_keeper_fails():

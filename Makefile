@@ -89,7 +89,7 @@ signoff: benches
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
-	$(PYTHON) -m pytest -q char/tests benches/tests studies/gate/tests
+	$(PYTHON) -m pytest -q char/tests benches/tests studies/gate/tests tests/files
 	$(PYTHON) -m pytest -q -s tests/router
 	$(PYTHON) -m pytest -q -s tests/order
 

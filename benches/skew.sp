@@ -97,11 +97,34 @@ xn7 n_t6 n_f6 n_t7 n_f7 vgnd vpb vnb andlevel
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* the skews run from the least up, and stop after the first at which some level does not carry one
+* pulse on its true rail and none on its false rail; the post script needs no skew above its own
+* first failure, which is no higher. A reset re-parses the deck, but the lines' delays cannot be
+* altered in its place: runs after such an alter differed from a fresh deck at 250 ps
+let half = @vvpb[dc] / 2
+let failed = 0
 foreach s 25 50 75 90 100 110 125 150 175 200 225 250 300 350
+  if failed = 1
+    continue
+  end
   alterparam skew_ps = $s
   reset
   run
   wrdata skew_{$s}.dat v(s_t1) v(s_f1) v(s_t2) v(s_f2) v(s_t3) v(s_f3) v(s_t4) v(s_f4) v(s_t5) v(s_f5) v(s_t6) v(s_f6) v(n_t1) v(n_f1) v(n_t2) v(n_f2) v(n_t3) v(n_f3) v(n_t4) v(n_f4) v(n_t5) v(n_f5) v(n_t6) v(n_f6)
+  let last = length(time) - 1
+  let before = last - 1
+  foreach chain s n
+    foreach level 1 2 3 4 5 6
+      let above = v({$chain}_t{$level}) gt half
+      let rises_t = mean(above[1,$&last] gt above[0,$&before]) * last
+      let above = v({$chain}_f{$level}) gt half
+      let rises_f = mean(above[1,$&last] gt above[0,$&before]) * last
+      if (abs(rises_t - 1) gt 0.5) or (rises_f gt 0.5)
+        let failed = 1
+      end
+    end
+  end
   destroy all
 end
 .endc

@@ -82,23 +82,24 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* tokens of 200 ps with 10 ps edges from 0.5 ns, one spacing apart; the run ends 2 ns after the last
-* token starts. The sources are altered rather than the deck reset, because a reset parses the deck
+* tokens of 200 ps with 10 ps edges from 0.5 ns, one spacing apart; the run ends 3 ns after the last
+* token starts, because at ss, -40 C and 1.60 V the sixth level's last pulse ends 1.9 ns after it. The sources are altered rather than the deck reset, because a reset parses the deck
 * and loads the device models again
 let vdd = @vvpb[dc]
 let half = vdd / 2
 let t1 = 0.5n
 let width = 200p
 let edge = 10p
-let tail = 2n
+let tail = 3n
 
 * the spacings run from the widest down. Below the first at which some level of a chain does not
 * carry three true and two false pulses, or its rails do not fall to a tenth of VDD between each
-* two, only the stated spacings (600 and 350 ps) are run; the post script needs the rest only down
-* to its own first failure, which is no lower
+* two, only the stated spacings are run: 600 ps, and 350 ps at 1.80 V, the supply of the typical
+* point. The post script needs the rest only down to its own first failure, which is no lower
 let failed = 0
+let typical = abs(vdd - 1.8) lt 0.005
 foreach s 1000 900 800 700 650 625 600 575 550 525 500 475 450 425 400 375 350 325 300 275 250
-  if (failed = 1) and ($s <> 600) and ($s <> 350)
+  if (failed = 1) and ($s <> 600) and (($s <> 350) or (typical = 0))
     continue
   end
   let gap = $s * 1e-12

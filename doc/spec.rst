@@ -115,9 +115,11 @@ table of token figures below gives the least spacing that each section reaches.
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
 AND, one of AND gates) keep their token is a library figure, meant to be at
-least 100 ps in every section. The pulse bench delays every B input by
-100 ps, an assumed worst arrival skew that stands until the routed parity
-block gives its own.
+least 100 ps in every section. The skew bench runs its grid from the least
+skew up and stops after the first at which some level does not carry one pulse
+on its true rail and none on its false rail, which the post script counts as a
+lost token too. The pulse bench delays every B input by 100 ps, an assumed
+worst arrival skew that stands until the routed parity block gives its own.
 
 The Liberty ``max_transition`` of the dual-rail cells is 1.0 ns, the largest
 slew of their tables. A slow input edge hands the dynamic node from the

@@ -37,12 +37,12 @@ def kept_by_all(data, vdd):
 def largest_skew(widths):
     """Largest skew of the grid up to which every smaller skew keeps the token, in ps.
 
-    widths: {skew in ps: last pulse width or None}, one entry for every skew of the grid."""
-    missing = [skew for skew in GRID_PS if skew not in widths]
-    if missing:
-        raise waves.WaveError(f"no result at the skews {missing} ps")
+    widths: {skew in ps: last pulse width or None} of the skews run, which must hold every skew of
+    the grid from the least up to the first that loses the token (the deck runs none above it)."""
     largest = 0
     for skew in sorted(GRID_PS):
+        if skew not in widths:
+            raise waves.WaveError(f"no result at {skew} ps, below the first skew that loses the token")
         if widths[skew] is None:
             break
         largest = skew
@@ -52,10 +52,11 @@ def largest_skew(widths):
 def main():
     folder = waves.bench_folder()
     vdd = waves.bench_vdd()
-    widths = {skew: kept_by_all(waves.load(folder / f"skew_{skew}.dat", STOP_S), vdd) for skew in GRID_PS}
+    widths = {skew: kept_by_all(waves.load(folder / f"skew_{skew}.dat", STOP_S), vdd) for skew in GRID_PS
+              if (folder / f"skew_{skew}.dat").exists()}
     print(f"skew_ps = {largest_skew(widths):g}")
     for skew in GRID_PS:
-        if widths[skew] is not None:
+        if widths.get(skew) is not None:
             print(f"last_{skew}_ps = {widths[skew]:.6g}")
     return 0
 

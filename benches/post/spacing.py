@@ -13,10 +13,10 @@ VALID_LOW_PCT = 10.0
 
 # b buffers, a AND gates, x XOR gates, m a buffer, four XOR gates and an AND
 CHAINS = {"b": "buf", "a": "and2", "x": "xor2", "m": "mixed"}
-# the rail of each token of the stream, in order; the run ends 2 ns after the last one starts
+# the rail of each token of the stream, in order; the run ends 3 ns after the last one starts
 STREAM = "ttfft"
 FIRST_S = 0.5e-9
-TAIL_S = 2e-9
+TAIL_S = 3e-9
 
 # the spacing stated for the typical corner, and for every other point of the sweep
 STATED_TYPICAL_PS = 350

@@ -313,6 +313,11 @@ def test_the_deck_runs_the_stated_spacings_after_its_first_failure():
     (skipped,) = re.findall(r"^\s*if \(failed = 1\) and (.*)$", text, re.M)
     kept = {int(value) for value in re.findall(r"\$s <> (\d+)", skipped)}
     assert kept == {spacing.STATED_TYPICAL_PS, spacing.STATED_PS}
+    # the typical spacing is kept where the supply is that of the only point that states it
+    assert re.search(r"^let typical = abs\(vdd - 1\.8\) lt 0\.005$", text, re.M)
+    assert f"(($s <> {spacing.STATED_TYPICAL_PS}) or (typical = 0))" in skipped
+    assert all(spacing.stated_spacing(process, temp, vdd) == spacing.STATED_PS
+               for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40.0, 25.0, 100.0) for vdd in (1.6, 1.95))
     assert foreach_grid(text.splitlines()) == tuple(sorted(spacing.GRID_PS, reverse=True))
 
 
@@ -336,9 +341,9 @@ def test_both_stated_spacings_are_on_the_grid():
 
 
 def test_the_stop_time_grows_with_the_spacing():
-    # five tokens from 0.5 ns, the last one four spacings later, and 2 ns after it
-    assert spacing.stop_time(250) == pytest.approx(3.5e-9)
-    assert spacing.stop_time(1000) == pytest.approx(6.5e-9)
+    # five tokens from 0.5 ns, the last one four spacings later, and 3 ns after it
+    assert spacing.stop_time(250) == pytest.approx(4.5e-9)
+    assert spacing.stop_time(1000) == pytest.approx(7.5e-9)
 
 
 @pytest.mark.parametrize("rails", [("t",), ("f",), ("t", "f")])
@@ -558,11 +563,32 @@ def test_a_skew_without_a_result_fails():
         skew.largest_skew(widths)
 
 
+def test_skews_above_the_first_loss_need_no_result():
+    widths = {25: 150.0, 50: 150.0, 75: None}
+    assert skew.largest_skew(widths) == 50
+
+
 def test_a_missing_skew_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(waves.WaveError, match="skew_25.dat"):
+    with pytest.raises(waves.WaveError, match="no result at 25 ps"):
         skew.main()
+
+
+def test_a_garbled_skew_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "skew_25.dat").write_text("time v(s_t1)\n0 0\n1e-12 0.9x\n2e-12 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waves.WaveError, match="garbled"):
+        skew.main()
+
+
+def test_the_skew_deck_stops_where_a_level_loses_its_one_pulse():
+    text = (ROOT / "benches" / "skew.sp").read_text()
+    assert re.search(r"^\s*if \(abs\(rises_t - 1\) gt 0\.5\) or \(rises_f gt 0\.5\)$", text, re.M)
+    assert re.search(r"^\s*foreach chain (\w+) (\w+)$", text, re.M).groups() == skew.CHAINS
+    assert re.search(r"^\s*foreach level ([\d ]+)$", text, re.M).group(1).split() == [
+        str(level) for level in range(1, skew.LEVELS + 1)]
 
 
 # pulse bench

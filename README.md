@@ -22,10 +22,13 @@ abstracts.
 each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the tables of
-`doc/spec.rst`; with six ngspice runs at once it took 57 minutes, and it is
-not part of CI. `python3 -m studies.gate.compare --work DIR` measures the
-candidate gates of `studies/gate/README.md` on their schematics and writes the
-comparison table that `doc/spec.rst` includes; it is not part of CI either.
+`doc/spec.rst`; it is not part of CI. `python3 -m studies.gate.compare`
+measures the candidate gates of `studies/gate/README.md` on their schematics
+in `build/gate-study` and writes the comparison table that `doc/spec.rst`
+includes; it is not part of CI either. `python3 -m benches.model_subset`
+runs every bench at tt and ss with the model cards that the project's own runs
+load and with the whole section of the kit's library, and compares every
+figure; with `--loads` it times the loading of each deck.
 
 ## Tools and packages
 

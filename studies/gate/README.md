@@ -33,7 +33,7 @@ this study run at tt only.
 | pulse growth (% a level) | pulse.growth_pct, "lost" where a one-cell chain loses its token | farthest from zero |
 | restore − evaluate (ps) | restore.excess_ps, the worst fall order | greatest |
 | skew tolerance (ps) | skew.skew_ps, a bound at either end of its grid | least |
-| least token spacing (ns) | spacing bench, "> 1" where no spacing of its grid separates the tokens | greatest |
+| least token spacing (ns) | spacing bench, the stream of five tokens on its four chains, "> 1" where no spacing of its grid keeps them apart | greatest |
 | held current (uA), held node (% of VDD) | held.current_ua, held.d_pct | greatest |
 | crowbar share (%) | spacing bench at its stated spacing | greatest |
 | keeper noise margin (% of VDD) | keeper.margin_pct | least |
@@ -46,12 +46,15 @@ candidate's input capacitance does not slow its own evaluation there.
 
 ## Running
 
-    python3 -m studies.gate.compare --work DIR --jobs 3
-    python3 -m studies.gate.compare --work DIR --jobs 2 --section 'ss 100 1.60'
+    python3 -m studies.gate.compare --jobs 3
+    python3 -m studies.gate.compare --jobs 2 --section 'ss 100 1.60'
 
 The second form runs tt and the named sections in place of the four, and the
-table's caption names them. The command writes every candidate's schematics and runs into DIR, then
-`table.rst` and `figures.csv` in this folder. Every ngspice run uses one
+table's caption names them. The command writes every candidate's schematics
+and runs into its work folder (`--work`, by default `build/gate-study`), then
+`table.rst` and `figures.csv` in this folder. Both files name the work folder
+relative to the project, or as WORK where it lies outside, so that they read
+the same on every machine. Every ngspice run uses one
 thread, and `--jobs` bounds the runs at once. A run that fails, a missing
 waveform or a failed measure stops the command without writing the table. The
 one exception is a failed measure of the keeper bench at a code where the

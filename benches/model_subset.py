@@ -41,6 +41,12 @@ def without_analyses(deck_text):
     return "\n".join(kept) + "\n"
 
 
+def loaded(log):
+    """Whether ngspice read the deck and stopped only because it holds no analysis."""
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    return errors == ["Error: incomplete or empty netlist"] and "no simulations run!" in log
+
+
 def load_times(benches, netlists, work, repeats=3):
     """{(bench, whole): least seconds over `repeats` runs} of loading each deck at tt."""
     found = {}
@@ -52,7 +58,7 @@ def load_times(benches, netlists, work, repeats=3):
                 start = time.monotonic()
                 done = margins.batch(deck, work / "loads" / name / f"{'whole' if full else 'subset'}_{repeat}")
                 seconds.append(time.monotonic() - start)
-                if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
+                if not loaded(done.stdout + done.stderr):
                     raise margins.MarginError(f"{name}: the deck did not load; see {work / 'loads' / name}")
             found[(name, full)] = min(seconds)
     return found

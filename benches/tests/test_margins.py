@@ -503,3 +503,11 @@ def test_a_deck_without_analyses_keeps_its_circuit_only():
 def test_a_deck_with_an_open_control_block_fails():
     with pytest.raises(margins.MarginError, match="endc"):
         model_subset.without_analyses("* title\n.control\nrun\n.end\n")
+
+
+def test_a_deck_loaded_without_analyses_stops_only_for_that():
+    stopped = ("Circuit: * held\nError: incomplete or empty netlist\n       or no \".plot\", \".print\", or \".fourier\" "
+               "lines in batch mode;\nno simulations run!\n")
+    assert model_subset.loaded(stopped)
+    assert not model_subset.loaded(stopped.replace("Circuit", "Error: unknown subckt: x1 a b cell\nCircuit"))
+    assert not model_subset.loaded("Circuit: * held\n")

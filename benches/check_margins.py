@@ -3,10 +3,12 @@
 1. benches/margins.csv is the sweep of the present schematics, decks and configuration, and every row
    it records as unmet stands on signoff/pending as margins:ROW.
 2. The sweep's runner, at the typical section, 25 C and 1.8 V, gives the figures that signoff gave
-   at its tt corner for the held node and the noise margin (a second simulation of the same deck).
+   at its tt corner for the held node and the noise margin, to the digits that signoff printed: a
+   second simulation of the same deck, with the cells' model cards where signoff loads the whole
+   section of the kit's library.
 3. The noise margins of the and2 true rail found by the keeper bench's slow ramp, A_T noisy and B_T
    noisy, agree with those found by bisection over operating points (a second method).
-4. The least token spacing of the spacing bench at tt agrees with one found by bisection in a deck of
+4. The least token spacing that signoff gave at tt agrees with one found by bisection in a deck of
    its own (a second simulation)."""
 
 import argparse

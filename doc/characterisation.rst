@@ -150,6 +150,9 @@ Cost
 
 ``make bench-char`` characterises elbow8__inv_4 at tt in a fresh folder and
 prints the transient count and the wall time. On the development machine (8
-cores) it gave 49 transients (a 5 × 5 grid grown to 7 × 7 at its bends) and
-two model loads in 37.6 s. ``signoff`` re-simulates the tables at their grid
+cores, with other ngspice runs on the remaining cores) it gave 49 transients (a
+5 × 5 grid grown to 7 × 7 at its bends) in 16.8 s with the cells' model cards,
+against 37.6 s with the whole section before. The Liberty files of both
+templates that ``make lib`` wrote with the cells' cards were byte for byte those
+made with the whole section. ``signoff`` re-simulates the tables at their grid
 points and bends and passed every arc of inv_4 in both templates at tt and ss.

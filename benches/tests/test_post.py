@@ -447,25 +447,15 @@ def test_files_missing_below_the_first_failure_are_not_read(tmp_path, monkeypatc
     assert "spacing_buf_ns" not in figures
 
 
-def test_a_missing_stated_spacing_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["spacing_350.dat", "spacing_d_700.dat"])
+def test_a_missing_stated_spacing_or_grid_file_fails(tmp_path, monkeypatch, name):
     spacing_folder(tmp_path, 375)
-    (tmp_path / "spacing_350.dat").unlink()
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(waves.WaveError, match="spacing_350.dat"):
-        spacing.main()
-
-
-def test_a_missing_grid_file_fails(tmp_path, monkeypatch):
-    spacing_folder(tmp_path, 375)
-    (tmp_path / "spacing_d_700.dat").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(waves.WaveError, match="spacing_d_700.dat"):
+    with pytest.raises(waves.WaveError, match=name):
         spacing.main()
 
 

@@ -12,7 +12,9 @@
    its own (a second simulation)."""
 
 import argparse
+import concurrent.futures
 import csv
+import os
 import re
 import sys
 from pathlib import Path
@@ -337,6 +339,7 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/elbow8/spec/values.csv")
     parser.add_argument("--work", default="build/margins-check")
     parser.add_argument("--skip-runs", action="store_true", help="only the recorded sweep (1)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
     fingerprint, rows = read_csv(arguments.csv)
@@ -358,10 +361,19 @@ def main(argv=None):
         if row not in signed:
             raise CheckError(f"signoff recorded no {row} at tt")
 
+    # the five runs are independent, each on one thread
+    work = Path(arguments.work)
+    runs = {"held": lambda: margins.run_bench(benches["held"], tt, netlists, work / "held", "elbow8"),
+            "keeper": lambda: margins.run_bench(benches["keeper"], tt, netlists, work / "keeper", "elbow8"),
+            "spacing": lambda: bisected_spacing(work / "spacing_bisection", netlists, tt)}
+    for noisy in RAMP_MEASURES:
+        runs[noisy] = lambda noisy=noisy: bisected_margin(work / f"bisection_{noisy.lower()}", noisy)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = {name: pool.submit(run) for name, run in runs.items()}
+        ran = {name: future.result() for name, future in futures.items()}
+
     # the sweep loads only the model cards that the cells use, signoff the whole section
-    ran = {}
     for bench, figure, row in (("held", "d_pct", "held_node"), ("keeper", "margin_pct", "keeper_noise_margin")):
-        ran[bench] = margins.run_bench(benches[bench], tt, netlists, Path(arguments.work) / bench, "elbow8")
         ours = ran[bench][figure]
         agree_to_digits(f"{bench}.{figure} of the sweep against signoff at tt", ours, signed[row])
         print(f"margins-check: {bench}.{figure} {ours:.6g} in the sweep, {signed[row]} in signoff")
@@ -370,13 +382,12 @@ def main(argv=None):
         if measure not in ran["keeper"]:
             raise CheckError(f"the keeper bench printed no {measure}")
         ramp = ran["keeper"][measure]
-        bisected = bisected_margin(Path(arguments.work) / f"bisection_{noisy.lower()}", noisy)
-        ramp_agrees_with_bisection(ramp, bisected, noisy)
+        ramp_agrees_with_bisection(ramp, ran[noisy], noisy)
         print(f"margins-check: noise margin with {noisy} noisy {ramp:.4f} V by the bench's ramp, "
-              f"{bisected:.4f} V by bisection")
+              f"{ran[noisy]:.4f} V by bisection")
 
     bench_ps = float(signed["pulse_spacing"]) * 1000
-    bisected_ps = bisected_spacing(Path(arguments.work) / "spacing_bisection", netlists, tt)
+    bisected_ps = ran["spacing"]
     spacing_agrees(bench_ps, bisected_ps)
     print(f"margins-check: least token spacing {bench_ps:.0f} ps by the spacing bench, {bisected_ps:.1f} ps by bisection")
     return 0

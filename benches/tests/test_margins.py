@@ -511,3 +511,37 @@ def test_a_deck_loaded_without_analyses_stops_only_for_that():
     assert model_subset.loaded(stopped)
     assert not model_subset.loaded(stopped.replace("Circuit", "Error: unknown subckt: x1 a b cell\nCircuit"))
     assert not model_subset.loaded("Circuit: * held\n")
+
+
+def checked_project(tmp_path, monkeypatch, held="10.619", spacing_ns="0.425"):
+    """A recorded sweep, pending list and signoff values around canned runs of the five checks."""
+    inputs = check_margins.sweep_inputs(str(CONFIG.relative_to(ROOT)))
+    monkeypatch.chdir(ROOT)
+    sweep_file(tmp_path / "m.csv", ["held_node,sweep,max 15,15.2,fs 100 C 1.95 V,no"],
+               fingerprint=margins.fingerprint(inputs))
+    (tmp_path / "pending").write_text("margins:held_node  a listed miss\n")
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"held_node,tt,{held},% of VDD,schematic\nkeeper_noise_margin,tt,41.4187,% of VDD,schematic\n"
+        f"pulse_spacing,tt,{spacing_ns},ns,schematic\n")
+    figures = {"held": {"d_pct": 10.619}, "keeper": {"margin_pct": 41.4187, "ma1": 0.7785, "ma2": 0.7456}}
+    monkeypatch.setattr(margins, "run_bench", lambda bench, point, netlists, folder, template: figures[Path(folder).name])
+    monkeypatch.setattr(check_margins, "bisected_spacing", lambda folder, netlists, point: 437.5)
+    monkeypatch.setattr(check_margins, "bisected_margin", lambda folder, noisy: {"A_T": 0.7761, "B_T": 0.7435}[noisy])
+    return ["--csv", str(tmp_path / "m.csv"), "--pending", str(tmp_path / "pending"),
+            "--values", str(tmp_path / "values.csv"), "--work", str(tmp_path / "work"), "--jobs", "2"]
+
+
+def test_the_checks_compare_each_run_with_its_own_figure(tmp_path, monkeypatch, capsys):
+    assert check_margins.main(checked_project(tmp_path, monkeypatch)) == 0
+    out = capsys.readouterr().out
+    assert "noise margin with A_T noisy 0.7785 V by the bench's ramp, 0.7761 V by bisection" in out
+    assert "noise margin with B_T noisy 0.7456 V by the bench's ramp, 0.7435 V by bisection" in out
+    assert "least token spacing 425 ps by the spacing bench, 437.5 ps by bisection" in out
+
+
+@pytest.mark.parametrize("held, spacing_ns, message", [("10.621", "0.425", "held.d_pct"),
+                                                      ("10.619", "0.475", "least token spacing")])
+def test_the_checks_fail_on_a_figure_just_past_its_agreement(tmp_path, monkeypatch, held, spacing_ns, message):
+    with pytest.raises(check_margins.CheckError, match=message):
+        check_margins.main(checked_project(tmp_path, monkeypatch, held, spacing_ns))

@@ -602,10 +602,11 @@ against a held stack; a larger stack with a stronger unconditioned precharge;
 a pull-up conditioned on input A's rails alone; and the chosen pull-up, the
 full dual of every stack. Both unconditioned gates carry the difference of
 restore and evaluation into every level (15.0 and 12.7 % a level at tt), so
-their least spacing is 0.9 and 0.625 ns, and they draw 155 and 264 uA while
-an input is held. The two conditioned gates regenerate. The full dual restores
-51 ps slower than it evaluates at tt against 103 ps for the A-rails form, and
-reaches 0.35 ns against 0.4 ns. Unlike the A-rails form it does not rely on
+the stream of the spacing bench keeps apart from 0.9 and 0.8 ns at tt, and
+they draw 155 and 264 uA while an input is held. The two conditioned gates
+regenerate. The full dual restores 51 ps slower than it evaluates at tt
+against 103 ps for the A-rails form, and keeps the stream apart from 0.425 ns
+against 0.45 ns at tt (0.7 ns for both in ss at 100 °C and 1.60 V). Unlike the A-rails form it does not rely on
 the return-to-zero protocol (design review, R17), because it restores as soon
 as its stack turns off. Its cost is input capacitance, 3.3 to 6.6 times that
 of the ratioed gate rail by rail, and gate width, 1.8 to 3.1 times.

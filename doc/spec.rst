@@ -111,6 +111,9 @@ spacer between two tokens it runs only the stated spacings; these checks are
 part of the post script's own, so the spacings left out all lie below its
 first failure. ``signoff`` judges the figures at the stated spacing, and the
 table of token figures below gives the least spacing that each section reaches.
+On the schematics the stream misses both stated spacings: it keeps apart from
+0.425 ns at tt, set by the AND and XOR chains, and from 0.7 ns in ss at 1.60 V,
+set by the AND chain, whose false rail restores through four series pfets.
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
@@ -402,37 +405,37 @@ spacer between each two tokens.
      - no
    * - pulse_spacing
      - ≤ 0.35 ns
-     - 0.35
+     - 0.425
      - typical n, typical p (tt), 25 °C, 1.80 V
-     - yes
+     - no
    * - pulse_spacing_aim
      - ≤ 0.6 ns
-     - 0.6
+     - 0.7
      - slow n, slow p (ss), -40 °C, 1.60 V
-     - yes
+     - no
    * - pulse_separate
      - ≤ 0 levels
      - 0
-     - typical n, typical p (tt), 25 °C, 1.80 V
+     - typical n, typical p (tt), -40 °C, 1.60 V
      - yes
    * - pulse_spacer
      - ≤ 10 % of VDD
-     - 6.698
+     - 100
      - typical n, typical p (tt), 25 °C, 1.80 V
-     - yes
+     - no
    * - pulse_overlap
      - ≤ 0 ps
-     - 0
+     - 49.63
      - typical n, typical p (tt), 25 °C, 1.80 V
-     - yes
+     - no
    * - pulse_node
      - ≤ 10 % of VDD
-     - 0.5633
+     - 0.655
      - slow n, slow p (ss), 100 °C, 1.60 V
      - yes
    * - crowbar_share
      - ≤ 50 %
-     - 25.26
+     - 25.07
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - slew_single_token
@@ -508,87 +511,87 @@ spacer between each two tokens.
    * - typical n, typical p (tt), 25 °C, 1.80 V
      - 0.2362
      - 125
-     - 0.35
+     - 0.425
    * - typical n, typical p (tt), -40 °C, 1.60 V
      - 0.08098
      - 175
-     - 0.475
+     - 0.575
    * - typical n, typical p (tt), -40 °C, 1.95 V
      - 0.2332
      - 110
-     - 0.3
+     - 0.375
    * - typical n, typical p (tt), 100 °C, 1.60 V
      - 0.05909
      - 175
-     - 0.45
+     - 0.55
    * - typical n, typical p (tt), 100 °C, 1.95 V
      - -0.07846
      - 125
-     - 0.325
+     - 0.4
    * - slow n, slow p (ss), -40 °C, 1.60 V
      - 0.2128
      - 200
-     - 0.6
+     - 0.7 (unmet)
    * - slow n, slow p (ss), -40 °C, 1.95 V
      - -0.2224
      - 125
-     - 0.35
+     - 0.45
    * - slow n, slow p (ss), 100 °C, 1.60 V
      - -0.1487
      - 200
-     - 0.55
+     - 0.7 (unmet)
    * - slow n, slow p (ss), 100 °C, 1.95 V
      - 0.1272
      - 125
-     - 0.375
+     - 0.475
    * - fast n, fast p (ff), -40 °C, 1.60 V
      - 0.2948
      - 175
-     - 0.425
+     - 0.475
    * - fast n, fast p (ff), -40 °C, 1.95 V
      - -3.748 (unmet)
      - 110
-     - 0.275
+     - 0.325
    * - fast n, fast p (ff), 100 °C, 1.60 V
      - 0.1806
      - 175
-     - 0.4
+     - 0.475
    * - fast n, fast p (ff), 100 °C, 1.95 V
      - -2.506 (unmet)
      - 125
-     - 0.3
+     - 0.375
    * - fast n, slow p (sf), -40 °C, 1.60 V
      - 3.132 (unmet)
      - 250
-     - 0.55
+     - 0.625 (unmet)
    * - fast n, slow p (sf), -40 °C, 1.95 V
      - 0.5445
      - 150
-     - 0.325
+     - 0.4
    * - fast n, slow p (sf), 100 °C, 1.60 V
      - 2.235 (unmet)
      - 225
-     - 0.475
+     - 0.55
    * - fast n, slow p (sf), 100 °C, 1.95 V
      - 0.3945
      - 150
-     - 0.325
+     - 0.4
    * - slow n, fast p (fs), -40 °C, 1.60 V
      - 0.1563
      - 125
-     - 0.425
+     - 0.525
    * - slow n, fast p (fs), -40 °C, 1.95 V
      - 0.1367
      - 90 (unmet)
-     - 0.3
+     - 0.375
    * - slow n, fast p (fs), 100 °C, 1.60 V
      - -0.08963
      - 125
-     - 0.45
+     - 0.55
    * - slow n, fast p (fs), 100 °C, 1.95 V
      - 0.268
      - 100
-     - 0.325
+     - 0.425
 
 .. tokens-end
 

@@ -22,7 +22,9 @@ abstracts.
 each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the tables of
-`doc/spec.rst`; it is not part of CI. `python3 -m studies.gate.compare`
+`doc/spec.rst`; it is not part of CI. With eight ngspice runs at once it took
+2 h 44 min on the development machine, where the gate study shared the cores
+for the first 68 minutes. `python3 -m studies.gate.compare`
 measures the candidate gates of `studies/gate/README.md` on their schematics
 in `build/gate-study` and writes the comparison table that `doc/spec.rst`
 includes; it is not part of CI either. `python3 -m benches.model_subset`

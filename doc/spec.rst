@@ -113,7 +113,10 @@ first failure. ``signoff`` judges the figures at the stated spacing, and the
 table of token figures below gives the least spacing that each section reaches.
 On the schematics the stream misses both stated spacings: it keeps apart from
 0.425 ns at tt, set by the AND and XOR chains, and from 0.7 ns in ss at 1.60 V,
-set by the AND chain, whose false rail restores through four series pfets.
+set by the AND chain. There a false token after a true one narrows the spacer
+between them level by level: at 0.65 ns in ss at 100 °C and 1.60 V the higher
+rail falls only to 9.8 % of VDD between them at the fifth level and to 19.5 %
+at the sixth, while the other orders keep below 1 %.
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an

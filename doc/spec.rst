@@ -318,7 +318,7 @@ records a miss that ``signoff/pending`` does not list.
 The sweep loads only the model cards that the cells use (``char/models.py``),
 where ``signoff`` loads the whole section of the kit's library.
 ``python3 -m benches.model_subset`` ran every bench at tt and ss both ways and
-compared the 294 figures that the decks and post scripts print: none differed.
+compared the 428 figures that the decks and post scripts print: none differed.
 ``make margins-check`` runs the held and keeper benches at tt in the sweep's
 way, and their figures must agree with those of ``signoff`` at tt to the digits
 that ``signoff`` prints (one unit in the last). Two figures are compared with a

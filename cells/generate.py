@@ -42,31 +42,30 @@ class Rail:
         self.lines.append(f"X{name}{self.rail} {drain} {gate} {source} {body} {model} "
                           f"w={fmt(width)} l={fmt(length)}")
 
+    def fingers(self, name, drain, gate, source, count):
+        """`count` fingers of 0.36 um in parallel, written as one instance with m and mult, which
+        the kit's models read as that many devices: m multiplies the current and charge, and mult
+        scales the mismatch as for separate fingers"""
+        self.lines.append(f"X{name} {drain} {gate} {source} VNB {NFET} w=0.36 l=0.15 m={count} mult={count}")
+
     def stack(self, branches):
         """branches: [(top input, bottom input or None)], each from D to VGND"""
         d = f"D_{self.rail}"
         for index, (top, bottom) in enumerate(branches):
             label = "ABCDE"[index]
             if bottom is None:
-                for finger in range(BUFFER_FINGERS):
-                    self.lines.append(f"XE{self.rail}_{label}{finger} {d} {top} VGND VNB {NFET} w=0.36 l=0.15")
+                self.fingers(f"E{self.rail}_{label}", d, top, "VGND", BUFFER_FINGERS)
                 continue
             middle = f"N{self.rail}{index + 1}"
-            for finger in range(TOP_FINGERS):
-                self.lines.append(f"XE{self.rail}_{label}{finger} {d} {top} {middle} VNB {NFET} w=0.36 l=0.15")
-            for finger in range(BOTTOM_FINGERS):
-                self.lines.append(f"XE{self.rail}_{label}B{finger} {middle} {bottom} VGND VNB {NFET} "
-                                  "w=0.36 l=0.15")
+            self.fingers(f"E{self.rail}_{label}", d, top, middle, TOP_FINGERS)
+            self.fingers(f"E{self.rail}_{label}B", middle, bottom, "VGND", BOTTOM_FINGERS)
 
     def stack_shared(self, top, bottoms, label, middle):
         """one top position over parallel bottom positions"""
         d = f"D_{self.rail}"
-        for finger in range(TOP_FINGERS):
-            self.lines.append(f"XE{self.rail}_{label}{finger} {d} {top} {middle} VNB {NFET} w=0.36 l=0.15")
+        self.fingers(f"E{self.rail}_{label}", d, top, middle, TOP_FINGERS)
         for bottom in bottoms:
-            for finger in range(BOTTOM_FINGERS):
-                self.lines.append(f"XE{self.rail}_{label}{bottom}{finger} {middle} {bottom} VGND VNB {NFET} "
-                                  "w=0.36 l=0.15")
+            self.fingers(f"E{self.rail}_{label}{bottom}", middle, bottom, "VGND", BOTTOM_FINGERS)
 
     def pull_up(self, groups, width):
         """groups: series groups from the reset pfet to VPWR, each a list of parallel branches, each

@@ -322,7 +322,7 @@ project's answer; a figure of the project names the run that made it.
        buffer chain gave a flat 330 ps in that section (growth −0.25 % a
        level, pulse bench on the schematics). The bench now runs a buffer
        chain with no wire load as well, so rows pulse_growth and
-       pulse_settle judge the reviewer's case. That chain grows 3.1 % a
+       pulse_settle judge the reviewer's case. That chain grows 3.0 % a
        level there and shrinks 3.7 % a level in ff at −40 °C and 1.95 V
        (``make margins``), both misses on ``signoff/pending``; restore
        against evaluation is row pulse_restore, which misses too.

@@ -12,7 +12,21 @@ series where the stack has them in parallel. The pull-up therefore conducts
 only once the stack has turned off, and restores D as soon as the inputs fall
 after R has gone low. A pfet_01v8_hvt keeper, gated by X, holds D between
 tokens. The schematics ``cells/awp_buf_dr_8.cdl``, ``cells/awp_and2_dr_2.cdl``
-and ``cells/awp_xor2_dr_2.cdl`` are written by ``cells/generate.py``.
+and ``cells/awp_xor2_dr_2.cdl`` are written by ``cells/generate.py``. Each
+position of a stack is written as one instance whose m and mult give its count
+of 0.36 um fingers: m multiplies the device's current and charge, and mult
+scales the kit's mismatch as for that many separate fingers. ngspice then
+evaluates a position once rather than once a finger. One spacing (425 ps) of
+the spacing bench at tt, run alone on one core with the schematics written
+finger by finger and with m, took 35.5 and 19.8 s, and every output rail of the
+two runs agreed within 1e-12 V. Over the whole sweep (``make margins``) the
+figures of the spacing, skew, held, restore and slew benches stayed as they were;
+other time steps moved the pulse bench's figures by up to 0.3 points (growth
+in the fast n, slow p section at −40 °C and 1.60 V from 3.13 to 2.95 % a level,
+settling in ff at −40 °C and 1.95 V from 12.67 to 12.38 %, least margin from
+2.546 to 2.534) and the keeper's noise margin in the fast n, slow p section at
+100 °C and 1.95 V by 0.02 % of VDD. The mismatch samples changed, because each
+position now draws once, with the spread of its fingers together.
 
 Ports are A_T, A_F, B_T, B_F (not in the buffer), X_T, X_F, VPWR, VGND, VPB and
 VNB. A pair is legal when no more than one of its rails is high, and all rails
@@ -358,7 +372,7 @@ spacer between each two tokens.
      - yes
    * - keeper_noise_margin
      - ≥ 25 % of VDD
-     - 26.19
+     - 26.18
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_droop
@@ -378,12 +392,12 @@ spacer between each two tokens.
      - no
    * - pulse_settle
      - ≤ 5 %
-     - 12.67
+     - 12.38
      - fast n, fast p (ff), -40 °C, 1.95 V
      - no
    * - pulse_growth
      - ≥ -1 and ≤ 1 % a level
-     - -3.748
+     - -3.673
      - fast n, fast p (ff), -40 °C, 1.95 V
      - no
    * - pulse_restore
@@ -393,7 +407,7 @@ spacer between each two tokens.
      - no
    * - pulse_least_margin
      - ≥ 2
-     - 2.546
+     - 2.534
      - slow n, fast p (fs), -40 °C, 1.95 V
      - yes
    * - pulse_skewed_width
@@ -444,7 +458,7 @@ spacer between each two tokens.
    * - slew_single_token
      - ≥ 1 ns
      - 1.5
-     - typical n, typical p (tt), 25 °C, 1.80 V
+     - typical n, typical p (tt), -40 °C, 1.60 V
      - yes
 
 .. list-table:: Mismatch, 30 samples at the worst point of the first row of each bench, judged at the mean moved 4 sigma towards the limit
@@ -459,44 +473,44 @@ spacer between each two tokens.
      - met
    * - held_node
      - ≤ 15
-     - 22.92
-     - 0.846
-     - 26.3
+     - 23.08
+     - 0.878
+     - 26.59
      - slow n, fast p (fs), 100 °C, 1.60 V
      - no
    * - held_output
      - ≥ 90
      - 99.99
-     - 0.00281
-     - 99.98
+     - 0.00176
+     - 99.99
      - slow n, fast p (fs), 100 °C, 1.60 V
      - yes
    * - held_current
      - ≤ 1
-     - 0.05785
-     - 0.00282
-     - 0.06914
+     - 0.05698
+     - 0.00215
+     - 0.0656
      - slow n, fast p (fs), 100 °C, 1.60 V
      - yes
    * - keeper_noise_margin
      - ≥ 25
-     - 25.17
-     - 0.32
-     - 23.89
+     - 25.34
+     - 0.388
+     - 23.79
      - fast n, slow p (sf), 100 °C, 1.95 V
      - no
    * - keeper_droop
      - ≤ 10
-     - 0.006704
-     - 0.00125
-     - 0.01169
+     - 0.004692
+     - 0.000997
+     - 0.008678
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_contention
      - ≤ 10
-     - 3.168
-     - 0.0475
-     - 3.358
+     - 3.184
+     - 0.047
+     - 3.372
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
 
@@ -552,7 +566,7 @@ spacer between each two tokens.
      - 175
      - 0.475
    * - fast n, fast p (ff), -40 °C, 1.95 V
-     - -3.748 (unmet)
+     - -3.673 (unmet)
      - 110
      - 0.325
    * - fast n, fast p (ff), 100 °C, 1.60 V
@@ -564,7 +578,7 @@ spacer between each two tokens.
      - 125
      - 0.375
    * - fast n, slow p (sf), -40 °C, 1.60 V
-     - 3.132 (unmet)
+     - 2.953 (unmet)
      - 250
      - 0.625 (unmet)
    * - fast n, slow p (sf), -40 °C, 1.95 V
@@ -584,7 +598,7 @@ spacer between each two tokens.
      - 125
      - 0.525
    * - slow n, fast p (fs), -40 °C, 1.95 V
-     - 0.1367
+     - 0.2179
      - 90 (unmet)
      - 0.375
    * - slow n, fast p (fs), 100 °C, 1.60 V

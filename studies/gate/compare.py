@@ -279,14 +279,30 @@ def devices(text, cell):
     return lines
 
 
+def multiplier(words, cell):
+    """Devices that one instance stands for: its m, which a written mult must equal (the kit's models
+    scale mismatch by mult), or 1 where it has neither."""
+    found = {}
+    for word in words:
+        key = word.lower().split("=", 1)[0]
+        if key in ("m", "mult"):
+            value = word.split("=", 1)[1]
+            if not value.isdigit() or int(value) < 1:
+                raise CompareError(f"{TEMPLATE}__{cell}: a count that is not a whole number in '{' '.join(words)}'")
+            found[key] = int(value)
+    if "mult" in found and found.get("m") != found["mult"]:
+        raise CompareError(f"{TEMPLATE}__{cell}: m and mult differ in '{' '.join(words)}'")
+    return found.get("m", 1)
+
+
 def gate_width(text, cell):
-    """Sum of W over the devices of one cell, in um."""
+    """Sum of W over the devices of one cell, each instance counted m times, in um."""
     total = 0.0
     for words in devices(text, cell):
         widths = [WIDTH.fullmatch(word) for word in words if word.lower().startswith("w=")]
         if len(widths) != 1 or widths[0] is None:
             raise CompareError(f"{TEMPLATE}__{cell}: no width in '{' '.join(words)}'")
-        total += float(widths[0].group(1))
+        total += float(widths[0].group(1)) * multiplier(words, cell)
     return total
 
 
@@ -295,7 +311,8 @@ def same_devices(first, second, cell):
     def counted(text):
         found = {}
         for words in devices(text, cell):
-            found[tuple(words[1:])] = found.get(tuple(words[1:]), 0) + 1
+            key = tuple(word for word in words[1:] if word.lower().split("=", 1)[0] not in ("m", "mult"))
+            found[key] = found.get(key, 0) + multiplier(words, cell)
         return found
     return counted(first) == counted(second)
 
@@ -306,7 +323,7 @@ def sizes_summary(text, cell):
     for rail in ("T", "F"):
         precharge = keeper = None
         data = 0
-        stack = sum(1 for words in devices(text, cell) if words[0].upper().startswith(f"XE{rail}_"))
+        stack = sum(multiplier(words, cell) for words in devices(text, cell) if words[0].upper().startswith(f"XE{rail}_"))
         for words in devices(text, cell):
             size = " ".join(word for word in words if word.lower().startswith(("w=", "l=")))
             if words[0].upper() == f"XP{rail}":

@@ -278,6 +278,34 @@ def test_the_gate_width_of_unequal_rails():
     assert compare.gate_width(UNEQUAL_RAILS, "awp_buf_dr_8") == pytest.approx(2.46 + 5.13)
 
 
+# the F rail of UNEQUAL_RAILS with its two fingers written as one instance
+COUNTED_RAILS = UNEQUAL_RAILS.replace(
+    "XEF_A0 D_F A_F VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n"
+    "XEF_A1 D_F A_F VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n",
+    "XEF_A D_F A_F VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 m=2 mult=2\n")
+
+
+def test_an_instance_of_m_fingers_counts_as_m_devices():
+    assert COUNTED_RAILS != UNEQUAL_RAILS
+    assert compare.gate_width(COUNTED_RAILS, "awp_buf_dr_8") == pytest.approx(2.46 + 5.13)
+    assert compare.sizes_summary(COUNTED_RAILS, "awp_buf_dr_8") == compare.sizes_summary(UNEQUAL_RAILS, "awp_buf_dr_8")
+    assert compare.same_devices(COUNTED_RAILS, UNEQUAL_RAILS, "awp_buf_dr_8")
+    assert compare.same_devices(UNEQUAL_RAILS, COUNTED_RAILS, "awp_buf_dr_8")
+
+
+def test_a_count_of_fingers_other_than_the_devices_differs():
+    three = COUNTED_RAILS.replace("m=2 mult=2", "m=3 mult=3")
+    assert not compare.same_devices(three, UNEQUAL_RAILS, "awp_buf_dr_8")
+    assert not compare.same_devices(UNEQUAL_RAILS, three, "awp_buf_dr_8")
+    assert compare.gate_width(three, "awp_buf_dr_8") == pytest.approx(2.46 + 5.13 + 0.36)
+
+
+@pytest.mark.parametrize("words", ["m=2 mult=3", "m=2x mult=2", "mult=2", "m=0 mult=0"])
+def test_a_garbled_or_unequal_count_fails(words):
+    with pytest.raises(compare.CompareError):
+        compare.gate_width(COUNTED_RAILS.replace("m=2 mult=2", words), "awp_buf_dr_8")
+
+
 def test_a_rail_without_a_keeper_fails():
     with pytest.raises(compare.CompareError, match="keeper"):
         compare.sizes_summary(SCHEMATIC.replace("XKF", "XQF"), "awp_buf_dr_8")

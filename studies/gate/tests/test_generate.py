@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from studies.gate import generate
+from studies.gate import compare, generate
 
 RAILS = {"awp_buf_dr_8": ("A_T", "A_F"), "awp_and2_dr_2": ("A_T", "A_F", "B_T", "B_F"),
          "awp_xor2_dr_2": ("A_T", "A_F", "B_T", "B_F")}
@@ -14,6 +14,8 @@ FUNCTIONS = {"awp_buf_dr_8": lambda a, b: a, "awp_and2_dr_2": lambda a, b: a and
 
 
 def devices(text, cell):
+    """Counter of the device lines of one cell by their nets, model and size; an instance of m
+    fingers counts m times"""
     found, inside = Counter(), False
     for line in text.splitlines():
         if line.startswith(".subckt"):
@@ -21,7 +23,9 @@ def devices(text, cell):
         elif line.startswith(".ends"):
             inside = False
         elif inside and line.startswith("X"):
-            found[tuple(line.split()[1:])] += 1
+            words = line.split()
+            key = tuple(word for word in words[1:] if word.split("=", 1)[0] not in ("m", "mult"))
+            found[key] += compare.multiplier(words, cell)
     assert found, f"no devices of {cell}"
     return found
 

@@ -17,12 +17,12 @@ CELLS = {"buf": "awp_buf_dr_8", "and2": "awp_and2_dr_2", "xor2": "awp_xor2_dr_2"
 
 
 def gate_area(text, cell, rail):
-    """Sum of W times L over the devices whose gate is the rail, in um2."""
+    """Sum of W times L over the devices whose gate is the rail, each instance counted m times, in um2."""
     area = 0.0
     for words in compare.devices(text, cell):
         if words[2] == rail:
             sizes = dict(word.lower().split("=") for word in words if "=" in word)
-            area += float(sizes["w"]) * float(sizes["l"])
+            area += float(sizes["w"]) * float(sizes["l"]) * compare.multiplier(words, cell)
     return area
 
 

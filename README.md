@@ -23,14 +23,31 @@ each tree with networkx.
 `make margins` runs the margin benches over the model sections, temperatures
 and supplies that are not sign-off corners and writes the tables of
 `doc/spec.rst`; it is not part of CI. With eight ngspice runs at once it took
-2 h 44 min on the development machine, where the gate study shared the cores
-for the first 68 minutes. `python3 -m studies.gate.compare`
+64 min (3868 s) on the development machine, where an OpenROAD run shared two
+cores for seven minutes; before the stacks were written with m it took 2 h 44
+min, with the gate study on the cores for the first 68 minutes. `python3 -m studies.gate.compare`
 measures the candidate gates of `studies/gate/README.md` on their schematics
 in `build/gate-study` and writes the comparison table that `doc/spec.rst`
 includes; it is not part of CI either. `python3 -m benches.model_subset`
 runs every bench at tt and ss with the model cards that the project's own runs
 load and with the whole section of the kit's library, and compares every
 figure; with `--loads` it times the loading of each deck.
+
+## Time of CI
+
+`.ci/run` must end within 60 minutes on two cores. It was timed under
+`taskset -c 0,1` on the 8-core development machine, with a second CI run on
+two other cores:
+
+| commit | whole run | signoff spec, elbow8 / elbow16 |
+|---|---|---|
+| 3d7327e, one mixed chain in the spacing bench, whole kit sections in the project's runs | 3558 s | 1536 / 1066 s |
+| a2ee02d, the stream on four chains, the cells' model cards | 4470 s | 2253 / 1645 s |
+
+Most of it is `signoff`'s spec group: every bench at tt, ss and nfast_hot,
+once a template, on the schematics of the dual-rail cells, with the kit's whole
+section loaded by `signoff`. At a2ee02d the spacing bench took half of it (890 s
+at tt and 885 s at nfast_hot of 4276 s of runs in elbow8).
 
 ## Tools and packages
 

@@ -26,7 +26,10 @@ in the fast n, slow p section at −40 °C and 1.60 V from 3.13 to 2.95 % a leve
 settling in ff at −40 °C and 1.95 V from 12.67 to 12.38 %, least margin from
 2.546 to 2.534) and the keeper's noise margin in the fast n, slow p section at
 100 °C and 1.95 V by 0.02 % of VDD. The mismatch samples changed, because each
-position now draws once, with the spread of its fingers together.
+position now draws once, with the spread of its fingers together. The layouts
+will draw the fingers one by one: netgen with the kit's set-up matched four
+drawn fingers of 0.36 um against one instance of m=4 mult=4, and flagged a
+property error in w (1.44 against 1.08 um) against m=3 mult=3.
 
 Ports are A_T, A_F, B_T, B_F (not in the buffer), X_T, X_F, VPWR, VGND, VPB and
 VNB. A pair is legal when no more than one of its rails is high, and all rails
@@ -332,7 +335,8 @@ records a miss that ``signoff/pending`` does not list.
 The sweep loads only the model cards that the cells use (``char/models.py``),
 where ``signoff`` loads the whole section of the kit's library.
 ``python3 -m benches.model_subset`` ran every bench at tt and ss both ways and
-compared the 428 figures that the decks and post scripts print: none differed.
+compared the 428 figures that the decks and post scripts print: none differed,
+with the stacks written finger by finger and again with m.
 ``make margins-check`` runs the held and keeper benches at tt in the sweep's
 way, and their figures must agree with those of ``signoff`` at tt to the digits
 that ``signoff`` prints (one unit in the last). Two figures are compared with a

@@ -49,29 +49,38 @@ once a template, on the schematics of the dual-rail cells, with the kit's whole
 section loaded by `signoff`. At a2ee02d the spacing bench took half of it (890 s
 at tt and 885 s at nfast_hot of 4276 s of runs in elbow8).
 
-What the open issues add, and where the time comes from:
+What the open issues add, by estimate from the runs named:
 
-- The parity block's flow, on the elbow16 platform and on sky130hd. OpenROAD-flow-scripts
-  ran its own gcd design on sky130hd in 430 s on two cores, 334 s of it in
-  global and detailed routing; parity16 has fewer than 40 instances and no clock,
-  so two platforms should stay under that twice over. The transistor-level
-  run of the routed block, seventeen streams through a tree of about thirty
-  gates at tt, is about as large as the spacing bench at tt.
+- The parity block's flow, on the elbow16 platform and on sky130hd.
+  OpenROAD-flow-scripts ran its own gcd design on sky130hd in 430 s on two
+  cores, 334 s of it in global and detailed routing; parity16 has fewer than
+  40 instances and no clock, so its two flows should take less than twice
+  that. The transistor-level run of the routed block, seventeen streams
+  through a tree of about thirty gates at tt, should cost about as much as the
+  spacing bench at tt (509 s in elbow8 at 96dfae2).
 - Six more cells. buf_8, tiehilo and the fill cells are static: Liberty at the
-  cost of inv_4 (49 transients in 16.8 s for one corner, ``make bench-char``)
+  cost of inv_4 (49 transients in 16.8 s for one corner, `make bench-char`)
   and seconds for the drawn checks. The drive-4 gates join the chains of the
   same benches, which grow by about a quarter.
-- Liberty of the dual-rail cells, which ``signoff``'s arcs group then
-  re-simulates at the grid points and bends: the largest of the three.
+- Liberty of the dual-rail cells, which `signoff`'s arcs group then
+  re-simulates at the grid points and bends. Counted as inv_4 is, with 49
+  points an arc, the sixteen arcs of the three cells (two of the buffer, six
+  of the AND, eight of the XOR, each input rail to each output rail that
+  depends on it) are 784 transients a corner and template, sixteen times
+  inv_4's, at least 4.5 minutes on one core at inv_4's rate.
 
-The budget is kept by the cost of each run, not by dropping a check:
-the stacks are written with m (doc/spec.rst), which nearly halved each
-dual-rail run; the pulse bench's skewed chain and its single gates under short
-pulses force small time steps on its six chains as well (at tt on one core,
-with the stacks written finger by finger, the deck took 204 s, its chains alone 42 s, the skewed chain alone 6 s and the
-single gates alone 14 s), so they are cheaper as benches of their own; and the
-spacing bench's grid can be walked every 100 ps down to the first failure and
-every 25 ps above it, which runs 11 rather than 16 spacings at tt.
+Together these would take CI past 60 minutes on two cores. Levers measured so
+far, none of which drops a check: the stacks written with m (doc/spec.rst)
+halved the spec group's runs; the pulse bench's skewed chain and its single
+gates under short pulses force small time steps on its six chains too (at tt
+on one core, with the stacks written finger by finger, the deck took 204 s,
+its chains alone 42 s, the skewed chain alone 6 s and the single gates alone
+14 s), so they would be cheaper as benches of their own, although its least
+margin, which compares the chains' narrowest pulse with a single gate's least
+pulse, would then need a row over two benches; and the spacing bench's grid,
+walked every 100 ps down to the first failure and every 25 ps above it, would
+run 11 rather than 16 spacings at tt. Each of these changes a deck, and so
+needs a new sweep.
 
 ## Tools and packages
 

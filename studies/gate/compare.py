@@ -306,15 +306,19 @@ def gate_width(text, cell):
     return total
 
 
+def counted_devices(text, cell):
+    """{nets, model and size: count} of the devices of one cell, names aside; an instance of m
+    fingers counts m times."""
+    found = {}
+    for words in devices(text, cell):
+        key = tuple(word for word in words[1:] if word.lower().split("=", 1)[0] not in ("m", "mult"))
+        found[key] = found.get(key, 0) + multiplier(words, cell)
+    return found
+
+
 def same_devices(first, second, cell):
     """Whether two schematics of a cell hold the same devices on the same nets, names aside."""
-    def counted(text):
-        found = {}
-        for words in devices(text, cell):
-            key = tuple(word for word in words[1:] if word.lower().split("=", 1)[0] not in ("m", "mult"))
-            found[key] = found.get(key, 0) + multiplier(words, cell)
-        return found
-    return counted(first) == counted(second)
+    return counted_devices(first, cell) == counted_devices(second, cell)
 
 
 def sizes_summary(text, cell):

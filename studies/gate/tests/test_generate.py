@@ -1,7 +1,6 @@
 import importlib.util
 import itertools
 import subprocess
-from collections import Counter
 
 import pytest
 
@@ -14,18 +13,7 @@ FUNCTIONS = {"awp_buf_dr_8": lambda a, b: a, "awp_and2_dr_2": lambda a, b: a and
 
 
 def devices(text, cell):
-    """Counter of the device lines of one cell by their nets, model and size; an instance of m
-    fingers counts m times"""
-    found, inside = Counter(), False
-    for line in text.splitlines():
-        if line.startswith(".subckt"):
-            inside = line.split()[1] == f"elbow8__{cell}"
-        elif line.startswith(".ends"):
-            inside = False
-        elif inside and line.startswith("X"):
-            words = line.split()
-            key = tuple(word for word in words[1:] if word.split("=", 1)[0] not in ("m", "mult"))
-            found[key] += compare.multiplier(words, cell)
+    found = compare.counted_devices(text, cell)
     assert found, f"no devices of {cell}"
     return found
 

@@ -37,12 +37,14 @@ figure; with `--loads` it times the loading of each deck.
 
 `.ci/run` must end within 60 minutes on two cores. It was timed under
 `taskset -c 0,1` on the 8-core development machine, with a second CI run on
-two other cores:
+two other cores (for 14bec4f, a run of 3d7327e, and a third run on four cores
+for its last 20 minutes):
 
 | commit | whole run | signoff spec, elbow8 / elbow16 |
 |---|---|---|
 | 3d7327e, one mixed chain in the spacing bench, whole kit sections in the project's runs | 3558 s | 1536 / 1066 s |
 | a2ee02d, the stream on four chains, the cells' model cards | 4470 s | 2253 / 1645 s |
+| 14bec4f, the stacks written with m | 3202 s | 1304 / 1322 s |
 
 Most of it is `signoff`'s spec group: every bench at tt, ss and nfast_hot,
 once a template, on the schematics of the dual-rail cells, with the kit's whole

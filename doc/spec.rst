@@ -24,8 +24,9 @@ figures of the spacing, skew, held, restore and slew benches stayed as they were
 other time steps moved the pulse bench's figures by up to 0.3 points (growth
 in the fast n, slow p section at −40 °C and 1.60 V from 3.13 to 2.95 % a level,
 settling in ff at −40 °C and 1.95 V from 12.67 to 12.38 %, least margin from
-2.546 to 2.534) and the keeper's noise margin in the fast n, slow p section at
-100 °C and 1.95 V by 0.02 % of VDD. The mismatch samples changed, because each
+2.546 to 2.534) and the keeper's noise margin by up to 0.07 % of VDD (41.42 to
+41.49 % at tt, and by 0.02 % at its worst point, the fast n, slow p section at
+100 °C and 1.95 V). The mismatch samples changed, because each
 position now draws once, with the spread of its fingers together. The layouts
 will draw the fingers one by one: netgen with the kit's set-up matched four
 drawn fingers of 0.36 um against one instance of m=4 mult=4, and flagged a

@@ -153,12 +153,14 @@ def worst(rows, results, corners=None):
     """For each spec row, the worst value over the points and the point that gave it.
 
     results: {(bench, point): figures}. A row whose figure is missing at some point is an error. A row
-    with both limits reports the value with the least room to its own limit."""
+    with both limits reports the value with the least room to its own limit. Points are read in the
+    sweep's order, so that of equal values the first point of the sweep is reported, whatever order
+    the runs ended in."""
     table = []
     for row in rows:
         bench, name = row["figure"].split(".", 1)
         values = []
-        for (run_bench_name, point), figures in results.items():
+        for (run_bench_name, point), figures in sorted(results.items(), key=lambda item: sweep_order(item[0][1])):
             if run_bench_name != bench or not judged_at(row, point, corners or {}):
                 continue
             if name not in figures:

@@ -49,6 +49,19 @@ def test_the_worst_of_a_min_row_in_either_order():
         assert (value, point, met) == (24.9, LOW, False)
 
 
+def test_of_equal_worst_values_the_first_point_of_the_sweep_is_reported():
+    # the runs end in any order; tt at 25 C comes first in the sweep, then ss at 100 C before ff
+    row = {"name": "slew", "figure": "slew.token", "max": 2}
+    values = {TT: 1.5, LOW: 1.5, HIGH: 1.5}
+    for order in ((LOW, HIGH, TT), (HIGH, TT, LOW), (TT, LOW, HIGH)):
+        results = {("slew", point): {"token": values[point]} for point in order}
+        ((_, value, point, met),) = margins.worst([row], results)
+        assert (value, point, met) == (1.5, TT, True)
+    results = {("slew", point): {"token": values[point]} for point in (LOW, HIGH)}
+    ((_, _, point, _),) = margins.worst([row], results)
+    assert point == min((LOW, HIGH), key=margins.sweep_order)
+
+
 def test_just_past_a_limit_is_unmet():
     row = {"name": "held_node", "figure": "held.d_pct", "max": 15}
     ((_, _, _, met),) = margins.worst([row], {("held", HIGH): {"d_pct": 15.0001}})

@@ -77,3 +77,30 @@ def test_the_cells_devices_draw_the_same_currents_as_with_the_whole_section(tmp_
 def test_a_section_whose_corner_file_is_missing_fails():
     with pytest.raises(models.ModelError, match="no such corner file"):
         models.section_lines("tt", CASES / "missing_corner.lib.spice")
+
+
+FINGERS = """vd d 0 1.8
+vg g 0 1.8
+v1 d1 0 1.8
+v4 d4 0 1.8
+x1 d1 g 0 0 sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+x4 d4 g 0 0 sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 m=4 mult=4
+.control
+set numdgt=12
+op
+print i(v1) i(v4)
+.endc
+.end
+"""
+
+
+def test_a_stack_position_of_m_fingers_draws_m_times_one_finger(tmp_path):
+    # nfet_01v8's own file also defines special_nfet_01v8, as a subcircuit around nfet_01v8 that
+    # drops the instance's m; the special device's own file must be the one that the subset loads
+    deck = "* fingers\n" + "\n".join(models.section_lines("tt")) + "\n.temp 25\n" + FINGERS
+    done = spice.batch(deck, tmp_path / "fingers")
+    assert done.returncode == 0, done.stdout[-500:]
+    currents = {line.split()[0]: float(line.split()[2]) for line in done.stdout.splitlines()
+                if line.startswith("i(")}
+    assert currents["i(v4)"] == pytest.approx(4 * currents["i(v1)"], rel=1e-9)
+    assert abs(currents["i(v1)"]) > 1e-4

@@ -15,10 +15,13 @@ BOTTOM_FINGERS = 6
 BUFFER_FINGERS = 4
 
 KEEPER = (0.63, 0.7)
-OUTPUT = {"gate": (1.92, 2.52), "buf": (5.12, 7.68)}
-CHAIN = (((0.42, 0.2), (0.84, 0.15)),
-         ((0.84, 0.15), (0.42, 0.2)),
-         ((0.84, 0.15), (0.84, 0.15)))
+OUTPUT = {"gate": (2.4, 2.52), "buf": (5.12, 7.68)}
+# the reset loop from X to R, (nfet, pfet) of each inverter as (width, length). The pulse's width is
+# set by the long nfet of the first; its pfets are pfet_01v8, not hvt, so that R rises soon after X
+# falls and the width spreads less between the supplies of the sweep (doc/spec.rst, Choice of the gate)
+CHAIN = (((0.42, 0.55), (0.84, 0.15)),
+         ((0.84, 0.15), (0.84, 0.15)),
+         ((0.84, 0.15), (1.68, 0.15)))
 
 # pull-up width (reset and data pfets alike) of each rail
 PULL_UP = {"buf": 7.56, "and2_t": 2.52, "and2_f": 3.36, "xor2": 3.36}
@@ -27,6 +30,7 @@ NFET = "sky130_fd_pr__special_nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LOGIC = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+CHAIN_PFET = PFET
 
 
 def fmt(value):
@@ -60,13 +64,6 @@ class Rail:
             self.fingers(f"E{self.rail}_{label}", d, top, middle, TOP_FINGERS)
             self.fingers(f"E{self.rail}_{label}B", middle, bottom, "VGND", BOTTOM_FINGERS)
 
-    def stack_shared(self, top, bottoms, label, middle):
-        """one top position over parallel bottom positions"""
-        d = f"D_{self.rail}"
-        self.fingers(f"E{self.rail}_{label}", d, top, middle, TOP_FINGERS)
-        for bottom in bottoms:
-            self.fingers(f"E{self.rail}_{label}{bottom}", middle, bottom, "VGND", BOTTOM_FINGERS)
-
     def pull_up(self, groups, width):
         """groups: series groups from the reset pfet to VPWR, each a list of parallel branches, each
         branch a list of series inputs"""
@@ -92,7 +89,7 @@ class Rail:
         for index, (nfet, pfet) in enumerate(CHAIN):
             node = f"C{index + 1}_{rail}" if index < len(CHAIN) - 1 else f"R_{rail}"
             self.device(f"C{index + 1}N", node, previous, "VGND", "VNB", NFET_LOGIC, *nfet)
-            self.device(f"C{index + 1}P", node, previous, "VPWR", "VPB", PFET_HVT, *pfet)
+            self.device(f"C{index + 1}P", node, previous, "VPWR", "VPB", CHAIN_PFET, *pfet)
             previous = node
 
 
@@ -113,9 +110,10 @@ def and2():
     true.pull_up([[["A_T"], ["B_T"]]], PULL_UP["and2_t"])
     true.output_and_loop("gate")
 
+    # three two-high stacks, as in the XOR: A_F drives two top positions as A_T does, and D_F carries
+    # the drains of three, which keeps a false token in step with a true one along a chain
     false = Rail("F")
-    false.stack_shared("A_F", ["B_T", "B_F"], "A", "NF1")
-    false.stack_shared("A_T", ["B_F"], "D", "NF2")
+    false.stack([("A_F", "B_T"), ("A_F", "B_F"), ("A_T", "B_F")])
     false.pull_up([[["A_T"], ["B_F"]], [["A_F"], ["B_T", "B_F"]]], PULL_UP["and2_f"])
     false.output_and_loop("gate")
     return "A_T A_F B_T B_F X_T X_F", [true, false]

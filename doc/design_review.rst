@@ -451,3 +451,94 @@ otherwise:
        node has settled to a few mV before R falls; the derivation says that
        the figure does not read below about 2 %.
      - Row held_node.
+
+Review of the loop change
+-------------------------
+
+The reset loop was changed to set the pulse's width with a long nfet in the
+first reset inverter (0.42/0.55) and pfet_01v8 pfets in all three (0.84,
+0.84 and 1.68 um), the output nfet of the AND and XOR went from 1.92 to
+2.4 um, and the AND false rail became three two-high stacks. A reviewer given
+only the statement of work, doc/spec.rst and the new schematics with their
+generator tried to break it in ngspice with its own decks and its own subset
+of the kit's sections, which holds the cards of nfet_01v8, pfet_01v8 and
+pfet_01v8_hvt but not those of special_nfet_01v8. Its decks were not
+committed. The project's figures are from ``make margins`` on the changed
+schematics unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R32
+     - A stack position written as one instance with m=4 mult=4 conducts
+       as one finger, 184 uA against 736 uA for four instances (tt, 25 °C,
+       1.80 V, 1.8 V on gate and drain), so every stack of the generated
+       schematics would run at a quarter or a sixth of its strength. The
+       file of nfet_01v8 defines special_nfet_01v8 as a subcircuit around
+       nfet_01v8 that does not pass m on, and the reviewer's subset loaded
+       only that file.
+     - none for the project
+     - None to the cells. The benches load the special device's own file,
+       in which m=4 draws 736 uA as four instances do, with the project's
+       subset and with the whole tt section. A test now holds it.
+     - char/tests/test_models.py, a stack position of m fingers against
+       one finger.
+   * - R33
+     - The loop's pfet_01v8 devices leak more than hvt ones while a code is
+       held: 1.267 uA in fs at 100 °C and 1.60 V and 0.947 uA in ff at
+       100 °C and 1.95 V on awp_and2_dr_2, against 0.279 and 0.182 uA before.
+     - low
+     - None. The reviewer's deck for fs at 100 °C and 1.60 V, run with the
+       benches' model subset in place of its own, gives 0.133 uA. The held
+       bench's worst is 0.471 uA (ff, 100 °C, 1.95 V) against 0.220 uA
+       before the change, within the 1 uA row.
+     - Row held_current.
+   * - R34
+     - Along a chain of AND gates each loaded by the next gate's A alone, a
+       false token is wider than a true one: 209 against 197 ps at tt
+       (202 and 202 ps before), which shortens the spacer after it.
+     - medium
+     - None yet. The spacing bench's AND chain keeps its stream apart from
+       0.375 ns at tt and the XOR chain from 0.4 ns; 0.425 ns held both
+       before.
+     - Rows pulse_spacing and pulse_spacer (listed).
+   * - R35
+     - In ff at −40 °C and 1.95 V a true token narrows by about 19 ps a
+       level along that chain (204 to 128 ps by level 5), against 15 ps a
+       level before.
+     - medium
+     - None yet. The pulse bench gives −4.16 % a level and 14.3 % of
+       settling there (−3.67 and 12.4 % before), from the buffer chain with
+       no wire load.
+     - Rows pulse_growth and pulse_settle (listed).
+   * - R36
+     - The regenerated width in the slow n, fast p section at −40 °C and
+       1.95 V is 145 to 152 ps against 154 to 155 ps before, so the skew
+       tolerance, which binds there, should fall.
+     - medium
+     - None. The skew bench keeps 90 ps there, as before, 110 ps at 100 °C
+       and 1.95 V (100 before) and 150 ps at tt (125 before).
+     - Row pulse_skew (listed at 90 ps).
+   * - R37
+     - With A_F high and both rails of B carrying the same noise, the AND
+       false rail's keeper margin is 23.50 % of VDD in the fast n, slow p
+       section at 100 °C and 1.95 V (23.41 % before), and 24.91 % with B_F
+       high and both A rails noisy. One noisy rail gives 25.81 %.
+     - medium
+     - None yet. The keeper bench ramps one input of a stack; noise on both
+       rails of a pair is a case it does not run.
+     - Listed on signoff/pending (benches:keeper_both_rails).
+
+It did not break the change with input edges of 1.5 ns (20 to 80 %) on both
+AND inputs at tt, in ff at −40 °C and 1.95 V and in the skewed sections, nor
+with a supply ramp of 100 ns that starts with both rails of every pair high:
+one pulse appeared on each rail and every rail then returned to its spacer.
+It did not run the stream of the spacing bench, a skew figure of its own (its
+skewed decks stopped with a time step too small), preset middle nodes,
+mismatch, or the buffer and XOR chains with their fingers written out.

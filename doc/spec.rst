@@ -55,18 +55,20 @@ are low between tokens (the spacer).
      - 0.63/0.7
    * - output inverter, nfet_01v8 and pfet_01v8_hvt
      - 5.12/0.15 and 7.68/0.15
-     - 1.92/0.15 and 2.52/0.15
-   * - first reset inverter, nfet_01v8 and pfet_01v8_hvt
-     - 0.42/0.2 and 0.84/0.15
-     - 0.42/0.2 and 0.84/0.15
-   * - second reset inverter
-     - 0.84/0.15 and 0.42/0.2
-     - 0.84/0.15 and 0.42/0.2
-   * - third reset inverter (drives R)
+     - 2.4/0.15 and 2.52/0.15
+   * - first reset inverter, nfet_01v8 and pfet_01v8
+     - 0.42/0.55 and 0.84/0.15
+     - 0.42/0.55 and 0.84/0.15
+   * - second reset inverter, nfet_01v8 and pfet_01v8
      - 0.84/0.15 and 0.84/0.15
      - 0.84/0.15 and 0.84/0.15
+   * - third reset inverter (drives R), nfet_01v8 and pfet_01v8
+     - 0.84/0.15 and 1.68/0.15
+     - 0.84/0.15 and 1.68/0.15
 
-The X_F stack of awp_and2_dr_2 shares A_F over B_T and B_F, and its pull-up is
+The X_F stack of awp_and2_dr_2 is three two-high stacks, A_F over B_T, A_F over
+B_F and A_T over B_F, as the XOR rails are two. A_F then drives two top
+positions, as A_T does, and D_F carries the drains of three. Its pull-up is
 (A_T ∥ B_F) in series with (A_F ∥ B_T–B_F), so the longest series path from
 VPWR to D holds four pfets (the reset device, B_F, B_T and A_T or B_F). The XOR
 rails have three (the reset device and one pfet of each parallel pair).
@@ -75,11 +77,17 @@ Sizing
 ------
 
 The reset loop sets the width of a pulse that a gate regenerates: X rises,
-the first two reset inverters are slow in the asserting direction (long nfet of
-the first, long pfet of the second), and the third turns the reset pfet on
-hard. The loop releases fast in the other direction, so that R is high again
-soon after X falls. The skew tolerance is the regenerated width less the
-least overlap that evaluates a gate. The loop is shortest at ff and −40 °C
+the first reset inverter is slow in the asserting direction (its long nfet),
+and the other two turn the reset pfet on hard. The loop releases fast in the
+other direction, so that R is high again soon after X falls. A token that
+meets a rail whose R is still low evaluates against the pull-up while its
+inputs rise, and falls behind the token before it, so the third inverter's
+pfet is wide. The delay is held in an nfet rather than in a long
+pfet_01v8_hvt, whose current falls more from 1.95 to 1.60 V, so the width
+spreads less between the fast sections at 1.95 V, which bind the skew
+tolerance, and the slow ones at 1.60 V, which bind the spacing. The skew
+tolerance is the regenerated width less the least overlap that evaluates a
+gate. The loop is shortest at ff and −40 °C
 (110 ps of skew at 1.95 V), but the tolerance is smallest in the slow n, fast p
 section at −40 °C and 1.95 V (90 ps), where a short loop meets a slow stack.
 A longer loop there lengthens it at tt as well, and costs the spacing.
@@ -97,8 +105,9 @@ pfet_01v8_hvt is broken, and a longer keeper is stronger there.
 
 The pull-up must restore D within about one evaluation, so its pfets are wide,
 which costs input capacitance on every input. The output inverter's nfet,
-1.92 um, pulls X down within the spacer of two tokens at the least spacing: at
-1.28 um (``cells/generate.py --output-n 1.28``) the spacing bench at tt found
+2.4 um, pulls X down within the spacer of two tokens at the least spacing. On
+the earlier loop (first inverter 0.42/0.2, hvt pfets) its nfet was 1.92 um, and
+at 1.28 um (``cells/generate.py --output-n 1.28``) the spacing bench at tt found
 the output between a true and a false token 0.35 ns apart at 13.1 % of VDD, and
 a least spacing of 0.375 ns. The choice against the ratioed gate and other candidates is measured
 below under Choice of the gate.
@@ -129,12 +138,16 @@ spacer between two tokens it runs only the stated spacings; these checks are
 part of the post script's own, so the spacings left out all lie below its
 first failure. ``signoff`` judges the figures at the stated spacing, and the
 table of token figures below gives the least spacing that each section reaches.
-On the schematics the stream misses both stated spacings: it keeps apart from
-0.425 ns at tt, set by the AND and XOR chains, and from 0.7 ns in ss at 1.60 V,
-set by the AND chain. There a false token after a true one narrows the spacer
-between them level by level: at 0.65 ns in ss at 100 °C and 1.60 V the higher
-rail falls only to 9.8 % of VDD between them at the fifth level and to 19.5 %
-at the sixth, while the other orders keep below 1 %.
+On the schematics the stream misses the stated spacing at tt: it keeps apart
+from 0.4 ns there, set by the XOR chain, whose spacer reaches 13.8 % of VDD at
+0.375 ns (8.7 % on the AND chain and 8.3 % on the mixed one). In ss at 100 °C
+and 1.60 V, the sign-off corner, it keeps apart from 0.6 ns. In ss at −40 °C
+and 1.60 V it needs 0.625 ns: at 0.6 ns the XOR chain loses the order of the
+stream at two levels and the mixed chain at one, while the AND chain's spacer
+stays at 5.4 %. A token that follows another on the same rail meets a reset
+node that is still low, evaluates against the pull-up while its inputs rise,
+and falls behind the token before it, so the spacer after it narrows level by
+level.
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
@@ -362,7 +375,7 @@ spacer between each two tokens.
      - met
    * - held_node
      - ≤ 15 % of VDD
-     - 23.22
+     - 21.47
      - slow n, fast p (fs), 100 °C, 1.60 V
      - no
    * - held_output
@@ -372,17 +385,17 @@ spacer between each two tokens.
      - yes
    * - held_current
      - ≤ 1 uA
-     - 0.2196
+     - 0.4713
      - fast n, fast p (ff), 100 °C, 1.95 V
      - yes
    * - keeper_noise_margin
      - ≥ 25 % of VDD
-     - 26.18
+     - 26.28
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_droop
      - ≤ 10 % of VDD
-     - 0.005339
+     - 0.005722
      - fast n, slow p (sf), 100 °C, 1.60 V
      - yes
    * - keeper_contention
@@ -397,22 +410,22 @@ spacer between each two tokens.
      - no
    * - pulse_settle
      - ≤ 5 %
-     - 12.38
+     - 14.26
      - fast n, fast p (ff), -40 °C, 1.95 V
      - no
    * - pulse_growth
      - ≥ -1 and ≤ 1 % a level
-     - -3.673
+     - -4.159
      - fast n, fast p (ff), -40 °C, 1.95 V
      - no
    * - pulse_restore
      - ≤ 100 % of evaluate
-     - 195.9
-     - fast n, slow p (sf), 100 °C, 1.95 V
+     - 188.8
+     - fast n, slow p (sf), -40 °C, 1.95 V
      - no
    * - pulse_least_margin
      - ≥ 2
-     - 2.534
+     - 2.544
      - slow n, fast p (fs), -40 °C, 1.95 V
      - yes
    * - pulse_skewed_width
@@ -427,19 +440,19 @@ spacer between each two tokens.
      - no
    * - pulse_spacing
      - ≤ 0.35 ns
-     - 0.425
+     - 0.4
      - typical n, typical p (tt), 25 °C, 1.80 V
      - no
    * - pulse_spacing_aim
      - ≤ 0.6 ns
-     - 0.7
+     - 0.625
      - slow n, slow p (ss), -40 °C, 1.60 V
      - no
    * - pulse_separate
      - ≤ 0 levels
-     - 0
-     - typical n, typical p (tt), -40 °C, 1.60 V
-     - yes
+     - 3
+     - typical n, typical p (tt), 25 °C, 1.80 V
+     - no
    * - pulse_spacer
      - ≤ 10 % of VDD
      - 100
@@ -447,23 +460,23 @@ spacer between each two tokens.
      - no
    * - pulse_overlap
      - ≤ 0 ps
-     - 49.63
+     - 0
      - typical n, typical p (tt), 25 °C, 1.80 V
-     - no
+     - yes
    * - pulse_node
      - ≤ 10 % of VDD
-     - 0.655
-     - slow n, slow p (ss), 100 °C, 1.60 V
+     - 0
+     - typical n, typical p (tt), 25 °C, 1.80 V
      - yes
    * - crowbar_share
      - ≤ 50 %
-     - 25.07
+     - 20.71
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - slew_single_token
      - ≥ 1 ns
      - 1.5
-     - typical n, typical p (tt), -40 °C, 1.60 V
+     - typical n, typical p (tt), 25 °C, 1.80 V
      - yes
 
 .. list-table:: Mismatch, 30 samples at the worst point of the first row of each bench, judged at the mean moved 4 sigma towards the limit
@@ -478,44 +491,44 @@ spacer between each two tokens.
      - met
    * - held_node
      - ≤ 15
-     - 23.08
-     - 0.878
-     - 26.59
+     - 21.57
+     - 0.747
+     - 24.56
      - slow n, fast p (fs), 100 °C, 1.60 V
      - no
    * - held_output
      - ≥ 90
      - 99.99
-     - 0.00176
+     - 0.00148
      - 99.99
      - slow n, fast p (fs), 100 °C, 1.60 V
      - yes
    * - held_current
      - ≤ 1
-     - 0.05698
-     - 0.00215
-     - 0.0656
+     - 0.1506
+     - 0.00643
+     - 0.1764
      - slow n, fast p (fs), 100 °C, 1.60 V
      - yes
    * - keeper_noise_margin
      - ≥ 25
-     - 25.34
-     - 0.388
-     - 23.79
+     - 25.46
+     - 0.413
+     - 23.81
      - fast n, slow p (sf), 100 °C, 1.95 V
      - no
    * - keeper_droop
      - ≤ 10
-     - 0.004692
-     - 0.000997
-     - 0.008678
+     - 0.005287
+     - 0.000907
+     - 0.008916
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
    * - keeper_contention
      - ≤ 10
-     - 3.184
-     - 0.047
-     - 3.372
+     - 3.185
+     - 0.0365
+     - 3.331
      - fast n, slow p (sf), 100 °C, 1.95 V
      - yes
 
@@ -531,89 +544,89 @@ spacer between each two tokens.
      - pulse_skew
      - pulse_spacing_aim
    * - typical n, typical p (tt), 25 °C, 1.80 V
-     - 0.2362
-     - 125
-     - 0.425
+     - -0.1801
+     - 150
+     - 0.4
    * - typical n, typical p (tt), -40 °C, 1.60 V
-     - 0.08098
+     - -0.127
      - 175
-     - 0.575
+     - 0.5
    * - typical n, typical p (tt), -40 °C, 1.95 V
-     - 0.2332
+     - -0.4716
+     - 125
+     - 0.325
+   * - typical n, typical p (tt), 100 °C, 1.60 V
+     - -0.08829
+     - 175
+     - 0.5
+   * - typical n, typical p (tt), 100 °C, 1.95 V
+     - 0.08369
+     - 150
+     - 0.375
+   * - slow n, slow p (ss), -40 °C, 1.60 V
+     - 0.07175
+     - 175
+     - 0.625 (unmet)
+   * - slow n, slow p (ss), -40 °C, 1.95 V
+     - 0.1049
      - 110
      - 0.375
-   * - typical n, typical p (tt), 100 °C, 1.60 V
-     - 0.05909
+   * - slow n, slow p (ss), 100 °C, 1.60 V
+     - -0.05971
      - 175
-     - 0.55
-   * - typical n, typical p (tt), 100 °C, 1.95 V
-     - -0.07846
-     - 125
-     - 0.4
-   * - slow n, slow p (ss), -40 °C, 1.60 V
-     - 0.2128
-     - 200
-     - 0.7 (unmet)
-   * - slow n, slow p (ss), -40 °C, 1.95 V
-     - -0.2224
+     - 0.6
+   * - slow n, slow p (ss), 100 °C, 1.95 V
+     - 0.1357
      - 125
      - 0.45
-   * - slow n, slow p (ss), 100 °C, 1.60 V
-     - -0.1487
-     - 200
-     - 0.7 (unmet)
-   * - slow n, slow p (ss), 100 °C, 1.95 V
-     - 0.1272
-     - 125
-     - 0.475
    * - fast n, fast p (ff), -40 °C, 1.60 V
-     - 0.2948
-     - 175
-     - 0.475
-   * - fast n, fast p (ff), -40 °C, 1.95 V
-     - -3.673 (unmet)
-     - 110
-     - 0.325
-   * - fast n, fast p (ff), 100 °C, 1.60 V
-     - 0.1806
-     - 175
-     - 0.475
-   * - fast n, fast p (ff), 100 °C, 1.95 V
-     - -2.506 (unmet)
-     - 125
-     - 0.375
-   * - fast n, slow p (sf), -40 °C, 1.60 V
-     - 2.953 (unmet)
-     - 250
-     - 0.625 (unmet)
-   * - fast n, slow p (sf), -40 °C, 1.95 V
-     - 0.5445
+     - 0.1265
      - 150
-     - 0.4
-   * - fast n, slow p (sf), 100 °C, 1.60 V
-     - 2.235 (unmet)
+     - 0.45
+   * - fast n, fast p (ff), -40 °C, 1.95 V
+     - -4.159 (unmet)
+     - 110
+     - 0.3
+   * - fast n, fast p (ff), 100 °C, 1.60 V
+     - 0.1634
+     - 175
+     - 0.45
+   * - fast n, fast p (ff), 100 °C, 1.95 V
+     - -1.155 (unmet)
+     - 125
+     - 0.35
+   * - fast n, slow p (sf), -40 °C, 1.60 V
+     - 2.382 (unmet)
      - 225
      - 0.55
-   * - fast n, slow p (sf), 100 °C, 1.95 V
-     - 0.3945
+   * - fast n, slow p (sf), -40 °C, 1.95 V
+     - -1.889 (unmet)
      - 150
-     - 0.4
+     - 0.35
+   * - fast n, slow p (sf), 100 °C, 1.60 V
+     - 1.799 (unmet)
+     - 225
+     - 0.5
+   * - fast n, slow p (sf), 100 °C, 1.95 V
+     - 0.1872
+     - 150
+     - 0.375
    * - slow n, fast p (fs), -40 °C, 1.60 V
-     - 0.1563
+     - 0.08957
+     - 110
+     - 0.475
+   * - slow n, fast p (fs), -40 °C, 1.95 V
+     - 0.3037
+     - 90 (unmet)
+     - 0.35
+   * - slow n, fast p (fs), 100 °C, 1.60 V
+     - -0.05237
      - 125
      - 0.525
-   * - slow n, fast p (fs), -40 °C, 1.95 V
-     - 0.2179
-     - 90 (unmet)
-     - 0.375
-   * - slow n, fast p (fs), 100 °C, 1.60 V
-     - -0.08963
-     - 125
-     - 0.55
    * - slow n, fast p (fs), 100 °C, 1.95 V
-     - 0.268
-     - 100
-     - 0.425
+     - -0.2146
+     - 110
+     - 0.4
 
 .. tokens-end
 
@@ -630,11 +643,14 @@ restore and evaluation into every level (15.0 and 12.7 % a level at tt), so
 the stream of the spacing bench keeps apart from 0.9 and 0.8 ns at tt, and
 they draw 155 and 264 uA while an input is held. The two conditioned gates
 regenerate. The full dual restores 51 ps slower than it evaluates at tt
-against 103 ps for the A-rails form, and keeps the stream apart from 0.425 ns
-against 0.45 ns at tt (0.7 ns for both in ss at 100 °C and 1.60 V). Unlike the A-rails form it does not rely on
-the return-to-zero protocol (design review, R17), because it restores as soon
-as its stack turns off. Its cost is input capacitance, 3.3 to 6.6 times that
-of the ratioed gate rail by rail, and gate width, 1.8 to 3.1 times.
+against 102 ps for the A-rails form, and keeps the stream apart from 0.4 ns
+against 0.475 ns at tt, and from 0.6 ns against 0.8 ns in the worst of the four
+sections. Unlike the A-rails form it does not rely on the return-to-zero
+protocol (design review, R17), because it restores as soon as its stack turns
+off. Its cost is input capacitance, 3.3 to 7.9 times that of the ratioed gate
+rail by rail, and gate width, 1.9 to 3.2 times. Both conditioned rows carry
+the loop and stacks of the present cells; the ratioed and larger-stack rows
+keep the loop of 89573e2.
 
 Two further circuits were measured on the benches of this project and left
 out of the table. The AND false rail's pull-up reduced to A_F in series with
@@ -649,3 +665,74 @@ study.
 .. include:: ../studies/gate/table.rst
 
 .. comparison-end
+
+Reset loop
+~~~~~~~~~~
+
+The reset loop and the AND false stack of the chosen gate were set by trials
+on the project's own benches, each run at one point on trial schematics that
+are not kept. The gate before the trials had hvt pfets in all three reset
+inverters, a first inverter of 0.42/0.2 (nfet) and a second of 0.42/0.2
+(pfet), a third of 0.84 um, an output nfet of 1.92 um, and the AND false rail
+with A_F over a middle node shared by B_T and B_F. Its figures are those of
+the sweep before the change. The trials below all have pfet_01v8 pfets of 0.84
+and 1.68 um in the first and third reset inverters, the 2.4 um output nfet and
+the AND false rail as three stacks, and differ in the devices that set the
+width of the pulse.
+
+.. list-table:: Least token spacing (ns) and skew tolerance (ps) of loop trials, from the spacing and skew benches
+   :header-rows: 1
+
+   * - loop
+     - spacing, tt
+     - spacing, ss 100 °C 1.60 V
+     - spacing, ss −40 °C 1.60 V
+     - spacing, sf −40 °C 1.60 V
+     - skew, fs −40 °C 1.95 V
+   * - gate before the trials
+     - 0.425
+     - 0.7
+     - 0.7
+     - 0.625
+     - 90
+   * - first nfet 0.42/0.2, second pfet 0.42/0.2 hvt
+     - 0.425
+     - not run
+     - 0.8
+     - not run
+     - 100
+   * - first nfet 0.42/0.2, second pfet 0.63/0.15 hvt
+     - 0.375
+     - 0.575
+     - 0.65
+     - 0.575
+     - 75
+   * - second pfet 0.84/0.15, first nfet 0.42/0.45
+     - 0.375
+     - 0.575
+     - 0.6
+     - 0.55
+     - 75
+   * - second pfet 0.84/0.15, first nfet 0.42/0.55 (chosen)
+     - 0.4
+     - 0.6
+     - 0.625
+     - 0.55
+     - 90
+
+A wider loop keeps more skew in the fast sections at 1.95 V and costs spacing
+at tt and at 1.60 V. Holding the delay in the first inverter's nfet rather
+than in the hvt pfet of the second moves both spacings at 1.60 V down for the
+same skew. No trial reached 0.35 ns at tt with 90 ps of skew at fs, −40 °C and
+1.95 V, and the chosen loop keeps that skew.
+
+Two further changes failed. A third reset inverter that raises R as soon as X
+falls (a NAND of C2 and X, or a pfet from VPWR to R gated by X) ends the reset
+before D is restored: D reached about 1.5 V of 1.80 V, and tokens 0.35 ns apart
+merged at the second level of the XOR chain at tt (the spacing bench's XOR
+chain alone, at that spacing). Data pfets of pfet_01v8_hvt, which cut the
+pull-up off earlier on a rising input, were tried on the loop of the third row
+with a first nfet of 0.42/0.15. They left 0.375 ns at tt with the spacer at
+10.1 % of VDD at 0.35 ns, but in ss at −40 °C and 1.60 V restored D to only
+1.0 V before the next token (0.7 ns), and restore rose to 174 % of evaluation
+at tt.

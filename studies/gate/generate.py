@@ -18,14 +18,17 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LOGIC = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 
-# stack of each rail: branches from D to VGND, each a top input over parallel bottom inputs
+# stack of each rail: branches from D to VGND, each a top input over parallel bottom inputs. The
+# chosen gate gives the AND false rail three two-high stacks; the ratioed gate shared A_F's middle node
 STACKS = {
     "awp_buf_dr_8": {"T": [("A_T", ())], "F": [("A_F", ())]},
     "awp_and2_dr_2": {"T": [("A_T", ("B_T",))],
-                      "F": [("A_F", ("B_T", "B_F")), ("A_T", ("B_F",))]},
+                      "F": [("A_F", ("B_T",)), ("A_F", ("B_F",)), ("A_T", ("B_F",))]},
     "awp_xor2_dr_2": {"T": [("A_T", ("B_F",)), ("A_F", ("B_T",))],
                       "F": [("A_T", ("B_T",)), ("A_F", ("B_F",))]},
 }
+SHARED_STACKS = {**STACKS, "awp_and2_dr_2": {"T": [("A_T", ("B_T",))],
+                                            "F": [("A_F", ("B_T", "B_F")), ("A_T", ("B_F",))]}}
 PORTS = {"awp_buf_dr_8": "A_T A_F X_T X_F", "awp_and2_dr_2": "A_T A_F B_T B_F X_T X_F",
          "awp_xor2_dr_2": "A_T A_F B_T B_F X_T X_F"}
 TITLES = {
@@ -45,6 +48,11 @@ class Sizes:
     output: dict
     chain: tuple
     pull_up: dict
+    chain_pfet: str = PFET_HVT
+    stacks: dict = None
+
+    def stack(self, cell, rail):
+        return (self.stacks or STACKS)[cell][rail]
 
 
 # the gate on main at 89573e2
@@ -52,7 +60,8 @@ RATIOED = Sizes(
     top=3, bottom=3, buffer=6, keeper=(0.42, 0.7),
     output={"gate": (1.28, 1.92), "buf": (5.12, 7.68)},
     chain=(((0.42, 0.15), (0.42, 0.15)),) * 3,
-    pull_up={"buf": (0.84, 0.15), "and2_t": (0.42, 0.25), "and2_f": (0.42, 0.25), "xor2": (0.42, 0.25)})
+    pull_up={"buf": (0.84, 0.15), "and2_t": (0.42, 0.25), "and2_f": (0.42, 0.25), "xor2": (0.42, 0.25)},
+    stacks=SHARED_STACKS)
 
 # twice the stack of the ratioed gate under a precharge shortened to L 0.15 um; the buffer's precharge
 # is widened by the same 1.7 so that it keeps the ratio of the ratioed buffer
@@ -69,7 +78,8 @@ def chosen_sizes(path=ROOT / "cells" / "generate.py"):
     length = 0.15
     return Sizes(top=module.TOP_FINGERS, bottom=module.BOTTOM_FINGERS, buffer=module.BUFFER_FINGERS,
                  keeper=tuple(module.KEEPER), output=dict(module.OUTPUT), chain=tuple(module.CHAIN),
-                 pull_up={key: (width, length) for key, width in module.PULL_UP.items()})
+                 pull_up={key: (width, length) for key, width in module.PULL_UP.items()},
+                 chain_pfet=module.CHAIN_PFET)
 
 
 def rail_key(cell, rail):
@@ -82,9 +92,14 @@ def rail_key(cell, rail):
 
 def full_dual(cell, rail, branches):
     """Series groups of the pull-up dual of a stack, from the reset pfet to VPWR: each group is a
-    list of parallel branches, each a list of inputs in series. Groups with the shorter series
-    branches are placed next to the reset pfet."""
-    groups = [[[top]] + ([list(bottoms)] if bottoms else []) for top, bottoms in branches]
+    list of parallel branches, each a list of inputs in series. Branches under the same top input
+    are taken together, as one top over parallel bottoms, so the three stacks of the AND false rail
+    give the same two groups as the shared form. Groups with the shorter series branches are placed
+    next to the reset pfet."""
+    merged = {}
+    for top, bottoms in branches:
+        merged.setdefault(top, []).extend(bottoms)
+    groups = [[[top]] + ([list(bottoms)] if bottoms else []) for top, bottoms in merged.items()]
     return sorted(groups, key=lambda group: max(len(branch) for branch in group))
 
 
@@ -110,7 +125,7 @@ def rail_lines(cell, rail, sizes, pull_up):
         lines.append(f"X{name}{rail} {drain} {gate} {source} {body} {model} w={fmt(width)} l={fmt(length)}")
 
     d = f"D_{rail}"
-    branches = STACKS[cell][rail]
+    branches = sizes.stack(cell, rail)
 
     # stack
     for index, (top, bottoms) in enumerate(branches):
@@ -154,7 +169,7 @@ def rail_lines(cell, rail, sizes, pull_up):
     for index, (nfet, pfet) in enumerate(sizes.chain):
         node = f"C{index + 1}_{rail}" if index < len(sizes.chain) - 1 else f"R_{rail}"
         device(f"C{index + 1}N", node, previous, "VGND", "VNB", NFET_LOGIC, *nfet)
-        device(f"C{index + 1}P", node, previous, "VPWR", "VPB", PFET_HVT, *pfet)
+        device(f"C{index + 1}P", node, previous, "VPWR", "VPB", sizes.chain_pfet, *pfet)
         previous = node
     return lines
 

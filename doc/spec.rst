@@ -87,8 +87,8 @@ pfet_01v8_hvt, whose current falls more from 1.95 to 1.60 V, so the width
 spreads less between the fast sections at 1.95 V, which bind the skew
 tolerance, and the slow ones at 1.60 V, which bind the spacing. The skew
 tolerance is the regenerated width less the least overlap that evaluates a
-gate. The loop is shortest at ff and −40 °C
-(110 ps of skew at 1.95 V), but the tolerance is smallest in the slow n, fast p
+gate. The loop is shortest at ff and −40 °C (110 ps of skew at 1.95 V), but
+the tolerance is smallest in the slow n, fast p
 section at −40 °C and 1.95 V (90 ps), where a short loop meets a slow stack.
 A longer loop there lengthens it at tt as well, and costs the spacing.
 
@@ -98,7 +98,7 @@ middle node. The keeper, 0.63/0.7, is sized by the noise margin in the fast n,
 slow p section at 100 °C and 1.95 V, the section where the keeper is weakest
 against the stack. At 0.42 um (``cells/generate.py --keeper-width 0.42``) the
 keeper bench there gave a margin of 24.95 % of VDD on the lower stack input,
-below the 25 % row. The keeper's length stays 0.7 um, where its
+below the 25 % row, on the gate before the loop change. The keeper's length stays 0.7 um, where its
 current falls with L in every section
 (``benches/tests/test_keeper_length.py``); at L 0.36 to 0.6 um the ss model of
 pfet_01v8_hvt is broken, and a longer keeper is stronger there.

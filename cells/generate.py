@@ -16,9 +16,9 @@ BUFFER_FINGERS = 4
 
 KEEPER = (0.63, 0.7)
 OUTPUT = {"gate": (2.4, 2.52), "buf": (5.12, 7.68)}
-# the reset loop from X to R, (nfet, pfet) of each inverter as (width, length). The pulse's width is
-# set by the long nfet of the first; its pfets are pfet_01v8, not hvt, so that R rises soon after X
-# falls and the width spreads less between the supplies of the sweep (doc/spec.rst, Choice of the gate)
+# reset loop, X to R: (nfet, pfet) of each inverter as (width, length). The first nfet's length sets
+# the pulse width; the pfets are not hvt, so that R rises soon after X falls and the width moves less
+# between 1.60 and 1.95 V
 CHAIN = (((0.42, 0.55), (0.84, 0.15)),
          ((0.84, 0.15), (0.84, 0.15)),
          ((0.84, 0.15), (1.68, 0.15)))

@@ -57,9 +57,10 @@ def test_of_equal_worst_values_the_first_point_of_the_sweep_is_reported():
         results = {("slew", point): {"token": values[point]} for point in order}
         ((_, value, point, met),) = margins.worst([row], results)
         assert (value, point, met) == (1.5, TT, True)
-    results = {("slew", point): {"token": values[point]} for point in (LOW, HIGH)}
-    ((_, _, point, _),) = margins.worst([row], results)
-    assert point == min((LOW, HIGH), key=margins.sweep_order)
+    for order in ((LOW, HIGH), (HIGH, LOW)):
+        results = {("slew", point): {"token": values[point]} for point in order}
+        ((_, _, point, _),) = margins.worst([row], results)
+        assert point == HIGH
 
 
 def test_just_past_a_limit_is_unmet():

@@ -27,9 +27,9 @@ and supplies that are not sign-off corners and writes the tables of
 cores for seven minutes; before the stacks were written with m it took 2 h 44
 min, with the gate study on the cores for the first 68 minutes. The sweep of
 the present loop took 1 h 51 min (6644 s) with `--jobs 6`, beside the gate
-study's three runs and a reviewer's two on the same eight cores, and waited
-its last 20 minutes on the spacing run in ff at −40 °C and 1.95 V, whose grid
-goes down to 250 ps. `python3 -m studies.gate.compare`
+study's three runs and a reviewer's two on the same eight cores. It waited
+about 20 minutes on its last run, the spacing bench in ff at −40 °C and
+1.95 V, whose grid goes down to 250 ps, before the mismatch samples began. `python3 -m studies.gate.compare`
 measures the candidate gates of `studies/gate/README.md` on their schematics
 in `build/gate-study` and writes the comparison table that `doc/spec.rst`
 includes; it is not part of CI either. `python3 -m benches.model_subset`

@@ -144,10 +144,9 @@ from 0.4 ns there, set by the XOR chain, whose spacer reaches 13.8 % of VDD at
 and 1.60 V, the sign-off corner, it keeps apart from 0.6 ns. In ss at −40 °C
 and 1.60 V it needs 0.625 ns: at 0.6 ns the XOR chain loses the order of the
 stream at two levels and the mixed chain at one, while the AND chain's spacer
-stays at 5.4 %. A token that follows another on the same rail meets a reset
-node that is still low, evaluates against the pull-up while its inputs rise,
-and falls behind the token before it, so the spacer after it narrows level by
-level.
+stays at 5.4 %. The spacer narrows level by level after a token that follows
+another on the same rail, which evaluates against a pull-up still on (see
+Sizing).
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
@@ -722,9 +721,11 @@ width of the pulse.
 
 A wider loop keeps more skew in the fast sections at 1.95 V and costs spacing
 at tt and at 1.60 V. Holding the delay in the first inverter's nfet rather
-than in the hvt pfet of the second moves both spacings at 1.60 V down for the
-same skew. No trial reached 0.35 ns at tt with 90 ps of skew at fs, −40 °C and
-1.95 V, and the chosen loop keeps that skew.
+than in the hvt pfet of the second lowered the spacing at −40 °C and 1.60 V
+for the same 75 ps of skew (0.65 to 0.6 ns in ss, 0.575 to 0.55 ns in the fast
+n, slow p section). No trial reached 0.35 ns at tt; the two that reached
+0.375 ns kept 75 ps of skew in the slow n, fast p section at −40 °C and
+1.95 V, and the chosen loop keeps the 90 ps of the gate before.
 
 Two further changes failed. A third reset inverter that raises R as soon as X
 falls (a NAND of C2 and X, or a pfet from VPWR to R gated by X) ends the reset

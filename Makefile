@@ -2,6 +2,9 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 TEMPLATES := elbow8 elbow16
 SOURCES := $(sort $(wildcard cells/*.sym))
+# the dual-rail cells are wider than the tap reach in elbow8 (doc/templates.rst, Tap placement distance)
+SOURCES_elbow8 := cells/inv.sym cells/tap.sym
+SOURCES_elbow16 := $(SOURCES)
 ELBOW := build/tool/elbow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS := $(shell nproc)
@@ -18,7 +21,8 @@ tool:
 views: tool
 	@for template in $(TEMPLATES); do \
 	  rm -rf build/$$template/mag build/$$template/gds build/$$template/lef; \
-	  $(ELBOW) build --template $$template $(SOURCES) -o build/$$template/mag || exit 1; \
+	  sources="$(SOURCES_elbow8)"; [ $$template = elbow16 ] && sources="$(SOURCES_elbow16)"; \
+	  $(ELBOW) build --template $$template $$sources -o build/$$template/mag || exit 1; \
 	  MAG_DIR=build/$$template/mag GDS_DIR=build/$$template/gds LEF_DIR=build/$$template/lef \
 	    $(MAGIC) src/magic/write_views.tcl > build/$$template/views.log 2>&1 \
 	    || { tail -20 build/$$template/views.log; exit 1; }; \

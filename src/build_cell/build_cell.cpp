@@ -33,7 +33,7 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
             throw Error(source.path + ": " + layout.name + ": " + error.what());
         }
         layout.width = placement.width;
-        draw_frame(source, cell_template, layout);
+        draw_frame(source, cell_template, layout, placement.channel.notches);
         draw_devices(placement, cell_template, layout);
         std::vector<OpenNet> open = draw_wires(source, placement, cell_template, layout);
 

@@ -37,12 +37,18 @@ constexpr Coord li_area = 2244;                  // li.6, 0.0561 um2 in square u
 
 constexpr Coord mcon_size = 34;                  // ct.1
 constexpr Coord mcon_space = 38;                 // ct.2
+constexpr Coord met1_width = 28;                 // m1.1
+constexpr Coord met1_space = 28;                 // m1.2
 constexpr Coord met1_mcon_enclosure = 6;         // m1.4
 constexpr Coord met1_mcon_enclosure_end = 12;    // m1.5
+constexpr Coord met1_area = 3320;                // m1.6, 0.083 um2 in square units
 
 constexpr Coord implant_width = 76;              // nsd.1, psd.1
 constexpr Coord implant_space = 76;              // nsd.2, psd.2
 constexpr Coord implant_diff_enclosure = 25;     // nsd.5a, psd.5a
+constexpr Coord hvtp_width = 76;                 // hvtp.1
+constexpr Coord hvtp_space = 76;                 // hvtp.2
 constexpr Coord hvtp_pfet_enclosure = 36;        // hvtp.3
+constexpr Coord hvtp_pfet_space = 36;            // hvtp.4
 
 }  // namespace elbow::rules

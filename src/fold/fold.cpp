@@ -1,8 +1,12 @@
 #include "fold/fold.hpp"
 
+#include "place/place.hpp"
+
+#include <algorithm>
+
 namespace elbow {
 
-Folded fold_device(const Device& device, int drive, Coord largest_finger)
+Folded fold_device(const Device& device, int drive, Coord largest_finger, int tiers)
 {
     Coord total = device.scaled ? device.width * drive : device.width;
     Folded folded;
@@ -17,7 +21,16 @@ Folded fold_device(const Device& device, int drive, Coord largest_finger)
         if (largest_finger < special_finger) {
             throw Error("device " + device.name + ": a 0.36 um finger does not fit the row");
         }
-        folded.fingers = static_cast<int>(total / special_finger);
+        // fingers stack in the tallest equal tiers that the row holds
+        int count = static_cast<int>(total / special_finger);
+        folded.tiers = 1;
+        for (int high = std::min(tiers, count); high > 1; --high) {
+            if (count % high == 0) {
+                folded.tiers = high;
+                break;
+            }
+        }
+        folded.fingers = count / folded.tiers;
         folded.finger_width = special_finger;
         return folded;
     }
@@ -41,10 +54,12 @@ Folded fold_device(const Device& device, int drive, Coord largest_finger)
 std::vector<Folded> fold(const Source& source, int drive, const Template& cell_template)
 {
     std::vector<Folded> result;
+    bool notched = has_notches(source);
     for (const Device& device : source.devices) {
         Coord largest = device.is_nmos() ? cell_template.n_diffusion.length()
                                          : cell_template.p_diffusion.length();
-        result.push_back(fold_device(device, drive, largest));
+        if (notched && device.model == "pfet_01v8") largest = notched_top(cell_template) - cell_template.p_diffusion.low;
+        result.push_back(fold_device(device, drive, largest, cell_template.special_tiers()));
     }
     return result;
 }

@@ -77,6 +77,9 @@ std::string write_mag(const Layout& layout, const std::string& command)
             if (!drawn.count(above.name)) continue;
             bool shares = std::any_of(type.planes.begin(), type.planes.end(),
                                       [&](const std::string& plane) { return above.planes.count(plane) > 0; });
+
+            // Magic stacks an mcon on a licon, so the via keeps its whole square over one
+            if (std::string(type.name) == "viali" && above.planes.count("active")) shares = false;
             if (shares) region -= drawn[above.name];
         }
         std::vector<Box> boxes;

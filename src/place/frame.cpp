@@ -4,6 +4,7 @@
 #include <utility>
 
 #include "compact/rules.hpp"
+#include "place/place.hpp"
 
 namespace elbow {
 
@@ -16,6 +17,29 @@ std::string boxes(const std::vector<Span>& spans, Coord width)
         out << (i ? " " : "") << 0 << ' ' << spans[i].low << ' ' << width << ' ' << spans[i].high;
     }
     return out.str();
+}
+
+std::string rects(const std::vector<Rect>& boxes)
+{
+    std::ostringstream out;
+    for (std::size_t i = 0; i < boxes.size(); ++i) {
+        out << (i ? " " : "") << boxes[i].x1 << ' ' << boxes[i].y1 << ' ' << boxes[i].x2 << ' ' << boxes[i].y2;
+    }
+    return out.str();
+}
+
+// the strip less its notches: a band along the top edge and the pieces between the notches below it
+std::vector<Rect> notched_strip(const Template& t, const std::vector<Span>& notches, Coord width)
+{
+    Coord top = notched_top(t) + rules::hvtp_pfet_space;
+    std::vector<Rect> pieces{{0, top, width, t.hvtp.high}};
+    Coord from = 0;
+    for (const Span& notch : notches) {
+        pieces.push_back({from, t.hvtp.low, notch.low, top});
+        from = notch.high;
+    }
+    pieces.push_back({from, t.hvtp.low, width, top});
+    return pieces;
 }
 
 void column_of_contacts(Layout& layout, const std::string& contact, Coord x, Span tap, bool to_ground, Coord height,
@@ -38,7 +62,7 @@ void column_of_contacts(Layout& layout, const std::string& contact, Coord x, Spa
 
 }  // namespace
 
-void draw_frame(const Source& source, const Template& t, Layout& layout)
+void draw_frame(const Source& source, const Template& t, Layout& layout, const std::vector<Span>& notches)
 {
     using namespace rules;
     const Coord width = layout.width;
@@ -91,7 +115,8 @@ void draw_frame(const Source& source, const Template& t, Layout& layout)
     layout.properties.push_back({"LEFsymmetry", "X Y"});
     layout.properties.push_back({"MASKHINTS_NSDM", boxes(tap ? t.tap_nsdm : std::vector<Span>{t.nsdm}, width)});
     layout.properties.push_back({"MASKHINTS_PSDM", boxes(tap ? t.tap_psdm : std::vector<Span>{t.psdm}, width)});
-    layout.properties.push_back({"MASKHINTS_HVTP", boxes({t.hvtp}, width)});
+    layout.properties.push_back({"MASKHINTS_HVTP", notches.empty() ? boxes({t.hvtp}, width)
+                                                                   : rects(notched_strip(t, notches, width))});
 }
 
 std::pair<std::string, std::string> supply_nets(const Source& source)

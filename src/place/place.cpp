@@ -1,17 +1,38 @@
 #include "place/place.hpp"
 
 #include <algorithm>
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
 #include <map>
 
 #include "compact/rules.hpp"
+#include "place/channel.hpp"
 #include "place/order.hpp"
 
 namespace elbow {
 
+bool has_notches(const Source& source)
+{
+    return std::any_of(source.devices.begin(), source.devices.end(),
+                       [](const Device& device) { return device.model == "pfet_01v8"; });
+}
+
+Coord notched_top(const Template& cell_template)
+{
+    using namespace rules;
+    return cell_template.height - hvtp_space - hvtp_pfet_enclosure;
+}
+
 namespace {
+
+// columns moved apart by the channel plan, one grid step each, before a cell fails
+constexpr int move_limit = 2000;
 
 struct PlacedDevice {
     const Folded* folded = nullptr;
+    const RowDevice* keyed = nullptr;  // its diffusion nets with the span of its fingers
     bool flipped = false;
 };
 
@@ -29,16 +50,16 @@ PlacedRow expand(const std::vector<PlacedDevice>& devices, bool n)
         placed.columns.push_back(column);
     };
 
-    const Device& first = *devices.front().folded->device;
-    std::string current = devices.front().flipped ? first.drain : first.source;
-    contact(current);
+    std::string current = left_net(*devices.front().keyed, devices.front().flipped);
+    contact(devices.front().flipped ? devices.front().folded->device->drain : devices.front().folded->device->source);
     for (const PlacedDevice& each : devices) {
         const Folded& device = *each.folded;
         const std::string& left = each.flipped ? device.device->drain : device.device->source;
         const std::string& right = each.flipped ? device.device->source : device.device->drain;
 
-        // an even finger count ends on the net it started from, so the next device may need a new island
-        if (current != left) {
+        // an even finger count ends on the net it started from, and fingers of another span do not
+        // share a contact, so the next device may need a new island
+        if (current != left_net(*each.keyed, each.flipped)) {
             ++island;
             contact(left);
         }
@@ -48,12 +69,13 @@ PlacedRow expand(const std::vector<PlacedDevice>& devices, bool n)
             gate.net = device.device->gate;
             gate.device = device.device;
             gate.finger_width = device.finger_width;
+            gate.tiers = device.tiers;
             gate.length = device.device->length;
             gate.island = island;
             placed.columns.push_back(gate);
             contact(finger % 2 == 0 ? right : left);
         }
-        current = device.fingers % 2 == 1 ? right : left;
+        current = end_net(*each.keyed, each.flipped);
     }
     return placed;
 }
@@ -66,44 +88,103 @@ struct RowInput {
     bool fixed = false;
 };
 
-RowInput row_input(const Row& row, bool n, const std::vector<Folded>& folded)
+// the flips of an ordered row that give it the fewest breaks, a device forward where it makes no
+// difference
+RowOrder flips_for(const RowInput& input, const Sequence& order)
+{
+    std::vector<std::size_t> devices;
+    for (const std::string& name : order.devices) {
+        auto found = std::find_if(input.devices.begin(), input.devices.end(),
+                                  [&](const RowDevice& device) { return device.name == name; });
+        devices.push_back(static_cast<std::size_t>(found - input.devices.begin()));
+    }
+    const std::size_t count = devices.size();
+    std::vector<std::array<int, 2>> least(count, {0, 0});
+    std::vector<std::array<int, 2>> from(count, {0, 0});
+    for (std::size_t k = 1; k < count; ++k) {
+        for (int flip : {0, 1}) {
+            const std::string& left = left_net(input.devices[devices[k]], flip == 1);
+            least[k][flip] = -1;
+            for (int before : {0, 1}) {
+                int breaks = least[k - 1][before] + (end_net(input.devices[devices[k - 1]], before == 1) != left ? 1 : 0);
+                if (least[k][flip] < 0 || breaks < least[k][flip]) {
+                    least[k][flip] = breaks;
+                    from[k][flip] = before;
+                }
+            }
+        }
+    }
+    RowOrder result;
+    result.devices.resize(count);
+    int flip = least[count - 1][1] < least[count - 1][0] ? 1 : 0;
+    for (std::size_t k = count; k-- > 0;) {
+        result.devices[k] = {devices[k], flip == 1};
+        flip = from[k][flip];
+    }
+    result.breaks = count_breaks(input.devices, result.devices);
+    return result;
+}
+
+// Diffusion nets are keyed where two devices may not share a contact: a p device by the top of its
+// fingers, because a pfet_01v8 of a notched cell hangs from a lower top than an hvt device,
+// and a special_nfet_01v8 by its tiers, whose fingers neither cover nor lie within another's. Fingers
+// of other widths that hang from one edge share a contact, and the channel plan keeps their gates
+// poly.7 apart.
+RowInput row_input(const Row& row, const Sequence& order, bool n, const std::vector<Folded>& folded,
+                   const Template& cell_template, bool notched)
 {
     RowInput input;
     for (const Folded& each : folded) {
         if (each.device->is_nmos() != n) continue;
         input.folded.push_back(&each);
         const Device& device = *each.device;
-        input.devices.push_back({device.name, device.drain, device.gate, device.source, each.fingers});
+        std::string span;
+        if (!n) {
+            Coord top = notched && device.model == "pfet_01v8" ? notched_top(cell_template) : cell_template.p_diffusion.high;
+            span = "@" + std::to_string(top);
+        } else if (device.is_special()) {
+            span = "@" + std::to_string(each.tiers);
+        }
+        input.devices.push_back({device.name, device.drain + span, device.gate, device.source + span, each.fingers});
     }
-    input.fixed = !row.items.empty();
+    input.fixed = !row.items.empty() || !order.devices.empty();
+    if (!order.devices.empty()) {
+        input.stated = flips_for(input, order);
+        return input;
+    }
     for (std::size_t i = 1; i + 1 < row.items.size(); i += 2) {
-        auto found = std::find_if(input.devices.begin(), input.devices.end(),
-                                  [&](const RowDevice& device) { return device.name == row.items[i]; });
-        const RowDevice& device = *found;
+        auto found = std::find_if(input.folded.begin(), input.folded.end(),
+                                  [&](const Folded* each) { return each->device->name == row.items[i]; });
+        const Device& device = *(*found)->device;
         bool forward = device.source == row.items[i - 1] && device.drain == row.items[i + 1];
-        input.stated.devices.push_back({static_cast<std::size_t>(found - input.devices.begin()), !forward});
+        input.stated.devices.push_back({static_cast<std::size_t>(found - input.folded.begin()), !forward});
     }
+    input.stated.breaks = count_breaks(input.devices, input.stated.devices);
     return input;
 }
 
 std::vector<PlacedDevice> placed_devices(const RowInput& input, const RowOrder& order)
 {
     std::vector<PlacedDevice> devices;
-    for (const Oriented& each : order.devices) devices.push_back({input.folded[each.device], each.flipped});
+    for (const Oriented& each : order.devices) {
+        devices.push_back({input.folded[each.device], &input.devices[each.device], each.flipped});
+    }
     return devices;
 }
 
-Coord pitch(const Column& previous, const Column& next)
+// half steps from one column to the next: a gate lies clear of its contacts by licon.11, and a
+// break spaces two contacts by difftap.3 and licon.5c; contacts stay on even half steps
+int steps(const Column& previous, const Column& next)
 {
     using namespace rules;
-    if (previous.gate && next.gate) return previous.length / 2 + poly_space + next.length / 2;
     if (!previous.gate && !next.gate) {
-        return licon_size + 2 * diff_licon_enclosure_end + diff_space;
+        Coord needed = licon_size + 2 * diff_licon_enclosure_end + diff_space;
+        int count = static_cast<int>((needed + half_step - 1) / half_step);
+        return count + count % grid_step;
     }
     const Column& gate = previous.gate ? previous : next;
-    const Column& contact = previous.gate ? next : previous;
-    if (contact.bare) return gate.length / 2 + poly_space / 2;
-    return licon_size / 2 + licon_gate_space + gate.length / 2;
+    Coord needed = licon_size / 2 + licon_gate_space + gate.length / 2;
+    return static_cast<int>((needed + half_step - 1) / half_step);
 }
 
 void mark_bare(const Source& source, Placement& placement)
@@ -126,22 +207,198 @@ void mark_bare(const Source& source, Placement& placement)
 }
 
 // the y span of the contacts of each contact column: the narrower of its neighbouring fingers
-void set_diffusion(PlacedRow& row, const Template& cell_template)
+// A gate's fingers, one a tier, and the diffusion that a contact column may contact: what either
+// neighbouring gate of its island has, so that no tier of a neighbour is left without a contact.
+void set_diffusion(PlacedRow& row, const Template& cell_template, bool notched)
 {
     const Span& band = row.n ? cell_template.n_diffusion : cell_template.p_diffusion;
     auto& columns = row.columns;
-    for (std::size_t i = 0; i < columns.size(); ++i) {
-        Coord width = 0;
-        if (columns[i].gate) {
-            width = columns[i].finger_width;
+    for (Column& column : columns) {
+        if (!column.gate) continue;
+        column.segments.clear();
+        if (row.n) {
+            for (int tier = 0; tier < column.tiers; ++tier) {
+                Coord low = band.low + tier * cell_template.tier_pitch();
+                column.segments.push_back({low, low + column.finger_width});
+            }
         } else {
-            for (std::size_t j : {i - 1, i + 1}) {
-                if (j < columns.size() && columns[j].gate && columns[j].island == columns[i].island) {
-                    width = width == 0 ? columns[j].finger_width : std::min(width, columns[j].finger_width);
+            Coord top = notched && column.device->model == "pfet_01v8" ? notched_top(cell_template) : band.high;
+            column.segments.push_back({top - column.finger_width, top});
+        }
+        column.diffusion = {column.segments.front().low, column.segments.back().high};
+    }
+    for (std::size_t i = 0; i < columns.size(); ++i) {
+        if (columns[i].gate) continue;
+        std::vector<Span> all;
+        for (std::size_t j : {i - 1, i + 1}) {
+            if (j >= columns.size() || !columns[j].gate || columns[j].island != columns[i].island) continue;
+            all.insert(all.end(), columns[j].segments.begin(), columns[j].segments.end());
+        }
+        std::sort(all.begin(), all.end(), [](const Span& a, const Span& b) { return a.low < b.low; });
+        columns[i].segments.clear();
+        for (const Span& span : all) {
+            if (!columns[i].segments.empty() && span.low <= columns[i].segments.back().high) {
+                columns[i].segments.back().high = std::max(columns[i].segments.back().high, span.high);
+            } else {
+                columns[i].segments.push_back(span);
+            }
+        }
+        if (!columns[i].segments.empty()) {
+            columns[i].diffusion = {columns[i].segments.front().low, columns[i].segments.back().high};
+        }
+    }
+}
+
+// whether the fingers of one gate lie within those of another
+bool covers(const Column& outer, const Column& inner)
+{
+    for (const Span& span : inner.segments) {
+        bool inside = std::any_of(outer.segments.begin(), outer.segments.end(), [&](const Span& other) {
+            return other.low <= span.low && other.high >= span.high;
+        });
+        if (!inside) return false;
+    }
+    return true;
+}
+
+// the gates that reach the pad row at their own x: every p gate and every n gate but a special one
+bool reaches_pad_row(const Column& column, bool n, const std::set<std::string>& strapped)
+{
+    return column.gate && !strapped.count(column.net) && (!n || !column.device->is_special());
+}
+
+// Both rows are placed by one dynamic program over the columns in order of x, at the least width
+// that keeps every n gate and p gate of other nets that reach the pad row at least a grid step
+// apart. A column goes at or past the other row's last one, so only the other row's last two
+// columns can lie within a half step of it. A row more than `lead` half steps behind the other
+// keeps only the parity of its last position, which is all its next column depends on.
+void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strapped)
+{
+    constexpr int lead = 8;
+    constexpr int extra_steps = 3;  // stretches beyond the least, for a later pair to line up
+    const std::size_t n_count = n.columns.size(), p_count = p.columns.size();
+    if (n_count == 0 || p_count == 0) {
+        for (PlacedRow* row : {&n, &p}) {
+            for (std::size_t i = 0; i < row->columns.size(); ++i) {
+                row->columns[i].position = i == 0 ? 0 : row->columns[i - 1].position + steps(row->columns[i - 1], row->columns[i]);
+            }
+        }
+        return;
+    }
+    auto gap = [](const PlacedRow& row, std::size_t i) { return steps(row.columns[i - 1], row.columns[i]); };
+    auto user = [&](const PlacedRow& row, std::size_t i) { return reaches_pad_row(row.columns[i], row.n, strapped); };
+
+    // state: columns placed in each row, n's last position less p's, and whether each row's last
+    // column sits a single half step after the one before it
+    const int offsets = 2 * lead + 1;
+    auto index_of = [&](std::size_t i, std::size_t j, int d, int flags) {
+        return ((i * (p_count + 1) + j) * offsets + static_cast<std::size_t>(d + lead)) * 4 + static_cast<std::size_t>(flags);
+    };
+    const std::size_t states = (n_count + 1) * (p_count + 1) * offsets * 4;
+    constexpr int unset = std::numeric_limits<int>::max();
+    struct Best {
+        int lead_position = unset;  // of the row that is ahead
+        int stretch = 0;
+        std::size_t from = 0;
+        int placed = 0;             // where the last column went
+    };
+    std::vector<Best> best(states);
+    auto clamp = [&](int d) {
+        if (d > lead) return lead - ((d - lead) % 2);
+        if (d < -lead) return -lead + ((-lead - d) % 2);
+        return d;
+    };
+    best[index_of(1, 1, 0, 0)] = {0, 0, states, 0};
+
+    for (std::size_t i = 1; i <= n_count; ++i) {
+        for (std::size_t j = 1; j <= p_count; ++j) {
+            for (int d = -lead; d <= lead; ++d) {
+                for (int flags = 0; flags < 4; ++flags) {
+                    const std::size_t here = index_of(i, j, d, flags);
+                    const Best& state = best[here];
+                    if (state.lead_position == unset) continue;
+                    const int at_n = d >= 0 ? state.lead_position : state.lead_position + d;
+                    const int at_p = d >= 0 ? state.lead_position - d : state.lead_position;
+
+                    // advance one row; `row_n` says which
+                    for (bool row_n : {true, false}) {
+                        PlacedRow& row = row_n ? n : p;
+                        PlacedRow& other = row_n ? p : n;
+                        const std::size_t next = row_n ? i : j;
+                        const std::size_t other_last = row_n ? j - 1 : i - 1;
+                        if (next >= row.columns.size()) continue;
+                        const int last = row_n ? at_n : at_p;
+                        const int other_at = row_n ? at_p : at_n;
+                        const bool other_single = (flags >> (row_n ? 1 : 0)) & 1;
+                        int least = last + gap(row, next);
+                        while (least < other_at) least += grid_step;
+                        for (int extra = 0; extra <= extra_steps; ++extra) {
+                            const int x = least + extra * grid_step;
+                            if (user(row, next)) {
+                                const std::string& net = row.columns[next].net;
+                                auto clash = [&](std::size_t k, int at) {
+                                    return std::abs(x - at) <= 1 && user(other, k) && other.columns[k].net != net;
+                                };
+                                if (clash(other_last, other_at)) continue;
+                                if (other_single && other_last > 0 && clash(other_last - 1, other_at - 1)) continue;
+                            }
+                            const bool single = x - last == 1;
+                            int new_n = row_n ? x : at_n, new_p = row_n ? at_p : x;
+                            int new_flags = row_n ? ((flags & 2) | (single ? 1 : 0)) : ((flags & 1) | (single ? 2 : 0));
+                            const std::size_t there = index_of(row_n ? i + 1 : i, row_n ? j : j + 1,
+                                                               clamp(new_n - new_p), new_flags);
+                            Best candidate{std::max(new_n, new_p), state.stretch + (x - last - gap(row, next)),
+                                           here, x};
+                            Best& target = best[there];
+                            if (candidate.lead_position < target.lead_position
+                                || (candidate.lead_position == target.lead_position && candidate.stretch < target.stretch)) {
+                                target = candidate;
+                            }
+                        }
+                    }
                 }
             }
         }
-        columns[i].diffusion = row.n ? Span{band.low, band.low + width} : Span{band.high - width, band.high};
+    }
+
+    std::size_t end = states;
+    for (int d = -lead; d <= lead; ++d) {
+        for (int flags = 0; flags < 4; ++flags) {
+            std::size_t at = index_of(n_count, p_count, d, flags);
+            if (best[at].lead_position == unset) continue;
+            if (end == states || best[at].lead_position < best[end].lead_position
+                || (best[at].lead_position == best[end].lead_position && best[at].stretch < best[end].stretch)) {
+                end = at;
+            }
+        }
+    }
+    if (end == states) throw Error("no placement of the rows keeps their pad row gates apart");
+
+    // back from the end, each step having placed one column of one row
+    std::size_t i = n_count, j = p_count;
+    for (std::size_t at = end; best[at].from != states;) {
+        const Best& state = best[at];
+        std::size_t from = state.from;
+        std::size_t from_i = from / 4 / offsets / (p_count + 1);
+        if (from_i + 1 == i) n.columns[--i].position = state.placed;
+        else p.columns[--j].position = state.placed;
+        at = from;
+    }
+    n.columns[0].position = 0;
+    p.columns[0].position = 0;
+}
+
+// one grid step of room before column `index` of a row; the other row gets it before its first
+// column at or past that position, but for a gate of another net at the very position, which is
+// what the room is made to clear
+void shift(PlacedRow& row, PlacedRow& other, std::size_t index)
+{
+    const int at = row.columns[index].position;
+    const std::string& net = row.columns[index].net;
+    for (std::size_t i = index; i < row.columns.size(); ++i) row.columns[i].position += grid_step;
+    for (Column& column : other.columns) {
+        bool past = column.position > at || (column.position == at && !(column.gate && column.net != net));
+        if (past) column.position += grid_step;
     }
 }
 
@@ -154,84 +411,116 @@ std::string gate_layer(const Device& device)
     return "scpmos";
 }
 
+Coord position_x(int position)
+{
+    return side_margin + position * half_step;
+}
+
+std::set<std::string> strapped_nets(const Source& source)
+{
+    std::set<std::string> nets;
+    for (const Track& track : source.tracks) {
+        if (track.layer == "poly") nets.insert(track.net);
+    }
+    return nets;
+}
+
 Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template)
 {
     // a row that the source states keeps its order
-    RowInput n = row_input(source.n_row, true, folded);
-    RowInput p = row_input(source.p_row, false, folded);
+    const bool notched = has_notches(source);
+    RowInput n = row_input(source.n_row, source.n_order, true, folded, cell_template, notched);
+    RowInput p = row_input(source.p_row, source.p_order, false, folded, cell_template, notched);
     RowPair rows = order_rows(n.devices, p.devices, n.fixed ? &n.stated : nullptr, p.fixed ? &p.stated : nullptr);
 
     Placement placement;
     placement.n_row = expand(placed_devices(n, rows.n), true);
     placement.p_row = expand(placed_devices(p, rows.p), false);
     mark_bare(source, placement);
+    placement.notched = notched;
+    const std::set<std::string> strapped = strapped_nets(source);
 
-    // gate columns of the two rows share x where both rows have a column of the same kind
-    auto& n_columns = placement.n_row.columns;
+    // each row packed to its least gaps, then stretched where a gate of one row matches a gate of
+    // the other on the same net; the channel plan then moves columns apart until its rules hold
     auto& p_columns = placement.p_row.columns;
-    std::size_t count = std::max(n_columns.size(), p_columns.size());
-    for (std::size_t i = 0; i < count; ++i) {
-        Coord n_x = 0, p_x = 0;
-        bool has_n = i < n_columns.size(), has_p = i < p_columns.size();
-        if (has_n) n_x = i == 0 ? side_margin : n_columns[i - 1].x + pitch(n_columns[i - 1], n_columns[i]);
-        if (has_p) p_x = i == 0 ? side_margin : p_columns[i - 1].x + pitch(p_columns[i - 1], p_columns[i]);
-        if (has_n && has_p && n_columns[i].gate == p_columns[i].gate) n_x = p_x = std::max(n_x, p_x);
-        if (has_n) n_columns[i].x = n_x;
-        if (has_p) p_columns[i].x = p_x;
-    }
+    align_rows(placement.n_row, placement.p_row, strapped);
+    for (int attempt = 0; attempt < move_limit; ++attempt) {
+        placement.last_position = 0;
+        for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
+            for (Column& column : row->columns) column.x = position_x(column.position);
+            if (!row->columns.empty()) placement.last_position = std::max(placement.last_position, row->columns.back().position);
+        }
+        Coord right = position_x(placement.last_position) + side_margin;
+        for (const Column& column : p_columns) {
+            if (column.gate && column.device->model == "pfet_01v8") {
+                right = std::max(right, column.x + column.length / 2 + rules::hvtp_pfet_space + rules::hvtp_space);
+            }
+        }
+        placement.width = (right + cell_template.site_width - 1) / cell_template.site_width * cell_template.site_width;
+        set_diffusion(placement.n_row, cell_template, placement.notched);
+        set_diffusion(placement.p_row, cell_template, placement.notched);
 
-    Coord right = side_margin;
-    for (const PlacedRow* row : {&placement.n_row, &placement.p_row}) {
-        if (!row->columns.empty()) right = std::max(right, row->columns.back().x + side_margin);
+        ChannelPlan plan = plan_channel(placement, cell_template, strapped);
+        if (plan.pushes.empty()) {
+            if (std::getenv("ELBOW_DEBUG")) {
+                for (const PlacedRow* row : {&placement.n_row, &placement.p_row}) {
+                    std::fprintf(stderr, "%s:", row->n ? "n" : "p");
+                    for (const Column& column : row->columns) {
+                        if (column.gate) std::fprintf(stderr, " %d:%s(%s)", column.position, column.device->name.c_str(), column.net.c_str());
+                        else std::fprintf(stderr, " %d:[%s]", column.position, column.net.c_str());
+                    }
+                    std::fprintf(stderr, "\n");
+                }
+            }
+            placement.channel = std::move(plan.channel);
+            return placement;
+        }
+        const Push& push = plan.pushes.front();
+        if (std::getenv("ELBOW_DEBUG")) std::fprintf(stderr, "push %s %zu: %s\n", push.n ? "n" : "p", push.index, push.reason.c_str());
+        shift(push.n ? placement.n_row : placement.p_row, push.n ? placement.p_row : placement.n_row, push.index);
     }
-    Coord sites = (right + cell_template.site_width - 1) / cell_template.site_width;
-    placement.width = sites * cell_template.site_width;
-
-    set_diffusion(placement.n_row, cell_template);
-    set_diffusion(placement.p_row, cell_template);
-    return placement;
+    throw Error("the gates of the channel keep no rule after " + std::to_string(move_limit) + " moves");
 }
 
 void draw_devices(const Placement& placement, const Template& cell_template, Layout& layout)
 {
     using namespace rules;
+    (void)cell_template;
     for (const PlacedRow* row : {&placement.n_row, &placement.p_row}) {
         const std::string diffusion = row->n ? "ndiff" : "pdiff";
-        const Span& band = row->n ? cell_template.n_diffusion : cell_template.p_diffusion;
         const auto& columns = row->columns;
-        auto span_of = [&](Coord width) {
-            return row->n ? Span{band.low, band.low + width} : Span{band.high - width, band.high};
-        };
-
         for (std::size_t i = 0; i < columns.size(); ++i) {
             const Column& column = columns[i];
-            if (column.gate) {
-                Span finger = span_of(column.finger_width);
-                Coord half = column.length / 2;
+            if (!column.gate) continue;
+            Coord half = column.length / 2;
+            for (std::size_t tier = 0; tier < column.segments.size(); ++tier) {
+                const Span& finger = column.segments[tier];
                 layout.add(gate_layer(*column.device), {column.x - half, finger.low, column.x + half, finger.high},
                            column.net);
-                Rect endcap = row->n ? Rect{column.x - half, finger.low - poly_endcap, column.x + half, finger.low}
-                                     : Rect{column.x - half, finger.high, column.x + half, finger.high + poly_endcap};
-                layout.add("poly", endcap, column.net);
+                if (tier + 1 < column.segments.size()) {
+                    layout.add("poly", {column.x - half, finger.high, column.x + half, column.segments[tier + 1].low},
+                               column.net);
+                }
             }
+            Rect endcap = row->n ? Rect{column.x - half, column.diffusion.low - poly_endcap, column.x + half,
+                                        column.diffusion.low}
+                                 : Rect{column.x - half, column.diffusion.high, column.x + half,
+                                        column.diffusion.high + poly_endcap};
+            layout.add("poly", endcap, column.net);
 
-            // diffusion between neighbours of one island, and past the contacts at the island's ends
+            // a gate's diffusion runs past the contact on each side by licon.5c, but stops poly.4 short
+            // of a neighbour's poly where the neighbour's fingers do not cover it; the channel plan
+            // keeps such neighbours poly.7 apart
             Coord end = licon_size / 2 + diff_licon_enclosure_end;
-            bool starts = i == 0 || columns[i - 1].island != column.island;
-            bool ends = i + 1 == columns.size() || columns[i + 1].island != column.island;
-            if (!column.gate && starts) {
-                Span span = span_of(columns[i + 1].finger_width);
-                layout.add(diffusion, {column.x - end, span.low, column.x, span.high}, column.net);
+            Coord left = columns[i - 1].x - end, right = columns[i + 1].x + end;
+            if (i >= 2 && columns[i - 2].gate && columns[i - 2].island == column.island && !covers(columns[i - 2], column)) {
+                left = std::max(left, columns[i - 2].x + columns[i - 2].length / 2 + poly_diff_space);
             }
-            if (!column.gate && ends) {
-                Span span = span_of(columns[i - 1].finger_width);
-                layout.add(diffusion, {column.x, span.low, column.x + end, span.high}, column.net);
+            if (i + 2 < columns.size() && columns[i + 2].gate && columns[i + 2].island == column.island
+                && !covers(columns[i + 2], column)) {
+                right = std::min(right, columns[i + 2].x - columns[i + 2].length / 2 - poly_diff_space);
             }
-            if (!ends) {
-                const Column& next = columns[i + 1];
-                Span span = span_of(column.gate ? column.finger_width : next.finger_width);
-                layout.add(diffusion, {column.x, span.low, next.x, span.high});
-            }
+            for (const Span& finger : column.segments) layout.add(diffusion, {left, finger.low, right, finger.high}, "");
         }
     }
 }

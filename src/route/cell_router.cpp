@@ -1,7 +1,10 @@
 #include "route/cell_router.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
+#include <limits>
+#include <map>
 #include <set>
 
 #include "compact/rules.hpp"
@@ -11,45 +14,64 @@ namespace elbow {
 
 namespace {
 
+using namespace rules;
+
 constexpr int li1 = 0;
 constexpr int met1 = 1;
 constexpr int via_cost = 4;
-constexpr Coord met1_half = 7;   // met1 wire 0.14 um
-constexpr Coord pad_half = 29;   // met1 pad of 0.29 um over an mcon (m1.4, m1.5, m1.6)
-constexpr Coord met1_space = 28; // m1.2
+
+// rounds of negotiation before a cell fails, and the rise of the price a round
+constexpr int negotiation_rounds = 60;
+constexpr int round_pressure = 2;
+constexpr int history_step = 2;
+
+constexpr Coord met1_half = met1_width / 2;
+
+// m1.4 all round a 0.17 um mcon and m1.5 on its left and right, so that a pad leaves the met1
+// tracks above and below it free
+constexpr Coord pad_half_x = licon_size / 2 + met1_mcon_enclosure_end;
+constexpr Coord pad_half_y = licon_size / 2 + met1_mcon_enclosure;
 
 const std::set<std::string> li1_layers = {"locali", "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont",
                                           "viali"};
+
+bool on_layer(const Shape& shape, int layer)
+{
+    return layer == li1 ? li1_layers.count(shape.layer) > 0 : shape.layer == "metal1";
+}
+
+// A net's state in the negotiation: its grid, blocked only by the shapes drawn before routing, its
+// terminals, and the route it holds now.
+struct NetRoute {
+    OpenNet net;
+    Grid grid{1, 1, 2, via_cost};
+    std::vector<std::vector<Node>> terminals;
+    Route route;
+    std::vector<Route> pin_reach;
+};
 
 class CellRouter {
 public:
     CellRouter(const Placement& placement, const Template& cell_template, Layout& layout)
         : template_(cell_template), layout_(layout)
     {
-        std::set<Coord> xs;
-        for (const PlacedRow* row : {&placement.n_row, &placement.p_row}) {
-            for (const Column& column : row->columns) {
-                if (!column.gate && !column.bare) xs.insert(column.x);
-            }
-        }
-        columns_.assign(xs.begin(), xs.end());
-        for (std::size_t i = 1; i < columns_.size(); ++i) {
-            if (columns_[i] - columns_[i - 1] < rules::li_width + rules::li_space) {
-                throw Error(layout_.name + ": contact columns " + format_um(columns_[i - 1]) + " and "
-                            + format_um(columns_[i]) + " um are too close for two li1 wires");
-            }
+        for (int position = 0; position <= placement.last_position; position += grid_step) {
+            columns_.push_back(position_x(position));
         }
     }
 
-    void route(const OpenNet& net);
+    // true where every net was joined; false, with the last failure, where the negotiation ran out
+    bool route_all(const std::vector<OpenNet>& nets, std::string& failure);
 
 private:
     Coord x(int column) const { return columns_[column]; }
     Coord y(int track) const { return template_.track_y(track); }
+    int width() const { return static_cast<int>(columns_.size()); }
+    int height() const { return template_.tracks; }
 
     Rect node_box(const Node& node) const
     {
-        Coord half = node.layer == li1 ? rules::li_width / 2 : met1_half;
+        Coord half = node.layer == li1 ? li_width / 2 : met1_half;
         return {x(node.x) - half, y(node.y) - half, x(node.x) + half, y(node.y) + half};
     }
     Rect edge_box(const Node& a, const Node& b) const
@@ -60,11 +82,11 @@ private:
     }
     Rect pad_box(const Node& node) const
     {
-        return {x(node.x) - pad_half, y(node.y) - pad_half, x(node.x) + pad_half, y(node.y) + pad_half};
+        return {x(node.x) - pad_half_x, y(node.y) - pad_half_y, x(node.x) + pad_half_x, y(node.y) + pad_half_y};
     }
     Rect mcon_box(const Node& node) const
     {
-        Coord half = rules::mcon_size / 2;
+        Coord half = mcon_size / 2;
         return {x(node.x) - half, y(node.y) - half, x(node.x) + half, y(node.y) + half};
     }
 
@@ -72,6 +94,9 @@ private:
     bool via_clear(const Node& node, const std::string& net) const;
     Grid grid_for(const std::string& net) const;
     std::vector<std::vector<Node>> terminals(const std::string& net, const Grid& grid) const;
+    bool route_one(NetRoute& state, const std::vector<int>& node_use, const std::vector<int>& via_use,
+                   const std::vector<int>& history, const std::vector<int>& via_history, int pressure,
+                   std::string& failure) const;
     void draw(const std::string& net, const Route& route);
     void label(const OpenNet& net);
 
@@ -83,29 +108,27 @@ private:
 bool CellRouter::clear(const Rect& box, int layer, const std::string& net) const
 {
     for (const Shape& shape : layout_.shapes) {
-        if (shape.net.empty() || shape.net == net) continue;
-        bool on_layer = layer == li1 ? li1_layers.count(shape.layer) > 0 : shape.layer == "metal1";
-        if (!on_layer) continue;
-        Coord space = layer == li1 ? rules::li_space : met1_space;
+        if (shape.net.empty() || shape.net == net || !on_layer(shape, layer)) continue;
+        Coord space = layer == li1 ? li_space : met1_space;
         if (separation(box, shape.box) < space) return false;
     }
     return true;
 }
 
-// an mcon sits only on even tracks, so that two vias are never closer than 0.68 um in y
+// ct.2 holds between every two vias, of any net
 bool CellRouter::via_clear(const Node& node, const std::string& net) const
 {
-    if (node.y % 2 != 0) return false;
     if (!clear(pad_box(node), met1, net)) return false;
     for (const Shape& shape : layout_.shapes) {
-        if (shape.layer == "viali" && separation(mcon_box(node), shape.box) < rules::mcon_space) return false;
+        if (shape.layer == "viali" && separation(mcon_box(node), shape.box) < mcon_space) return false;
     }
     return true;
 }
 
+// blocked by the shapes drawn before routing; what the nets route is negotiated on top of it
 Grid CellRouter::grid_for(const std::string& net) const
 {
-    Grid grid(static_cast<int>(columns_.size()), template_.tracks, 2, via_cost);
+    Grid grid(width(), height(), 2, via_cost);
     for (int layer : {li1, met1}) {
         for (int c = 0; c < grid.width(); ++c) {
             for (int t = 0; t < grid.height(); ++t) {
@@ -168,7 +191,77 @@ std::vector<std::vector<Node>> CellRouter::terminals(const std::string& net, con
             }
         }
     }
+    for (std::size_t i = 0; i < pieces.size(); ++i) {
+        if (slot[find(static_cast<int>(i))] < 0) {
+            throw Error(layout_.name + ": li1 of " + net + " at x " + format_um(pieces[i].x1) + " um, y "
+                        + format_um(pieces[i].y1) + " um reaches no node of the router's grid");
+        }
+    }
     return found;
+}
+
+// one net at the present price of nodes that other nets hold and the history of the contest for them
+bool CellRouter::route_one(NetRoute& state, const std::vector<int>& node_use, const std::vector<int>& via_use,
+                           const std::vector<int>& history, const std::vector<int>& via_history, int pressure,
+                           std::string& failure) const
+{
+    Grid& grid = state.grid;
+    const int plane = grid.width() * grid.height();
+    for (int index = 0; index < plane * 2; ++index) {
+        Node node = grid.node(index);
+        grid.set_penalty(node, history[index] + pressure * node_use[index]);
+    }
+    for (int c = 0; c < grid.width(); ++c) {
+        for (int t = 0; t < grid.height(); ++t) {
+            int site = t * grid.width() + c;
+            int neighbours = (t > 0 ? via_use[site - grid.width()] : 0) + (t + 1 < grid.height() ? via_use[site + grid.width()] : 0);
+            grid.set_via_penalty(c, t, via_history[site] + pressure * (via_use[site] + neighbours));
+        }
+    }
+
+    state.pin_reach.clear();
+    std::vector<Node> tree = state.terminals[0];
+    state.route = Route{};
+    state.route.routed = true;
+    if (state.terminals.size() > 1) {
+        state.route = route_net(grid, state.terminals);
+        if (!state.route.routed) {
+            failure = "net " + state.net.name + " is unroutable";
+            return false;
+        }
+        tree = state.route.nodes;
+    }
+
+    // the pin track, where the net does not cross it yet, is reached last at its nearest free node,
+    // because a row of free nodes is no metal that joins them
+    if (state.net.port) {
+        int track = template_.gate_track + state.net.port->track;
+        if (!template_.has_channel_track(state.net.port->track)) {
+            throw Error(layout_.name + ": the pin track of " + state.net.name + " lies outside the template");
+        }
+        bool covered = std::any_of(tree.begin(), tree.end(), [&](const Node& node) {
+            return node.y == track && node.layer == li1;
+        });
+        if (!covered) {
+            std::vector<Node> row;
+            for (int c = 0; c < grid.width(); ++c) {
+                Node node{c, track, li1};
+                bool in_tree = std::any_of(tree.begin(), tree.end(), [&](const Node& other) { return other == node; });
+                if (!grid.blocked(node) && !in_tree) row.push_back(node);
+            }
+            if (row.empty()) {
+                failure = "the pin track of " + state.net.name + " is full";
+                return false;
+            }
+            Route reach = route_net(grid, {tree, row});
+            if (!reach.routed) {
+                failure = "the pin of " + state.net.name + " is unroutable";
+                return false;
+            }
+            state.pin_reach.push_back(reach);
+        }
+    }
+    return true;
 }
 
 void CellRouter::draw(const std::string& net, const Route& route)
@@ -190,7 +283,7 @@ void CellRouter::label(const OpenNet& net)
 {
     const Port& port = *net.port;
     Coord row = template_.channel_y(port.track);
-    Coord half = rules::li_width / 2;
+    Coord half = li_width / 2;
     std::vector<Rect> covering;
     for (const Shape& shape : layout_.shapes) {
         if (shape.net == net.name && shape.layer == "locali" && shape.box.y1 <= row - half && shape.box.y2 >= row + half) {
@@ -213,7 +306,7 @@ void CellRouter::label(const OpenNet& net)
         Rect box{track - half, row - half, track + half, row + half};
         for (const Rect& piece : covering) {
             Rect stub{std::min(piece.x1, box.x1), box.y1, std::max(piece.x2, box.x2), box.y2};
-            if (stub.x2 - stub.x1 > piece.x2 - piece.x1 + rules::li_width + rules::li_space) continue;
+            if (stub.x2 - stub.x1 > piece.x2 - piece.x1 + li_width + li_space) continue;
             if (!clear(stub, li1, net.name)) continue;
             if (stub.x1 < piece.x1 || stub.x2 > piece.x2) layout_.add("locali", stub, net.name);
             layout_.labels.push_back(pin_label(port, box));
@@ -223,44 +316,161 @@ void CellRouter::label(const OpenNet& net)
     throw Error(layout_.name + ": no room for the pin of " + net.name);
 }
 
-void CellRouter::route(const OpenNet& net)
+// Negotiated congestion: every net is routed again in each round at a rising price for the nodes
+// and via sites that other nets hold, and a node that two nets shared in a round costs more in every
+// round after; the rounds end when no node, and no pair of vias one track apart, is shared.
+bool CellRouter::route_all(const std::vector<OpenNet>& nets, std::string& failure)
 {
-    Grid grid = grid_for(net.name);
-    std::vector<std::vector<Node>> found = terminals(net.name, grid);
-    if (found.empty()) throw Error(layout_.name + ": open net " + net.name + " has no metal to start from");
-    for (const auto& terminal : found) {
-        for (const Node& node : terminal) grid.unblock(node);
-    }
-
-    std::vector<Node> tree = found[0];
-    if (found.size() > 1) {
-        Route route = route_net(grid, found);
-        if (!route.routed) throw Error(layout_.name + ": net " + net.name + " is unroutable");
-        draw(net.name, route);
-        tree = route.nodes;
-    }
-
-    // the pin track, where the net does not cross it yet, is reached last at its nearest free node,
-    // because a row of free nodes is no metal that joins them
-    if (net.port) {
-        int track = template_.gate_track + net.port->track;
-        if (!template_.has_channel_track(net.port->track)) {
-            throw Error(layout_.name + ": the pin track of " + net.name + " lies outside the template");
+    std::vector<NetRoute> states;
+    for (const OpenNet& net : nets) {
+        NetRoute state;
+        state.net = net;
+        state.grid = grid_for(net.name);
+        state.terminals = terminals(net.name, state.grid);
+        if (state.terminals.empty()) throw Error(layout_.name + ": open net " + net.name + " has no metal to start from");
+        for (const auto& terminal : state.terminals) {
+            for (const Node& node : terminal) state.grid.unblock(node);
         }
-        bool covered = std::any_of(tree.begin(), tree.end(), [&](const Node& node) { return node.y == track; });
-        if (!covered) {
-            std::vector<Node> row;
-            for (int c = 0; c < grid.width(); ++c) {
-                Node node{c, track, li1};
-                bool in_tree = std::any_of(tree.begin(), tree.end(), [&](const Node& other) { return other == node; });
-                if (!grid.blocked(node) && !in_tree) row.push_back(node);
+        states.push_back(std::move(state));
+    }
+
+    const int nodes = width() * height() * 2, sites = width() * height();
+    std::vector<int> history(nodes, 0), via_history(sites, 0);
+    std::vector<std::vector<int>> held_nodes(states.size()), held_vias(states.size());
+    std::vector<int> node_use(nodes, 0), via_use(sites, 0);
+    auto routes_of = [](const NetRoute& state) {
+        std::vector<const Route*> all{&state.route};
+        for (const Route& reach : state.pin_reach) all.push_back(&reach);
+        return all;
+    };
+
+    for (int round = 0; round < negotiation_rounds; ++round) {
+        int pressure = 1 + round * round_pressure;
+        for (std::size_t n = 0; n < states.size(); ++n) {
+            for (int index : held_nodes[n]) --node_use[index];
+            for (int site : held_vias[n]) --via_use[site];
+            held_nodes[n].clear();
+            held_vias[n].clear();
+            if (!route_one(states[n], node_use, via_use, history, via_history, pressure, failure)) return false;
+            std::set<int> own_nodes, own_vias;
+            for (const Route* route : routes_of(states[n])) {
+                for (const Node& node : route->nodes) own_nodes.insert(states[n].grid.index(node));
+                for (const auto& [a, b] : route->edges) {
+                    own_nodes.insert(states[n].grid.index(a));
+                    own_nodes.insert(states[n].grid.index(b));
+                    if (a.layer != b.layer) own_vias.insert(a.y * width() + a.x);
+                }
             }
-            if (row.empty()) throw Error(layout_.name + ": the pin track of " + net.name + " is full");
-            Route reach = route_net(grid, {tree, row});
-            if (!reach.routed) throw Error(layout_.name + ": the pin of " + net.name + " is unroutable");
-            draw(net.name, reach);
+            for (int index : own_nodes) {
+                ++node_use[index];
+                held_nodes[n].push_back(index);
+            }
+            for (int site : own_vias) {
+                ++via_use[site];
+                held_vias[n].push_back(site);
+            }
         }
-        label(net);
+
+        // what is still shared, and vias of any nets on neighbouring tracks of one column (ct.2)
+        int shared = 0;
+        for (int index = 0; index < nodes; ++index) {
+            if (node_use[index] > 1) {
+                ++shared;
+                history[index] += history_step;
+            }
+        }
+        for (int site = 0; site < sites; ++site) {
+            int above = site + width();
+            bool crowded = via_use[site] > 1 || (above < sites && via_use[site] > 0 && via_use[above] > 0);
+            if (crowded) {
+                ++shared;
+                via_history[site] += history_step;
+                if (above < sites) via_history[above] += history_step;
+            }
+        }
+        if (std::getenv("ELBOW_DEBUG")) {
+            std::fprintf(stderr, "negotiation round %d: %d shared\n", round, shared);
+            if (round + 1 == negotiation_rounds) {
+                for (int index = 0; index < nodes; ++index) {
+                    if (node_use[index] < 2) continue;
+                    std::fprintf(stderr, "  node %d,%d,%d:", index % width(), (index / width()) % height(), index / sites);
+                    for (std::size_t n = 0; n < states.size(); ++n) {
+                        if (std::count(held_nodes[n].begin(), held_nodes[n].end(), index)) std::fprintf(stderr, " %s", states[n].net.name.c_str());
+                    }
+                    std::fprintf(stderr, "\n");
+                }
+                for (int site = 0; site < sites; ++site) {
+                    int above = site + width();
+                    if (via_use[site] > 1 || (above < sites && via_use[site] > 0 && via_use[above] > 0)) {
+                        std::fprintf(stderr, "  vias %d,%d:", site % width(), site / width());
+                        for (std::size_t n = 0; n < states.size(); ++n) {
+                            if (std::count(held_vias[n].begin(), held_vias[n].end(), site) || std::count(held_vias[n].begin(), held_vias[n].end(), above)) std::fprintf(stderr, " %s", states[n].net.name.c_str());
+                        }
+                        std::fprintf(stderr, "\n");
+                    }
+                }
+            }
+        }
+        if (shared == 0) {
+            for (const NetRoute& state : states) {
+                for (const Route* route : routes_of(state)) draw(state.net.name, *route);
+            }
+            for (const NetRoute& state : states) {
+                if (state.net.port) label(state.net);
+            }
+            return true;
+        }
+    }
+    failure = "nodes are still shared by two nets";
+    return false;
+}
+
+// the span in x of a net's li1, to route short nets before long ones
+Coord reach_of(const Layout& layout, const std::string& net)
+{
+    Coord low = std::numeric_limits<Coord>::max(), high = std::numeric_limits<Coord>::min();
+    for (const Shape& shape : layout.shapes) {
+        if (shape.net != net || shape.layer != "locali") continue;
+        low = std::min(low, shape.box.x1);
+        high = std::max(high, shape.box.x2);
+    }
+    return high < low ? 0 : high - low;
+}
+
+// li1 or met1 of one net that comes closer to itself than li.3 or m1.2 without touching is joined,
+// because the kit's spacing rules do not look at nets
+void close_gaps(Layout& layout)
+{
+    for (const char* layer : {"locali", "metal1"}) {
+        Coord space = std::string(layer) == "locali" ? li_space : met1_space;
+        std::map<std::string, std::vector<Rect>> nets;
+        for (const Shape& shape : layout.shapes) {
+            if (shape.layer == layer && !shape.net.empty()) nets[shape.net].push_back(shape.box);
+        }
+        for (const auto& [net, boxes] : nets) {
+            for (std::size_t i = 0; i < boxes.size(); ++i) {
+                for (std::size_t j = i + 1; j < boxes.size(); ++j) {
+                    const Rect& a = boxes[i];
+                    const Rect& b = boxes[j];
+                    Coord gap = separation(a, b);
+                    if (gap == 0 || gap >= space) continue;
+                    Rect filler{std::min(a.x2, b.x2), std::min(a.y2, b.y2), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
+                    if (filler.x1 > filler.x2) std::swap(filler.x1, filler.x2);
+                    if (filler.y1 > filler.y2) std::swap(filler.y1, filler.y2);
+                    bool x_overlap = std::max(a.x1, b.x1) < std::min(a.x2, b.x2);
+                    bool y_overlap = std::max(a.y1, b.y1) < std::min(a.y2, b.y2);
+                    if (x_overlap) {
+                        filler.x1 = std::max(a.x1, b.x1);
+                        filler.x2 = std::min(a.x2, b.x2);
+                    }
+                    if (y_overlap) {
+                        filler.y1 = std::max(a.y1, b.y1);
+                        filler.y2 = std::min(a.y2, b.y2);
+                    }
+                    layout.add(layer, filler, net);
+                }
+            }
+        }
     }
 }
 
@@ -283,8 +493,17 @@ void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placemen
                      Layout& layout)
 {
     if (nets.empty()) return;
+    std::vector<OpenNet> order = nets;
+    std::stable_sort(order.begin(), order.end(), [&](const OpenNet& a, const OpenNet& b) {
+        return reach_of(layout, a.name) < reach_of(layout, b.name);
+    });
     CellRouter router(placement, cell_template, layout);
-    for (const OpenNet& net : nets) router.route(net);
+    std::string failure;
+    if (!router.route_all(order, failure)) {
+        throw Error(layout.name + ": " + failure + " after " + std::to_string(negotiation_rounds)
+                    + " rounds of negotiation");
+    }
+    close_gaps(layout);
 }
 
 }  // namespace elbow

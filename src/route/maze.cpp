@@ -61,6 +61,22 @@ void Grid::block_edge(const Node& a, const Node& b)
     blocked_edges_.insert({std::min(first, second), std::max(first, second)});
 }
 
+void Grid::set_penalty(const Node& node, int cost)
+{
+    if (!inside(node)) throw Error("a node with a penalty lies outside the grid");
+    if (cost < 0) throw Error("a penalty must not be negative");
+    if (penalties_.empty()) penalties_.assign(blocked_.size(), 0);
+    penalties_[index(node)] = cost;
+}
+
+void Grid::set_via_penalty(int x, int y, int cost)
+{
+    if (!inside({x, y, 0})) throw Error("a via with a penalty lies outside the grid");
+    if (cost < 0) throw Error("a penalty must not be negative");
+    if (via_penalties_.empty()) via_penalties_.assign(static_cast<std::size_t>(width_) * height_, 0);
+    via_penalties_[static_cast<std::size_t>(y) * width_ + x] = cost;
+}
+
 void Grid::unblock(const Node& node)
 {
     if (!inside(node)) throw Error("a freed node lies outside the grid");
@@ -118,7 +134,7 @@ long expand(const Grid& grid, const std::vector<char>& in_tree, const std::vecto
             if (!grid.inside(next)) continue;
             int index = grid.index(next);
             if (!allowed[index] || grid.edge_blocked(current, index)) continue;
-            long next_cost = cost + (s < 4 ? 1 : grid.via_cost());
+            long next_cost = cost + (s < 4 ? 1 : grid.via_cost() + grid.via_penalty(index)) + grid.penalty(index);
             if (next_cost >= distance[index]) continue;
             distance[index] = next_cost;
             parent[index] = current;

@@ -39,6 +39,15 @@ public:
     void unblock(const Node& node);
     bool blocked(const Node& node) const { return blocked_[index(node)]; }
 
+    // a cost added to every step onto the node, and to every via at its crossing, zero unless set
+    void set_penalty(const Node& node, int cost);
+    int penalty(int index) const { return penalties_.empty() ? 0 : penalties_[index]; }
+    void set_via_penalty(int x, int y, int cost);
+    int via_penalty(int index) const
+    {
+        return via_penalties_.empty() ? 0 : via_penalties_[index % (width_ * height_)];
+    }
+
     // an edge between neighbouring nodes, a via where the layers differ
     void block_edge(const Node& a, const Node& b);
     bool edge_blocked(int a, int b) const
@@ -49,6 +58,8 @@ public:
 private:
     int width_, height_, layers_, via_cost_;
     std::vector<char> blocked_;
+    std::vector<int> penalties_;
+    std::vector<int> via_penalties_;
     std::set<std::pair<int, int>> blocked_edges_;
 };
 

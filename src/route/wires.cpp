@@ -158,7 +158,8 @@ void Router::draw_links()
     }
 }
 
-// gate strap on poly with contacts to the li1 wire on the same track
+// gate strap on poly with contacts to the li1 wire on the same track, and the pads of the channel
+// for the other gate nets
 void Router::draw_gates()
 {
     using namespace rules;
@@ -218,20 +219,14 @@ void Router::draw_gates()
 
         for (const Gate& each : found->second) {
             const Column* gate = each.column;
-            const Span& band = each.n ? template_.n_diffusion : template_.p_diffusion;
             Coord half = gate->length / 2;
-            Rect poly = each.n ? Rect{gate->x - half, band.low + gate->finger_width, gate->x + half, bar.y_high}
-                              : Rect{gate->x - half, bar.y_low, gate->x + half, band.high - gate->finger_width};
+            Rect poly = each.n ? Rect{gate->x - half, gate->diffusion.high, gate->x + half, bar.y_high}
+                              : Rect{gate->x - half, bar.y_low, gate->x + half, gate->diffusion.low};
             layout_.add("poly", poly, net);
         }
     }
 
-    for (const auto& [net, columns] : gates) {
-        bool strapped = std::any_of(wires_.begin(), wires_.end(), [&](const Wire& w) {
-            return w.track->net == net && w.track->layer == "poly";
-        });
-        if (!strapped) fail("gate net " + net + " has no poly track");
-    }
+    for (const Shape& shape : placement_.channel.shapes) layout_.add(shape.layer, shape.box, shape.net);
 }
 
 // a pin is a label box on the x track nearest the middle of its wire
@@ -323,21 +318,28 @@ void Router::draw_straps()
             else free_high = std::min(free_high, low);
         }
 
-        Coord low = std::max(column.diffusion.low + diff_licon_enclosure, free_low + li_licon_enclosure_end);
-        Coord high = std::min(column.diffusion.high - diff_licon_enclosure, free_high - li_licon_enclosure_end);
-        if (high - low < licon_size) {
-            fail("no room for a contact of " + column.net + " at x " + format_um(x) + " um");
-        }
-        Coord count = (high - low - licon_size) / (licon_size + licon_space) + 1;
-        Coord used = count * licon_size + (count - 1) * licon_space;
-        Coord start = low + (high - low - used) / 2;
+        // every tier of the column's diffusion gets its own contacts
         const std::string contact = strap.n ? "ndiffc" : "pdiffc";
-        for (Coord i = 0; i < count; ++i) {
-            Coord y = start + i * (licon_size + licon_space);
-            layout_.add(contact, {x - licon_size / 2, y, x + licon_size / 2, y + licon_size}, column.net);
+        Coord first = unset, last = std::numeric_limits<Coord>::min();
+        for (const Span& segment : column.segments) {
+            Coord low = std::max(segment.low + diff_licon_enclosure, free_low + li_licon_enclosure_end);
+            Coord high = std::min(segment.high - diff_licon_enclosure, free_high - li_licon_enclosure_end);
+            if (high - low < licon_size) {
+                fail("no room for a contact of " + column.net + " at x " + format_um(x) + " um, y "
+                     + format_um(segment.low) + " um");
+            }
+            Coord count = (high - low - licon_size) / (licon_size + licon_space) + 1;
+            Coord used = count * licon_size + (count - 1) * licon_space;
+            Coord start = low + (high - low - used) / 2;
+            for (Coord i = 0; i < count; ++i) {
+                Coord y = start + i * (licon_size + licon_space);
+                layout_.add(contact, {x - licon_size / 2, y, x + licon_size / 2, y + licon_size}, column.net);
+            }
+            first = std::min(first, start);
+            last = std::max(last, start + used);
         }
-        Coord li_low = start - li_licon_enclosure_end;
-        Coord li_high = start + used + li_licon_enclosure_end;
+        Coord li_low = first - li_licon_enclosure_end;
+        Coord li_high = last + li_licon_enclosure_end;
         if (!open) {
             li_low = std::min(li_low, target.low);
             li_high = std::max(li_high, target.high);
@@ -352,6 +354,16 @@ std::vector<OpenNet> Router::run()
 {
     make_wires();
     choose_straps();
+
+    // a gate net with pads in the channel and no li1 track of its own is joined by the maze router
+    for (const Shape& shape : placement_.channel.shapes) {
+        if (shape.layer != "polycont") continue;
+        bool open = std::any_of(open_.begin(), open_.end(), [&](const OpenNet& net) { return net.name == shape.net; });
+        bool tracked = std::any_of(wires_.begin(), wires_.end(), [&](const Wire& wire) {
+            return wire.track->net == shape.net && wire.track->layer == "li1";
+        });
+        if (!open && !tracked) open_.push_back({shape.net, nullptr});
+    }
     draw_links();
     draw_gates();
     place_pins();

@@ -42,6 +42,7 @@ private:
     void read_port(const std::vector<std::string>& words);
     void read_device(const std::vector<std::string>& words);
     void read_row(const std::vector<std::string>& words);
+    void read_order(const std::vector<std::string>& words);
     void read_track(const std::vector<std::string>& words);
     void read_link(const std::vector<std::string>& words);
     void check_whole() ;
@@ -191,6 +192,19 @@ void Parser::read_row(const std::vector<std::string>& words)
     for (const std::string& item : row->items) check_name(item, "row item");
 }
 
+void Parser::read_order(const std::vector<std::string>& words)
+{
+    if (words.size() < 3) fail("expected 'order n|p DEVICE [DEVICE ...]'");
+    Sequence* order = nullptr;
+    if (words[1] == "n") order = &source_.n_order;
+    else if (words[1] == "p") order = &source_.p_order;
+    else fail("order kind must be n or p, not '" + words[1] + "'");
+    if (!order->devices.empty()) fail("a second " + words[1] + " order");
+    order->line = line_;
+    order->devices.assign(words.begin() + 2, words.end());
+    for (const std::string& item : order->devices) check_name(item, "device");
+}
+
 void Parser::read_track(const std::vector<std::string>& words)
 {
     expect_count(words, 4, 4, "track NET li1|poly TRACK");
@@ -255,13 +269,34 @@ void Parser::check_whole()
             }
         }
     }
-    // a row left out is ordered by elbow; a stated row must hold every device of its kind
+    std::set<std::string> ordered;
+    for (const Sequence* order : {&source_.n_order, &source_.p_order}) {
+        bool n_row = order == &source_.n_order;
+        line_ = order->line;
+        if (!order->devices.empty() && !(n_row ? source_.n_row : source_.p_row).items.empty()) {
+            fail(std::string("the ") + (n_row ? "n" : "p") + " row is both stated and ordered");
+        }
+        for (const std::string& name : order->devices) {
+            const Device* device = source_.find_device(name);
+            if (!device) fail("order names unknown device " + name);
+            if (device->is_nmos() != n_row) fail("device " + name + " is in the wrong order");
+            if (!ordered.insert(name).second) fail("device " + name + " is ordered twice");
+        }
+    }
+
+    // a row left out is ordered by elbow; a stated or ordered row must hold every device of its kind
     for (const Device& device : source_.devices) {
         const Row& row = device.is_nmos() ? source_.n_row : source_.p_row;
+        const Sequence& order = device.is_nmos() ? source_.n_order : source_.p_order;
         if (!row.items.empty() && !placed.count(device.name)) {
             line_ = device.line;
             fail("device " + device.name + " is missing from the " + (device.is_nmos() ? "n" : "p")
                  + " row on line " + std::to_string(row.line));
+        }
+        if (!order.devices.empty() && !ordered.count(device.name)) {
+            line_ = device.line;
+            fail("device " + device.name + " is missing from the " + (device.is_nmos() ? "n" : "p")
+                 + " order on line " + std::to_string(order.line));
         }
     }
     for (const Track& track : source_.tracks) {
@@ -315,6 +350,7 @@ Source Parser::run(const std::string& text)
         } else if (keyword == "port") read_port(words);
         else if (keyword == "device") read_device(words);
         else if (keyword == "row") read_row(words);
+        else if (keyword == "order") read_order(words);
         else if (keyword == "track") read_track(words);
         else if (keyword == "link") read_link(words);
         else fail("unknown keyword '" + keyword + "'");

@@ -39,6 +39,12 @@ struct Row {
     int line = 0;
 };
 
+// a fixed sequence of a row's devices, whose flips elbow chooses
+struct Sequence {
+    std::vector<std::string> devices;
+    int line = 0;
+};
+
 struct Track {
     std::string net;
     std::string layer;  // li1 or poly
@@ -62,6 +68,7 @@ struct Source {
     std::vector<Port> ports;
     std::vector<Device> devices;
     Row n_row, p_row;
+    Sequence n_order, p_order;
     std::vector<Track> tracks;
     std::vector<Link> links;
 

@@ -1,5 +1,7 @@
 #include "template/template.hpp"
 
+#include "compact/rules.hpp"
+
 namespace elbow {
 
 namespace {
@@ -54,6 +56,16 @@ Template make_elbow16()
 }
 
 }  // namespace
+
+Coord Template::tier_pitch() const
+{
+    return 72 + rules::diff_space;
+}
+
+int Template::special_tiers() const
+{
+    return static_cast<int>((n_diffusion.length() + rules::diff_space) / tier_pitch());
+}
 
 const std::vector<std::string>& template_names()
 {

@@ -45,6 +45,10 @@ struct Template {
         return gate_track + track >= 0 && gate_track + track < tracks;
     }
     std::string cell_name(const std::string& function) const { return name + "__" + function; }
+
+    // special_nfet_01v8 fingers of 0.36 um that stack in the n band, each difftap.3 above the last
+    int special_tiers() const;
+    Coord tier_pitch() const;
 };
 
 const Template& find_template(const std::string& name);

@@ -51,7 +51,3 @@ device C2PF pfet_01v8 C2_F C1_F VPWR VPB 0.84 0.15 fixed
 device C3NF nfet_01v8 R_F C2_F VGND VNB 0.84 0.15 fixed
 device C3PF pfet_01v8 R_F C2_F VPWR VPB 1.68 0.15 fixed
 
-# the stacks under the pull-up duals, then the output inverters and reset chains, each n gate under
-# a p gate of its net; devices that share a diffusion net and a finger height sit together
-order n ET_A ET_AB EF_AB EF_BB EF_CB EF_A EF_B EF_C C1NT C2NT C3NT ONT ONF C1NF C2NF C3NF
-order p U0AT_T PT U0BT_T U1BT_F U1BF_F PF U0AT_F U0BF_F C1PT C2PT C3PT KT OPT OPF KF C1PF U1AF_F C2PF C3PF

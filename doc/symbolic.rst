@@ -63,6 +63,10 @@ grid. Names start with a letter or ``_`` and hold letters, digits and ``_``.
        diffusion net between each pair. Each device must join the nets on its
        two sides with its drain and source. A stated row holds every device of
        its type, and a row that is not stated is ordered by ``elbow``.
+   * - ``order n|p DEVICE [DEVICE ...]``
+     - Optional, in place of a ``row``. A fixed order of the devices in the n or
+       the p row, whose flips ``elbow`` chooses. An ordered row holds every
+       device of its type.
    * - ``track NET li1|poly TRACK``
      - A horizontal wire of NET on an abstract track. A poly track is the gate
        strap of NET, and needs a li1 track of the same net on the same track
@@ -89,13 +93,16 @@ The reader refuses a source with the file, the line and the reason, and
 * a row that names an unknown device or a device of the other type, a device
   that does not join its neighbouring nets, a device named in two rows or
   twice in one, and a stated row that leaves out a device of its type;
+* an order with the same faults, and a row that is both stated and ordered;
 * a track or a link of an unknown net, a link whose track has no li1 wire of
   its net, and a signal port off every li1 track of a net that has some.
 
 Building a cell fails, naming the net or the device, where a device cannot be
-folded, a row that ``elbow`` orders holds more than 64 devices, a track lies outside the template, a contact column has no room for a
-contact, the shapes of two nets that the source draws on li1 or poly come
-closer than the kit's spacing, or the maze router finds no path for a net.
+folded, a row that ``elbow`` orders holds more than 64 devices, a track lies
+outside the template, a contact column has no room for a contact, the shapes
+of two nets that the source draws on li1 or poly come closer than the kit's
+spacing, the channel keeps no rule after 2 000 moves, or the router leaves a
+node shared after 60 rounds.
 
 Folding
 -------
@@ -113,6 +120,14 @@ Where no such split exists the cell fails with the device named. For example a
 0.70 um ``nfet_01v8`` fits elbow16 as one finger but would need two 0.35 um
 fingers in elbow8, which have no model.
 
+The fingers of a ``special_nfet_01v8`` stack in tiers where the n band holds
+them: each tier is a finger of its own, 0.27 um (difftap.3) above the one
+below, and one gate runs through all the tiers of a column. elbow16 holds three
+tiers and elbow8 one. A device takes the tallest equal stack that divides its
+finger count, so four fingers stand two high in two columns and six stand three
+high in two columns. A ``pfet_01v8`` in a cell with HVTP notches
+(doc/templates.rst, HVTP) is folded to the height that the notch leaves it.
+
 Row order
 ---------
 
@@ -121,7 +136,11 @@ device is a run of fingers that abut in turn, so a device with an odd finger
 count leads from one of its diffusion nets to the other, and one with an even
 count returns to the net it started from. Neighbouring devices share diffusion
 where the first ends on the net that the second starts on. Everywhere else the
-row has a diffusion break.
+row has a diffusion break. Two devices whose fingers cannot share a contact are
+kept apart by keying their diffusion nets: a ``pfet_01v8`` and a
+``pfet_01v8_hvt`` of a notched cell hang from different tops, and fingers in
+tiers need not lie within a single finger beside them. Fingers of different
+widths that hang from one edge do share a contact.
 
 In the diffusion graph of a row each net is a node and each device with an odd
 finger count is an edge between its source and drain. A device with an even
@@ -143,50 +162,122 @@ once every gate net that the two rows share is aligned. Its first order is
 always completed, whatever the budget. The count of breaks is exact, and the
 alignment is the best that the search has found. Alignment never costs a break.
 
-A row that the source states wins over the ordered one and is kept as written,
-breaks included, and the other row is then aligned to it. The committed
-``inv_4`` and ``tap`` layouts come from stated rows. A row that ``elbow``
-orders holds at most 64 devices, because the search grows with the row.
+A source may fix a row instead. A stated ``row`` wins over the ordered one and
+is kept as written, flips and breaks included, and the other row is then
+aligned to it; the committed ``inv_4`` and ``tap`` layouts come from stated
+rows. An ``order`` fixes only the sequence of devices, and ``elbow`` gives each
+device the flip that leaves the row the fewest breaks, forward where the flip
+makes no difference. The dual-rail sources order both rows. Their free order
+has the fewest breaks, but the search counts aligned gates and not wire length,
+and it scatters each rail's devices along the row: the free ``awp_and2_dr`` of
+elbow16 at ``b7ba438`` was 23 um wide against 27 um ordered, and no round of
+the router joined it. A row that ``elbow`` orders holds at most 64 devices,
+because the search grows with the row.
 
-Placement and wiring
---------------------
+Placement
+---------
 
 Each row is expanded finger by finger into alternating contact and gate
 columns, so neighbouring fingers share diffusion. A device with an even number
 of fingers ends on the net it started from, and a next device that starts on
-another net begins a new diffusion island. Columns of the n and the p row share
-x where both rows have a column of the same kind at the same position.
+another net begins a new diffusion island.
+
+Columns lie on a grid of half steps of 0.215 um from the first contact column,
+0.28 um inside the cell. Contacts lie on whole steps of 0.43 um, which are the
+columns of the router's grid. A gate lies the fewest half steps from its
+contacts that licon.11 allows: one for L 0.15 um, two for 0.55 um and three for
+0.7 um. The two contacts of a break lie four half steps apart, 0.86 um, against
+0.56 um that difftap.3 and licon.5c need, because both lie on whole steps.
+
+The n and the p row are placed together, in order of x, by a dynamic program
+that finds the least width at which no n gate and p gate of different nets that
+both reach the pad row (below) lie within a half step of each other. It may
+stretch any gap by whole steps. Each new column goes at or past the last
+column of the other row, so only the other row's last two columns can lie
+within a half step of it; a row more than eight half steps behind keeps only
+the parity of its last position, which is all that its next column depends on.
+
+The channel plan then checks the rules that the program does not see and moves
+a column one whole step to the right, with everything after it in both rows,
+until they hold: poly.7 where a wider finger shares a contact with a narrower
+one (the contact stays beside the wider finger, which must enclose it, and the
+narrower gate moves off until it is poly.4 from that diffusion); hvtp.4 between
+a ``pfet_01v8`` and a ``pfet_01v8_hvt`` gate; poly.2 and li.3 between the pad
+row segments and pads of different nets; and hvtp.2 between an HVTP notch and
+the cell's sides. Another net's gate at the very position of a moved column
+stays where it is. A cell fails after 2 000 moves. The cell is as wide as its
+last column and 0.28 um, and as the room that a notch needs, in whole sites.
+
+Gate channel
+------------
+
+A gate net that the source gives a poly track is strapped on it, as in
+``inv_4``. Every other gate net is joined by pads in the channel between the
+rows, on the gate strap's track (y 1.19 um in elbow8, 2.55 um in elbow16).
+
+Every p gate, and every n gate but a ``special_nfet_01v8``, reaches the pad row
+straight from its finger. Consecutive gates of a ``special_nfet_01v8`` of one
+net form a run, joined by a poly bar 0.075 um (poly.4) above the top of their
+fingers. A run reaches the pad row through one of its gates (its riser), the
+one farthest from the p gates of other nets, or, where a p gate of the run's
+net lies over the run, through that gate, which drops on past the pad row to
+the bar.
+
+Along the pad row, gates of one net that follow each other within 0.86 um
+share a segment of poly at the height of a pad, and each segment has one pad: a
+licon with its poly and li1, on a grid column between two of its gates where
+there is one, so that its li1 is a node of the router, and else on its widest
+gate, with a stub of li1 along the track to the neighbouring grid column on the
+side away from the pad before it. In elbow16 a pad stands upright, 0.27 um wide
+and 0.33 um high (licon.8a above and below), so that the pad of a gate and the
+poly of another net's gate one step away keep poly.2. In elbow8 the bar of a
+run lies 0.205 um under such a pad, so the pad lies on its side there, 0.33 um
+wide and 0.27 um high.
+
+Wiring
+------
 
 A contact column whose net appears nowhere else gets no contact. Every other
-contact column gets a vertical li1 strap over its contacts, which fill the part
-of the diffusion that no li1 of another net crosses. A strap of the ground net
-in the n row, or of the power net in the p row, runs on to its rail and keeps
-clear of the track next to the gate strap, which stays free for the router. A
-strap of a net with li1 tracks runs to the nearest of them. Gate columns run on
-poly to the gate strap of their net, whose contacts sit on the contact columns
-between the first and the last gate.
+contact column gets a vertical li1 strap over its contacts. Contacts fill each
+tier of the diffusion that either neighbouring gate has, in the part that no
+li1 of another net crosses. A strap of the ground net in the n row, or of the
+power net in the p row, runs on to its rail and keeps clear of the track next
+to the gate strap, which stays free for the router. A strap of a net with li1
+tracks runs to the nearest of them.
+
+A gate's diffusion runs 0.145 um past each of its contacts (licon.5c), but
+stops 0.075 um (poly.4) short of a neighbour's poly where the neighbour's
+fingers do not cover its own.
 
 Routing
 -------
 
-Every net with contacted columns and no li1 track in the source is routed by
-the Lee maze router (``src/route/maze.cpp``). Its grid has a column at every
-contact column of the cell (0.43 um apart for L = 0.15 um) and a row at every y
-track, on li1 and on met1, with an mcon via between them on even tracks only,
-so that two vias are never closer than 0.68 um in y. A step along a track costs
-one and a via four. A node or an edge is blocked for a net where its li1 (0.17
-um wide) would come within 0.17 um of another net's li1, or its met1 (0.14 um,
-0.29 um square over a via) within 0.14 um of another net's met1.
+Every net with contacted columns or pads and no li1 track in the source is
+routed by the Lee maze router (``src/route/maze.cpp``). Its grid has a column at
+every whole step of the placement, 0.43 um apart, and a row at every y track,
+on li1 and on met1, with an mcon via between them at any crossing. A step along
+a track costs one and a via four. For each net a node or an edge is blocked
+where its li1 (0.17 um wide) would come within 0.17 um of another net's li1
+drawn before routing, or its met1 (0.14 um, and 0.29 by 0.23 um over a via,
+m1.4 and m1.5) within 0.14 um of another net's met1.
 
-Each strap of the net is a terminal. The wave grows from the first, reaches the
-nearest terminal, adds the path to the tree and starts again from the whole
-tree, until every terminal is joined. Where the tree does not cross the track
-of the net's port, one more wave takes it to the nearest free node of that
-track. The pin is then a label box on the x track nearest the net's middle,
-covered by the net's li1 or by a short li1 stub. A net that finds no path
-fails the cell, named, and no file is written. Nets are routed in the order in
-which their contact columns first appear, the n row before the p row, each
-around what the earlier ones drew.
+At these pitches two nets can only clash by taking the same node, or by vias
+on neighbouring tracks of one column (ct.2), so the nets are joined by
+negotiated congestion. In each round every net is routed again at a price for
+the nodes and via sites that other nets hold, which rises by two a round, and
+a node or via site that two nets shared in a round costs two more in every
+round after. The rounds end when nothing is shared, and the cell fails after
+60 rounds. Nets are routed in each round in order of their reach in x, shortest
+first.
+
+Each strap or pad of the net is a terminal. The wave grows from the first,
+reaches the nearest terminal, adds the path to the tree and starts again from
+the whole tree, until every terminal is joined. Where the tree does not cross
+the track of the net's port, one more wave takes it to the nearest free node of
+that track. The pin is then a label box on the x track nearest the net's middle,
+covered by the net's li1 or by a short li1 stub. li1 or met1 of one net that
+comes closer to itself than li.3 or m1.2 without touching is joined, because
+the kit's spacing rules do not look at nets.
 
 Grid cases
 ----------

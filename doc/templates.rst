@@ -37,6 +37,15 @@ lower left corner of the cell, whose lower edge is the VGND rail.
    * - p fingers
      - 1.51 to 2.485 (at most 0.975 wide)
      - 2.90 to 5.205 (at most 2.305 wide)
+   * - ``pfet_01v8`` fingers where HVTP is notched
+     - 1.51 to 2.16 (at most 0.65 wide)
+     - 2.90 to 4.88 (at most 1.98 wide)
+   * - ``special_nfet_01v8`` tiers
+     - one
+     - three, 0.63 apart
+   * - pad row (licon centre)
+     - y = 1.19, pads lying (0.33 by 0.27)
+     - y = 2.55, pads upright (0.27 by 0.33)
    * - gate strap (abstract track 0)
      - y = 1.19 (track 3)
      - y = 2.55 (track 7)
@@ -62,7 +71,9 @@ lower left corner of the cell, whose lower edge is the VGND rail.
      - 0.19 to 0.975 and 2.53 to 2.91
      - 0.19 to 2.395 and 5.25 to 5.63
 
-Pins are li1 label boxes of 0.17 by 0.17 um centred on a track crossing. The
+Contact columns lie on a grid of 0.43 um from x = 0.28, and gates between them
+(doc/symbolic.rst, Placement). Pins are li1 label boxes of 0.17 by 0.17 um
+centred on a track crossing. The
 rails are labelled on met1. Every cell width is a whole number of sites.
 
 Devices
@@ -102,6 +113,34 @@ any neighbour, elbow8 or ``sky130_fd_sc_hd``:
 The p fingers of elbow8 therefore start at 1.51, 0.125 inside the PSDM
 (psd.5a), and are at most 0.975 um wide, against 1.0 um in the kit's cells.
 
+HVTP
+----
+
+The HVTP strip runs to both sides and to the top edge of every cell, as in the
+kit's cells, whose p devices are all ``pfet_01v8_hvt``. A cell with
+``pfet_01v8`` gates (the precharge, the pull-up dual and the reset chain of the
+dual-rail cells) leaves a notch in the strip round each of them:
+
+* the notch reaches 0.18 um (hvtp.4) past the gate on each side, and runs from
+  the foot of the strip to 0.38 um (hvtp.2) below the top edge, so that the
+  strip closes over it;
+* the ``pfet_01v8`` fingers therefore hang from 0.56 um below the top edge
+  (2.16 in elbow8, 4.88 in elbow16), 0.18 um under the band that closes the
+  strip, and are at most 0.65 and 1.98 um wide;
+* a notch stays 0.38 um from the cell's sides, so that it meets no neighbour,
+  and notches closer than 0.38 um (hvtp.1) are joined;
+* a ``pfet_01v8_hvt`` gate keeps 0.36 um from a ``pfet_01v8`` gate, so that the
+  strip round it holds hvtp.3.
+
+A strip that ran to the edges only where the cell has hvt gates (islands over
+the keeper and the output inverter) was tried first: two neighbours with full
+strips that met diagonally across the corner of such a cell touched at a point
+(hvtp.1 and hvtp.2 in ``signoff``'s abutment check of the elbow16 library at
+the state of ``b7ba438`` before the notches). Notches that ran to the top edge
+left slivers against a mirrored neighbour whose notches lay elsewhere (hvtp.1
+and hvtp.2 between two ``awp_buf_dr_8`` in the abutment check). Closed notches
+meet neither.
+
 Tap placement distance
 ----------------------
 
@@ -126,3 +165,35 @@ The rule is strict (distance below 15.0 um), so the library places taps at most
 64 sites (29.44 um) apart in every row. The farthest diffusion then lies 14.72
 um from a tap contact. This figure is derived here and has not yet been
 exercised in a placed block, because the parity block is not built yet.
+
+A cell must therefore be at most 63 sites (28.98 um) wide, to fit between two
+taps, and ``signoff``'s DRC checks it placed between taps. The dual-rail cells
+are built in elbow16 only, because in elbow8 they do not fit: the 2.72 um row
+holds ``pfet_01v8`` fingers of at most 0.65 um and special fingers in one tier.
+
+.. list-table:: Least width of a dual-rail cell's longer row in elbow8, from its fingers
+   :header-rows: 1
+
+   * - cell
+     - row
+     - gates
+     - least width
+   * - ``awp_buf_dr_8``
+     - p
+     - 80: 48 of precharge and pull-up (30.24 um in fingers of 0.63 um), 16 of
+       output (15.36 um), 16 of keepers and reset chains
+     - 36.7 um
+   * - ``awp_and2_dr_2``
+     - p
+     - 70: 48 of precharge and pull-up (27.72 um in fingers of 0.56 and 0.63
+       um), 22 of outputs, keepers and reset chains
+     - 32.4 um
+   * - ``awp_and2_dr_2``
+     - n
+     - 58: 40 special, 18 others
+     - 26.4 um
+
+The least width counts 0.43 um a gate, 0.86 um more for each keeper (L 0.7 um)
+and 0.43 um more for each reset-chain nfet of L 0.55 um, and 0.28 um at each
+side, with no break and no step, so a placed cell is wider. The p rows of both
+cells exceed 28.98 um on their gates alone.

@@ -37,10 +37,11 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
         draw_devices(placement, cell_template, layout);
         std::vector<OpenNet> open = draw_wires(source, placement, cell_template, layout);
 
-        // the source's own wires are checked here; what the maze router adds is legal by
-        // construction and is checked by sign-off's DRC and LVS
+        // the source's own wires and the channel are checked before routing, and everything again
+        // after it, since the router's grid keeps only the spacings that it was laid out for
         check_nets(layout);
         route_open_nets(open, placement, cell_template, layout);
+        check_nets(layout);
     }
 
     for (Label& label : layout.labels) {

@@ -69,18 +69,6 @@ struct Segment {
     Coord li_left = 0, li_right = 0;
 };
 
-// whether the fingers of one gate lie within those of another
-bool covers_fingers(const Column& outer, const Column& inner)
-{
-    for (const Span& span : inner.segments) {
-        bool inside = std::any_of(outer.segments.begin(), outer.segments.end(), [&](const Span& other) {
-            return other.low <= span.low && other.high >= span.high;
-        });
-        if (!inside) return false;
-    }
-    return true;
-}
-
 bool is_hvt(const Column& column)
 {
     return column.device->model == "pfet_01v8_hvt";
@@ -121,21 +109,17 @@ Coord clearance(const Gate& gate, const std::vector<Gate>& p_gates)
     return least;
 }
 
-Push push_of(const Gate& gate, const std::string& reason)
+Push push_of(const Gate& gate, const std::string& reason, int after = -1)
 {
-    return {gate.n, gate.index, false, reason};
+    return {gate.n, gate.index, reason, after};
 }
 
-// the first user of a segment moves right, apart from the segment before it; where the two share a
-// position through the index they have in their rows, the rows stop sharing it
+// the first user of a segment moves right, apart from the segment before it
 Push push_apart(const Segment& before, const Segment& after, const std::string& reason)
 {
-    const Gate& moved = after.users.front().gate;
-    Push push = push_of(moved, reason + " " + before.net + " and " + after.net);
-    for (const User& user : before.users) {
-        if (user.gate.n != moved.n && user.gate.index == moved.index) push.unalign = true;
-    }
-    return push;
+    int stays = -1;
+    for (const User& user : before.users) stays = std::max(stays, user.gate.column->position);
+    return push_of(after.users.front().gate, reason + " " + before.net + " and " + after.net, stays);
 }
 
 // y of the poly bar that joins a run of special gates of one net, above the top of their fingers
@@ -176,7 +160,7 @@ ChannelPlan plan_channel(const Placement& placement, const Template& cell_templa
         bool apart = after.left() - before.right() >= hvtp_pfet_enclosure + hvtp_pfet_space;
         if (is_hvt(*before.column) != is_hvt(*after.column) && !apart) {
             plan.pushes.push_back(push_of(after, "hvtp.4 between " + before.column->device->name + " and "
-                                                     + after.column->device->name));
+                                                     + after.column->device->name, before.column->position));
             return plan;
         }
     }
@@ -196,15 +180,13 @@ ChannelPlan plan_channel(const Placement& placement, const Template& cell_templa
             // narrower gate moves off by poly.4 past that diffusion
             const Column& contact = columns[i - 1];
             Coord end = licon_size / 2 + diff_licon_enclosure_end;
-            bool after_wider = covers_fingers(after, before);
-            Coord room = after_wider ? (after.x - after.length / 2) - (contact.x + end)
-                                     : (contact.x - end) - (before.x + before.length / 2);
+            bool after_wider = covers(after, before);
             Coord gap = after_wider ? (contact.x - end) - (before.x + before.length / 2)
                                     : (after.x - after.length / 2) - (contact.x + end);
-            (void)room;
             if (gap < poly_diff_space) {
-                plan.pushes.push_back({row->n, after_wider ? i - 1 : i, false,
-                                       "poly.7 between " + before.device->name + " and " + after.device->name});
+                plan.pushes.push_back({row->n, after_wider ? i - 1 : i,
+                                       "poly.7 between " + before.device->name + " and " + after.device->name,
+                                       after_wider ? before.position : contact.position});
                 return plan;
             }
         }
@@ -314,8 +296,7 @@ ChannelPlan plan_channel(const Placement& placement, const Template& cell_templa
         const Segment& before = segments[s - 1];
         const Segment& after = segments[s];
         if (before.net == after.net || after.left - before.right >= poly_space) continue;
-        Push push = push_apart(before, after, "poly.2 between the pad row segments of");
-        plan.pushes.push_back(push);
+        plan.pushes.push_back(push_apart(before, after, "poly.2 between the pad row segments of"));
         return plan;
     }
 

@@ -8,13 +8,13 @@
 
 namespace elbow {
 
-// a column to move one grid step to the right, and whether the two rows must stop sharing the
-// position of its index
+// A column to move one grid step to the right, with what follows it in both rows, away from a
+// position that must stay where it is (-1 where none must).
 struct Push {
     bool n = true;
     std::size_t index = 0;
-    bool unalign = false;
     std::string reason;
+    int after = -1;
 };
 
 struct ChannelPlan {

@@ -127,7 +127,7 @@ RowOrder flips_for(const RowInput& input, const Sequence& order)
 
 // Diffusion nets are keyed where two devices may not share a contact: a p device by the top of its
 // fingers, because a pfet_01v8 of a notched cell hangs from a lower top than an hvt device,
-// and a special_nfet_01v8 by its tiers, whose fingers neither cover nor lie within another's. Fingers
+// and a special_nfet_01v8 in tiers by their count, as such fingers need not lie within another's. Fingers
 // of other widths that hang from one edge share a contact, and the channel plan keeps their gates
 // poly.7 apart.
 RowInput row_input(const Row& row, const Sequence& order, bool n, const std::vector<Folded>& folded,
@@ -142,7 +142,7 @@ RowInput row_input(const Row& row, const Sequence& order, bool n, const std::vec
         if (!n) {
             Coord top = notched && device.model == "pfet_01v8" ? notched_top(cell_template) : cell_template.p_diffusion.high;
             span = "@" + std::to_string(top);
-        } else if (device.is_special()) {
+        } else if (each.tiers > 1) {
             span = "@" + std::to_string(each.tiers);
         }
         input.devices.push_back({device.name, device.drain + span, device.gate, device.source + span, each.fingers});
@@ -249,7 +249,8 @@ void set_diffusion(PlacedRow& row, const Template& cell_template, bool notched)
     }
 }
 
-// whether the fingers of one gate lie within those of another
+}  // namespace
+
 bool covers(const Column& outer, const Column& inner)
 {
     for (const Span& span : inner.segments) {
@@ -261,10 +262,13 @@ bool covers(const Column& outer, const Column& inner)
     return true;
 }
 
-// the gates that reach the pad row at their own x: every p gate and every n gate but a special one
-bool reaches_pad_row(const Column& column, bool n, const std::set<std::string>& strapped)
+namespace {
+
+// the gates whose poly runs from their finger up or down to the channel at their own x: every p
+// gate and every n gate but a special one, which joins a bar (a strapped gate runs to its strap)
+bool reaches_channel(const Column& column, bool n)
 {
-    return column.gate && !strapped.count(column.net) && (!n || !column.device->is_special());
+    return column.gate && (!n || !column.device->is_special());
 }
 
 // Both rows are placed by one dynamic program over the columns in order of x, at the least width
@@ -272,7 +276,7 @@ bool reaches_pad_row(const Column& column, bool n, const std::set<std::string>& 
 // apart. A column goes at or past the other row's last one, so only the other row's last two
 // columns can lie within a half step of it. A row more than `lead` half steps behind the other
 // keeps only the parity of its last position, which is all its next column depends on.
-void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strapped)
+void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& supplies)
 {
     constexpr int lead = 8;
     constexpr int extra_steps = 3;  // stretches beyond the least, for a later pair to line up
@@ -286,7 +290,17 @@ void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strappe
         return;
     }
     auto gap = [](const PlacedRow& row, std::size_t i) { return steps(row.columns[i - 1], row.columns[i]); };
-    auto user = [&](const PlacedRow& row, std::size_t i) { return reaches_pad_row(row.columns[i], row.n, strapped); };
+    auto user = [&](const PlacedRow& row, std::size_t i) { return reaches_channel(row.columns[i], row.n); };
+
+    // a stretch before column i lengthens the diffusion of a signal net, which the program avoids
+    // where the width allows
+    auto signal = [&](const PlacedRow& row, std::size_t i) {
+        const Column& before = row.columns[i - 1];
+        const Column& after = row.columns[i];
+        if (before.island != after.island) return 0;
+        const Column& contact = before.gate ? after : before;
+        return !contact.gate && !supplies.count(contact.net) ? 1 : 0;
+    };
 
     // state: columns placed in each row, n's last position less p's, and whether each row's last
     // column sits a single half step after the one before it
@@ -298,17 +312,25 @@ void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strappe
     constexpr int unset = std::numeric_limits<int>::max();
     struct Best {
         int lead_position = unset;  // of the row that is ahead
-        int stretch = 0;
+        int stretch = 0;            // half steps added to signal diffusions
+        int slack = 0;              // and to any gap
         std::size_t from = 0;
         int placed = 0;             // where the last column went
     };
     std::vector<Best> best(states);
+
+    // the narrowest, then the one that lengthens signal diffusions least, then the most packed
+    auto better = [](const Best& a, const Best& b) {
+        if (a.lead_position != b.lead_position) return a.lead_position < b.lead_position;
+        if (a.stretch != b.stretch) return a.stretch < b.stretch;
+        return a.slack < b.slack;
+    };
     auto clamp = [&](int d) {
         if (d > lead) return lead - ((d - lead) % 2);
         if (d < -lead) return -lead + ((-lead - d) % 2);
         return d;
     };
-    best[index_of(1, 1, 0, 0)] = {0, 0, states, 0};
+    best[index_of(1, 1, 0, 0)] = {0, 0, 0, states, 0};
 
     for (std::size_t i = 1; i <= n_count; ++i) {
         for (std::size_t j = 1; j <= p_count; ++j) {
@@ -347,13 +369,11 @@ void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strappe
                             int new_flags = row_n ? ((flags & 2) | (single ? 1 : 0)) : ((flags & 1) | (single ? 2 : 0));
                             const std::size_t there = index_of(row_n ? i + 1 : i, row_n ? j : j + 1,
                                                                clamp(new_n - new_p), new_flags);
-                            Best candidate{std::max(new_n, new_p), state.stretch + (x - last - gap(row, next)),
-                                           here, x};
+                            const int added = x - last - gap(row, next);
+                            Best candidate{std::max(new_n, new_p), state.stretch + added * signal(row, next),
+                                           state.slack + added, here, x};
                             Best& target = best[there];
-                            if (candidate.lead_position < target.lead_position
-                                || (candidate.lead_position == target.lead_position && candidate.stretch < target.stretch)) {
-                                target = candidate;
-                            }
+                            if (better(candidate, target)) target = candidate;
                         }
                     }
                 }
@@ -366,10 +386,7 @@ void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strappe
         for (int flags = 0; flags < 4; ++flags) {
             std::size_t at = index_of(n_count, p_count, d, flags);
             if (best[at].lead_position == unset) continue;
-            if (end == states || best[at].lead_position < best[end].lead_position
-                || (best[at].lead_position == best[end].lead_position && best[at].stretch < best[end].stretch)) {
-                end = at;
-            }
+            if (end == states || better(best[at], best[end])) end = at;
         }
     }
     if (end == states) throw Error("no placement of the rows keeps their pad row gates apart");
@@ -388,12 +405,45 @@ void align_rows(PlacedRow& n, PlacedRow& p, const std::set<std::string>& strappe
     p.columns[0].position = 0;
 }
 
-// one grid step of room before column `index` of a row; the other row gets it before its first
-// column at or past that position, but for a gate of another net at the very position, which is
-// what the room is made to clear
-void shift(PlacedRow& row, PlacedRow& other, std::size_t index)
+// whether room made in a row just before position `at` lengthens the diffusion of a signal net:
+// not where the row has no diffusion there (a break, or beyond its ends) or where the diffusion is a
+// supply's
+bool lengthens_signal(const PlacedRow& row, int at, const std::set<std::string>& supplies)
+{
+    auto next = std::find_if(row.columns.begin(), row.columns.end(),
+                             [&](const Column& column) { return column.position >= at; });
+    if (next == row.columns.begin() || next == row.columns.end()) return false;
+    const Column& before = *(next - 1);
+    if (before.island != next->island) return false;
+    const Column& contact = before.gate ? *next : before;
+    return !contact.gate && !supplies.count(contact.net);
+}
+
+// One grid step of room before a column of a row and before everything at or past the same
+// position in the other row, so that the rows keep their alignment. Where the column need only move
+// away from an earlier position, the room goes at the position between the two that lengthens the
+// fewest signal diffusions, the nearest to the column of those. An other net's gate at the very
+// position of the column, which is what the room is made to clear, stays.
+void shift(PlacedRow& row, PlacedRow& other, std::size_t index, int after, const std::set<std::string>& supplies)
 {
     const int at = row.columns[index].position;
+    if (after >= 0 && after < at) {
+        int best = at, least = 3;
+        for (int position = at; position > after; --position) {
+            int harm = (lengthens_signal(row, position, supplies) ? 1 : 0)
+                       + (lengthens_signal(other, position, supplies) ? 1 : 0);
+            if (harm < least) {
+                least = harm;
+                best = position;
+            }
+        }
+        for (PlacedRow* each : {&row, &other}) {
+            for (Column& column : each->columns) {
+                if (column.position >= best) column.position += grid_step;
+            }
+        }
+        return;
+    }
     const std::string& net = row.columns[index].net;
     for (std::size_t i = index; i < row.columns.size(); ++i) row.columns[i].position += grid_step;
     for (Column& column : other.columns) {
@@ -439,11 +489,15 @@ Placement place(const Source& source, const std::vector<Folded>& folded, const T
     mark_bare(source, placement);
     placement.notched = notched;
     const std::set<std::string> strapped = strapped_nets(source);
+    std::set<std::string> supplies;
+    for (const Port& port : source.ports) {
+        if (port.direction == Direction::power || port.direction == Direction::ground) supplies.insert(port.name);
+    }
 
     // each row packed to its least gaps, then stretched where a gate of one row matches a gate of
     // the other on the same net; the channel plan then moves columns apart until its rules hold
     auto& p_columns = placement.p_row.columns;
-    align_rows(placement.n_row, placement.p_row, strapped);
+    align_rows(placement.n_row, placement.p_row, supplies);
     for (int attempt = 0; attempt < move_limit; ++attempt) {
         placement.last_position = 0;
         for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
@@ -477,7 +531,8 @@ Placement place(const Source& source, const std::vector<Folded>& folded, const T
         }
         const Push& push = plan.pushes.front();
         if (std::getenv("ELBOW_DEBUG")) std::fprintf(stderr, "push %s %zu: %s\n", push.n ? "n" : "p", push.index, push.reason.c_str());
-        shift(push.n ? placement.n_row : placement.p_row, push.n ? placement.p_row : placement.n_row, push.index);
+        shift(push.n ? placement.n_row : placement.p_row, push.n ? placement.p_row : placement.n_row, push.index,
+              push.after, supplies);
     }
     throw Error("the gates of the channel keep no rule after " + std::to_string(move_limit) + " moves");
 }

@@ -62,6 +62,9 @@ Coord position_x(int position);
 bool has_notches(const Source& source);
 Coord notched_top(const Template& cell_template);
 
+// whether the fingers of one gate lie within those of another
+bool covers(const Column& outer, const Column& inner);
+
 Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template);
 void draw_devices(const Placement& placement, const Template& cell_template, Layout& layout);
 std::string gate_layer(const Device& device);

@@ -421,7 +421,7 @@ bool CellRouter::route_all(const std::vector<OpenNet>& nets, std::string& failur
             return true;
         }
     }
-    failure = "nodes are still shared by two nets";
+    failure = "nodes are still shared by two nets after " + std::to_string(negotiation_rounds) + " rounds of negotiation";
     return false;
 }
 
@@ -499,10 +499,7 @@ void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placemen
     });
     CellRouter router(placement, cell_template, layout);
     std::string failure;
-    if (!router.route_all(order, failure)) {
-        throw Error(layout.name + ": " + failure + " after " + std::to_string(negotiation_rounds)
-                    + " rounds of negotiation");
-    }
+    if (!router.route_all(order, failure)) throw Error(layout.name + ": " + failure);
     close_gaps(layout);
 }
 

@@ -386,10 +386,13 @@ void check_nets(const Layout& layout)
         std::vector<std::string> layers;
         Coord space;
         const char* name;
+        bool any_net = false;  // the rule holds between shapes of one net too
     };
     const std::vector<Rule> checks = {
         {{"locali", "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont", "viali"}, li_space, "li1"},
         {{"poly", "polycont", "scnmos", "scpmos", "scpmoshvt"}, poly_space, "poly"},
+        {{"metal1"}, met1_space, "met1"},
+        {{"viali"}, mcon_space, "mcon", true},
     };
     for (const Rule& rule : checks) {
         std::vector<const Shape*> shapes;
@@ -400,8 +403,9 @@ void check_nets(const Layout& layout)
         }
         for (std::size_t i = 0; i < shapes.size(); ++i) {
             for (std::size_t j = i + 1; j < shapes.size(); ++j) {
-                if (shapes[i]->net == shapes[j]->net) continue;
+                if (shapes[i]->net == shapes[j]->net && !rule.any_net) continue;
                 Coord gap = separation(shapes[i]->box, shapes[j]->box);
+                if (rule.any_net && gap == 0) continue;
                 if (gap < rule.space) {
                     throw Error(layout.name + ": " + rule.name + " of " + shapes[i]->net + " and " + shapes[j]->net
                                 + " are " + format_um(gap) + " um apart near x " + format_um(shapes[i]->box.x1)

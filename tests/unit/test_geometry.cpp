@@ -6,6 +6,7 @@
 #include <boost/test/unit_test.hpp>
 
 #include "build_cell/build_cell.hpp"
+#include "common/text.hpp"
 #include "fold/fold.hpp"
 #include "magic/writer.hpp"
 #include "place/place.hpp"
@@ -35,12 +36,13 @@ std::string text(const Rect& r)
     return out.str();
 }
 
-// pitches of doc/templates.rst: the first contact 0.28 from the side (0.085 half contact, 0.06 licon.5c,
+// pitches of doc/symbolic.rst: the first contact 0.28 from the side (0.085 half contact, 0.06 licon.5c,
 // 0.135 half of difftap.3), a contact 0.215 from a gate (0.085, 0.055 licon.11, 0.075 half gate), and
-// two contacts at a break twice 0.28 apart
+// the two contacts of a break four half steps apart, which the 0.56 of difftap.3 and licon.5c rounds
+// up to on the grid of whole steps
 constexpr double side = 0.28;
 constexpr double contact_to_gate = 0.215;
-constexpr double across_break = 2 * side;
+constexpr double across_break = 4 * contact_to_gate;
 
 // x of a row of `first` columns, a break, and `second` columns
 std::vector<double> columns_x(int first, int second)
@@ -150,8 +152,8 @@ BOOST_AUTO_TEST_CASE(columns_of_the_longer_row_keep_their_own_pitch)
             // the shorter row is one device: 0.28, 0.495, 0.71
             BOOST_TEST(placed_x(shorter) == coords(columns_x(3, 0)), boost::test_tools::per_element());
 
-            // the last contact and 0.28, up to whole sites of 0.46: 2.99 + 0.28 = 3.27 takes 8 sites in
-            // elbow8, and 2.13 + 0.28 = 2.41 takes 6 in elbow16
+            // the last contact and 0.28, up to whole sites of 0.46: 3.29 + 0.28 = 3.57 takes 8 sites in
+            // elbow8, and 2.43 + 0.28 = 2.71 takes 6 in elbow16
             BOOST_TEST(placement.width == um(each.width));
         }
     }
@@ -159,7 +161,7 @@ BOOST_AUTO_TEST_CASE(columns_of_the_longer_row_keep_their_own_pitch)
 
 BOOST_AUTO_TEST_CASE(the_island_after_a_break_has_diffusion_on_both_sides)
 {
-    // diffusion ends 0.145 past the contact centre (0.085 half contact, 0.06 licon.5c)
+    // a gate's diffusion runs 0.145 past the contact on each side (0.085 half contact, 0.06 licon.5c)
     constexpr double end = 0.145;
 
     for (const Break& each : breaks) {
@@ -169,25 +171,25 @@ BOOST_AUTO_TEST_CASE(the_island_after_a_break_has_diffusion_on_both_sides)
             elbow::Source source = elbow::read_source(cases + each.source);
             elbow::Layout layout = elbow::build_layout(source, cell_template, 1);
             const std::string diffusion = each.n ? "ndiff" : "pdiff";
-            const std::string rail = each.n ? "VGND" : "VPWR";
 
             std::vector<double> xs = columns_x(each.first, each.second);
+            double before_last = xs[each.first - 3];
             double last = xs[each.first - 1];
             double first = xs[each.first];
             double gate = xs[each.first + 1];
             double right = xs.back();
 
-            Rect closing = box(last, each.ma_low, last + end, each.ma_high);
-            Rect opening = box(first - end, each.mb_low, first, each.mb_high);
+            // MA's last finger closes the first island, MB's only finger makes the second
+            Rect closing = box(before_last - end, each.ma_low, last + end, each.ma_high);
+            Rect opening = box(first - end, each.mb_low, right + end, each.mb_high);
             BOOST_TEST_INFO("first island ends " << text(closing));
-            BOOST_TEST(drawn(layout, diffusion, closing, rail));
-            BOOST_TEST_INFO("second island starts " << text(opening));
-            BOOST_TEST(drawn(layout, diffusion, opening, "x"));
-            BOOST_TEST(drawn(layout, diffusion, box(first, each.mb_low, gate, each.mb_high), ""));
-            BOOST_TEST(drawn(layout, diffusion, box(right, each.mb_low, right + end, each.mb_high), "Y"));
+            BOOST_TEST(drawn(layout, diffusion, closing, ""));
+            BOOST_TEST_INFO("second island " << text(opening));
+            BOOST_TEST(drawn(layout, diffusion, opening, ""));
 
-            // 0.56 - 2 * 0.145 leaves difftap.3 between the islands, and nothing of the row lies in it
-            BOOST_TEST(opening.x1 - closing.x2 == um(0.27));
+            // 0.86 - 2 * 0.145 leaves more than difftap.3 between the islands, and nothing of the row
+            // lies in it
+            BOOST_TEST(opening.x1 - closing.x2 == um(0.57));
             for (const elbow::Shape& shape : layout.shapes) {
                 if (shape.layer != diffusion && shape.layer != "scnmos" && shape.layer != "scpmoshvt") continue;
                 BOOST_TEST_INFO(shape.layer << " at " << text(shape.box));
@@ -286,11 +288,10 @@ BOOST_AUTO_TEST_CASE(well_labels_sit_on_the_first_x_track_at_the_cell_edges)
     }
 }
 
-BOOST_AUTO_TEST_CASE(aligned_columns_take_the_larger_x_of_the_two_rows)
+BOOST_AUTO_TEST_CASE(a_bare_column_keeps_the_pitch_of_a_contact_column)
 {
-    // alone, the stack would put its bare column 0.18 past each gate (0.075 half gate and half of
-    // poly.2 0.21): 0.28, 0.495, 0.675, 0.855, 1.07; the other row needs 0.215 between its contacts
-    // and gates and wins, whichever row holds the stack
+    // the stack's bare column (m, which joins nothing but MA and MB) lies on the grid like any
+    // contact column, so the two rows keep one column each at 0.28, 0.495, 0.71, 0.925 and 1.14
     const std::vector<double> expected = {side, side + contact_to_gate, side + 2 * contact_to_gate,
                                           side + 3 * contact_to_gate, side + 4 * contact_to_gate};
 
@@ -299,9 +300,11 @@ BOOST_AUTO_TEST_CASE(aligned_columns_take_the_larger_x_of_the_two_rows)
             BOOST_TEST_CONTEXT(name << " in " << template_name)
             {
                 const elbow::Template& cell_template = elbow::find_template(template_name);
-                elbow::Source source = elbow::read_source(cases + name);
-
-                // placed only: the sources have no gate straps, as A and B would need two tracks in the channel
+                std::string path = cases + name;
+                // A and B strapped on poly, so that no pad of the channel moves a gate
+                std::string text = elbow::read_text(path) + "track A poly 0\ntrack A li1 0\ntrack B poly 1\n"
+                                   "track B li1 1\n";
+                elbow::Source source = elbow::parse_source(text, path);
                 elbow::Placement placement = placed(source, cell_template);
                 const elbow::PlacedRow& stack = name == std::string("stack_bare_n.sym") ? placement.n_row
                                                                                           : placement.p_row;

@@ -66,30 +66,41 @@ BOOST_AUTO_TEST_CASE(parallel_devices_share_diffusion_and_gate_columns)
 
 BOOST_AUTO_TEST_CASE(special_fingers_stay_special_in_both_templates)
 {
+    // MA's four fingers stand in one tier in elbow8 and two in elbow16, where a column holds two of
+    // them; in elbow8 MA starts on x to hand x on to MB, and in elbow16 its tiers may not share a
+    // contact with MB's single finger, so MB starts an island of its own
+    struct Expected {
+        const char* name;
+        int columns, tiers, islands;
+    };
     elbow::Source source = elbow::read_source(cases + "special_unordered.sym");
-    for (const char* name : {"elbow8", "elbow16"}) {
-        const elbow::Template& cell_template = elbow::find_template(name);
-        std::vector<elbow::Folded> folded = elbow::fold(source, 2, cell_template);
-        elbow::Placement placement = elbow::place(source, folded, cell_template);
-        int special = 0, other = 0;
-        for (const elbow::Column& column : placement.n_row.columns) {
-            if (!column.gate) continue;
-            if (column.device->name == "MA") {
-                ++special;
-                BOOST_TEST(column.device->model == "special_nfet_01v8");
-                BOOST_TEST(column.finger_width == elbow::special_finger);
-                BOOST_TEST(column.net == "A");
-            } else {
-                ++other;
-                BOOST_TEST(column.device->model == "nfet_01v8");
-                BOOST_TEST(column.finger_width == 84);
+    for (const Expected& each : {Expected{"elbow8", 4, 1, 1}, Expected{"elbow16", 2, 2, 2}}) {
+        BOOST_TEST_CONTEXT(each.name)
+        {
+            const elbow::Template& cell_template = elbow::find_template(each.name);
+            std::vector<elbow::Folded> folded = elbow::fold(source, 2, cell_template);
+            elbow::Placement placement = elbow::place(source, folded, cell_template);
+            int special = 0, other = 0;
+            for (const elbow::Column& column : placement.n_row.columns) {
+                if (!column.gate) continue;
+                if (column.device->name == "MA") {
+                    ++special;
+                    BOOST_TEST(column.device->model == "special_nfet_01v8");
+                    BOOST_TEST(column.finger_width == elbow::special_finger);
+                    BOOST_TEST(column.tiers == each.tiers);
+                    BOOST_TEST(column.segments.size() == static_cast<std::size_t>(each.tiers));
+                    for (const elbow::Span& finger : column.segments) BOOST_TEST(finger.length() == elbow::special_finger);
+                    BOOST_TEST(column.net == "A");
+                } else {
+                    ++other;
+                    BOOST_TEST(column.device->model == "nfet_01v8");
+                    BOOST_TEST(column.finger_width == 84);
+                }
             }
+            BOOST_TEST(special == each.columns);
+            BOOST_TEST(other == 1);
+            BOOST_TEST(islands(placement.n_row) == each.islands);
         }
-        BOOST_TEST(special == 4);
-        BOOST_TEST(other == 1);
-
-        // MA has four fingers, so it starts on x to hand x on to MB
-        BOOST_TEST(islands(placement.n_row) == 1);
     }
 }
 

@@ -1,4 +1,5 @@
 #include <string>
+#include <vector>
 
 #include <boost/test/unit_test.hpp>
 
@@ -89,5 +90,40 @@ BOOST_AUTO_TEST_CASE(a_stated_row_holds_every_device_of_its_kind)
         BOOST_ERROR("a stated n row without MB was accepted");
     } catch (const elbow::Error& error) {
         BOOST_TEST(std::string(error.what()) == "t.sym:5: device MB is missing from the n row on line 7");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(an_order_names_every_device_of_its_row_once)
+{
+    const std::string head = "cell x 1\nport VPWR power\nport VGND ground\n"
+                             "device MA nfet_01v8 Y A x VGND 0.64 0.15 scaled\n"
+                             "device MB nfet_01v8 x B VGND VGND 0.64 0.15 scaled\n"
+                             "device MP pfet_01v8 Y A VPWR VPWR 0.84 0.15 scaled\n";
+    elbow::Source source = elbow::parse_source(head + "order n MB MA\norder p MP\n", "t.sym");
+    BOOST_TEST(source.n_order.devices == (std::vector<std::string>{"MB", "MA"}), boost::test_tools::per_element());
+    BOOST_TEST(source.n_order.line == 7);
+    BOOST_TEST(source.n_row.items.empty());
+
+    struct Bad {
+        const char* lines;
+        const char* reason;
+    };
+    for (const Bad& each : {Bad{"order n MA MX\n", "t.sym:7: order names unknown device MX"},
+                            Bad{"order n MA MB MP\n", "t.sym:7: device MP is in the wrong order"},
+                            Bad{"order n MA MB MA\n", "t.sym:7: device MA is ordered twice"},
+                            Bad{"order n MA\n", "t.sym:5: device MB is missing from the n order on line 7"},
+                            Bad{"order n MA MB\norder n MB MA\n", "t.sym:8: a second n order"},
+                            Bad{"order q MA MB\n", "t.sym:7: order kind must be n or p, not 'q'"},
+                            Bad{"order n\n", "t.sym:7: expected 'order n|p DEVICE [DEVICE ...]'"},
+                            Bad{"row n x MA Y\norder n MA MB\n", "t.sym:8: the n row is both stated and ordered"}}) {
+        BOOST_TEST_CONTEXT(each.lines)
+        {
+            try {
+                elbow::parse_source(head + each.lines, "t.sym");
+                BOOST_ERROR("accepted");
+            } catch (const elbow::Error& error) {
+                BOOST_TEST(std::string(error.what()) == each.reason);
+            }
+        }
     }
 }

@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 TEMPLATES := elbow8 elbow16
 SOURCES := $(sort $(wildcard cells/*.sym))
-# the dual-rail cells are wider than the tap reach in elbow8 (doc/templates.rst, Tap placement distance)
+# the dual-rail cells are wider than the tap reach in elbow8 (Row templates, Tap placement distance)
 SOURCES_elbow8 := cells/inv.sym cells/tap.sym
 SOURCES_elbow16 := $(SOURCES)
 ELBOW := build/tool/elbow
@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 JOBS := $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all tool views extract lib benches margins margins-check hand-check update-views signoff unit test bench-tool bench-char bench-router fault-cell clean
+.PHONY: all tool views extract lib benches margins margins-check hand-check update-views area signoff unit test bench-tool bench-char bench-router fault-cell clean
 
 all: lib signoff
 
@@ -77,6 +77,10 @@ margins-check:
 hand-check:
 	$(PYTHON) -m char.hand_check
 
+# the table of cell areas against the kit's cells, from the committed views
+area:
+	$(PYTHON) scripts/area_table.py
+
 # copies the views just built over the committed ones
 update-views:
 	@for template in $(TEMPLATES); do \
@@ -93,7 +97,7 @@ signoff: benches
 
 unit: tool
 	cd build/tool && ctest --output-on-failure
-	$(PYTHON) -m pytest -q char/tests benches/tests studies/gate/tests tests/files
+	$(PYTHON) -m pytest -q char/tests benches/tests studies/gate/tests tests/files tests/area
 	$(PYTHON) -m pytest -q -s tests/router
 	$(PYTHON) -m pytest -q -s tests/order
 
@@ -103,7 +107,7 @@ test: unit lib
 	$(MAKE) margins-check
 
 bench-tool: tool
-	scripts/bench_tool.sh $(ELBOW)
+	SOURCES_elbow8="$(SOURCES_elbow8)" SOURCES_elbow16="$(SOURCES_elbow16)" scripts/bench_tool.sh $(ELBOW)
 
 bench-router: tool
 	$(PYTHON) tests/router/bench.py

@@ -542,3 +542,104 @@ one pulse appeared on each rail and every rail then returned to its spacer.
 It did not run the stream of the spacing bench, a skew figure of its own (its
 skewed decks stopped with a time step too small), preset middle nodes,
 mismatch, or the buffer and XOR chains with their fingers written out.
+
+Review of the dual-rail layouts
+-------------------------------
+
+The placement stage (row order, the rows' alignment, the gate channel with its
+pads and tiers, the HVTP notches) and the negotiated router were reviewed before
+the layouts of ``awp_buf_dr_8``, ``awp_and2_dr_2`` and ``awp_xor2_dr_2``
+landed. A reviewer given only the statement of work and the changed design
+built the three cells and its own sources with ``elbow``, ran Magic's DRC and
+extraction, netgen and KLayout on them, and reordered the rows of the three
+cells. Its sources and decks were not committed, except the sources that the
+unit tests now build (``tests/cases/symbolic``). The project's figures are from
+``elbow build`` in elbow16 and from the drawn checks of ``signoff run`` at the
+commit that landed this table, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R38
+     - Nothing bounds a cell's width. ``awp_xor2_dr`` at drive 4 placed in
+       85 sites of elbow16, and the three dual-rail cells in 102 to 113 sites
+       of elbow8, so a cell placed between two taps leaves its middle beyond
+       the tap reach (Row templates, Tap placement distance).
+     - high
+     - ``place`` refuses a cell wider than the 63 sites that fit between two
+       taps. The drive-4 cells and the elbow8 dual-rail cells are refused
+       (R45).
+     - Unit test ``a_cell_one_site_past_the_tap_reach_is_refused`` (inverter
+       of 63 and 64 sites in elbow8).
+   * - R39
+     - A net whose only diffusion column is bare but which has gate uses
+       (``mux_open``: M joins two pass devices and the gates of MN and MP)
+       was left out of routing, and LVS found M open.
+     - high
+     - A column is bare only where its net has no other diffusion and no gate.
+     - Unit test ``a_net_with_gate_uses_is_joined_though_its_column_is_bare``.
+   * - R40
+     - Two ports asked on one track (``mux_same_track``): the wave that took
+       the first net to its port's track kept every node it reached, so the
+       second found the track full.
+     - medium
+     - Only the nodes of the path are kept. In elbow8 both mux sources are
+       still refused with the pin track of A full.
+     - Unit test ``two_pins_asked_on_one_track_are_both_joined`` (elbow16).
+   * - R41
+     - On random sources (``fuzz_150``, ``fuzz_155``, ``fuzz_1014``), li1
+       stubs and the joins of one net's pieces broke li.1, li.3 and li.6 in
+       Magic's DRC: fillers across a corner narrower than li.1, gaps left
+       between a filler and a third piece, and pieces below the area rule.
+     - high
+     - One pass of corner fillers as wide as li.1, the first of four that
+       keeps spacing to other nets, then edge fills until a pass adds
+       nothing, then growth of small pieces; a cell fails where nothing has
+       room. Magic's DRC of the three cells and the three sources is clean
+       but for the lone cell's taps.
+     - Unit test ``random_sources_route_into_one_piece_a_net_and_keep_the_spacing``;
+       drc of ``signoff run`` on the cells.
+   * - R42
+     - The doc said the free order of the dual-rail cells would not route,
+       and reordered rows failed: of 112 reorderings of the three cells, 50
+       did not route. The free ``awp_xor2_dr`` did not route.
+     - medium
+     - The negotiation presses harder (four a round, eight of history) and a
+       crowded cell is placed again with room, up to eight times. The free
+       ``awp_and2_dr`` now builds in 52 sites against 59 ordered, and the free
+       ``awp_xor2_dr`` in 61 against 59. Of the 112 reorderings, 62 route; the
+       others are listed on signoff/pending.
+     - Listed on signoff/pending (retargeter:reordered_rows).
+   * - R43
+     - Folding the special fingers in tiers by device leaves the stack's
+       middle nodes as routed nets with their li1 and contacts. On the free
+       ``awp_and2_dr`` the reviewer's deck, with the stack's middle nodes at
+       VGND before a token, drew D_F down by 138 mV against 84 mV on the
+       ordered one.
+     - medium
+     - None yet. The tallest equal tiers are kept: one common tier made the
+       AND and XOR wider. The charge-sharing bench is to judge it on the
+       extracted cells.
+     - Listed on signoff/pending (benches:charge_sharing).
+   * - R44
+     - A poly track strap ran over diffusion that it does not gate
+       (``strap_near_diffusion``) and past the pad row of untracked gate nets
+       (``strap_and_pads``), against poly.4, licon.14 and poly.2.
+     - high
+     - The strap is checked against the diffusion under it and against the
+       pad row, and the cell fails with the track and the rule.
+     - Unit test ``a_strap_too_close_to_diffusion_or_pads_is_refused``.
+   * - R45
+     - The dual-rail cells are dropped from elbow8, against the statement of
+       work's acceptance that both template versions of every core cell pass
+       DRC and LVS. Their p rows alone exceed 28.98 um.
+     - high
+     - None yet. A cell split at the boundary of its two rails, or drawn two
+       rows high, would fit. The cells stay on signoff/pending.
+     - Listed on signoff/pending (elbow8 rows of the dual-rail cells).

@@ -99,10 +99,14 @@ The reader refuses a source with the file, the line and the reason, and
 
 Building a cell fails, naming the net or the device, where a device cannot be
 folded, a row that ``elbow`` orders holds more than 64 devices, a track lies
-outside the template, a contact column has no room for a contact, the shapes
-of two nets that the source draws on li1 or poly come closer than the kit's
-spacing, the channel keeps no rule after 2 000 moves, or the router leaves a
-node shared after 60 rounds.
+outside the template, a contact column has no room for a contact, a poly track
+comes closer than poly.4 to a diffusion that it does not gate or than poly.2 to
+the pad row, the shapes of two nets that the source draws on li1 or poly come
+closer than the kit's spacing, the channel keeps no rule after 2 000 moves, the
+cell is wider than the 63 sites that fit between two taps (Row templates, Tap
+placement distance), the router leaves a node shared after 60 rounds in each of
+eight placements, or a net's metal comes close to itself where another net
+leaves no room to join it.
 
 Folding
 -------
@@ -126,7 +130,7 @@ below, and one gate runs through all the tiers of a column. elbow16 holds three
 tiers and elbow8 one. A device takes the tallest equal stack that divides its
 finger count, so four fingers stand two high in two columns and six stand three
 high in two columns. A ``pfet_01v8`` in a cell with HVTP notches
-(doc/templates.rst, HVTP) is folded to the height that the notch leaves it.
+(Row templates, HVTP) is folded to the height that the notch leaves it.
 
 Row order
 ---------
@@ -167,12 +171,13 @@ is kept as written, flips and breaks included, and the other row is then
 aligned to it; the committed ``inv_4`` and ``tap`` layouts come from stated
 rows. An ``order`` fixes only the sequence of devices, and ``elbow`` gives each
 device the flip that leaves the row the fewest breaks, forward where the flip
-makes no difference. The dual-rail sources order both rows. Their free order
-has the fewest breaks, but the search counts aligned gates and not wire length,
-and it scatters each rail's devices along the row: the free ``awp_and2_dr`` of
-elbow16 at ``b7ba438`` was 23 um wide against 27 um ordered, and no round of
-the router joined it. A row that ``elbow`` orders holds at most 64 devices,
-because the search grows with the row.
+makes no difference. ``awp_buf_dr`` and ``awp_xor2_dr`` order both
+rows; ``awp_and2_dr`` is left to ``elbow``, whose order builds narrower
+than the one the source held before. The search counts aligned gates and not
+wire length, and it may scatter a rail's devices along the row, so the free
+order of ``awp_xor2_dr`` builds wider than its stated one (Design review,
+Review of the dual-rail layouts, R42, gives both widths). A row that ``elbow``
+orders holds at most 64 devices, because the search grows with the row.
 
 Placement
 ---------
@@ -264,20 +269,30 @@ m1.4 and m1.5) within 0.14 um of another net's met1.
 At these pitches two nets can only clash by taking the same node, or by vias
 on neighbouring tracks of one column (ct.2), so the nets are joined by
 negotiated congestion. In each round every net is routed again at a price for
-the nodes and via sites that other nets hold, which rises by two a round, and
-a node or via site that two nets shared in a round costs two more in every
-round after. The rounds end when nothing is shared, and the cell fails after
-60 rounds. Nets are routed in each round in order of their reach in x, shortest
-first.
+the nodes and via sites that other nets hold, which rises by four a round, and
+a node or via site that two nets shared in a round costs eight more in every
+round after. The rounds end when nothing is shared. After 60 rounds the cell is
+placed again with one more grid step of room at the column where most shared
+nodes lay, before it and before everything past it in both rows, and routed
+afresh; it fails after eight placements. Nets are routed in each round in order
+of their reach in x, shortest first.
 
 Each strap or pad of the net is a terminal. The wave grows from the first,
 reaches the nearest terminal, adds the path to the tree and starts again from
 the whole tree, until every terminal is joined. Where the tree does not cross
 the track of the net's port, one more wave takes it to the nearest free node of
 that track. The pin is then a label box on the x track nearest the net's middle,
-covered by the net's li1 or by a short li1 stub. li1 or met1 of one net that
-comes closer to itself than li.3 or m1.2 without touching is joined, because
-the kit's spacing rules do not look at nets.
+covered by the net's li1 or by a short li1 stub; of the wave to the port's
+track, only the nodes of its path are kept.
+
+li1 or met1 of one net that comes closer to itself than li.3 or m1.2 without
+touching is joined, because the kit's spacing rules do not look at nets. Two
+pieces that meet across a corner get a filler as wide as li.1 or m1.1 from one
+to the other first, the first of four that keeps the spacing to other nets;
+two that face each other across a gap get the gap filled, and the fill is
+repeated until a pass adds nothing, at most eight passes. A piece below li.6 or
+m1.6 grows along x, or else along y, where other nets leave room. Where no
+filler or growth has room, the cell fails.
 
 Grid cases
 ----------

@@ -72,7 +72,7 @@ lower left corner of the cell, whose lower edge is the VGND rail.
      - 0.19 to 2.395 and 5.25 to 5.63
 
 Contact columns lie on a grid of 0.43 um from x = 0.28, and gates between them
-(doc/symbolic.rst, Placement). Pins are li1 label boxes of 0.17 by 0.17 um
+(Symbolic cell format, Placement). Pins are li1 label boxes of 0.17 by 0.17 um
 centred on a track crossing. The
 rails are labelled on met1. Every cell width is a whole number of sites.
 
@@ -192,8 +192,15 @@ holds ``pfet_01v8`` fingers of at most 0.65 um and special fingers in one tier.
      - n
      - 58: 40 special, 18 others
      - 26.4 um
+   * - ``awp_xor2_dr_2``
+     - p
+     - 82: 60 of precharge and pull-up (33.6 um in fingers of 0.56 um), 22 of
+       outputs, keepers and reset chains
+     - 37.5 um
 
 The least width counts 0.43 um a gate, 0.86 um more for each keeper (L 0.7 um)
 and 0.43 um more for each reset-chain nfet of L 0.55 um, and 0.28 um at each
-side, with no break and no step, so a placed cell is wider. The p rows of both
-cells exceed 28.98 um on their gates alone.
+side, with no break and no step, so a placed cell is wider. The p rows of all
+three cells exceed 28.98 um on their gates alone. ``elbow build`` in elbow8
+places them in 102 sites (the buffer), 103 (the AND) and 113 (the XOR) and
+refuses each.

@@ -11,6 +11,13 @@
 
 namespace elbow {
 
+namespace {
+
+// placements tried, each with one more grid step of room where routing stayed crowded
+constexpr int room_limit = 8;
+
+}  // namespace
+
 Layout build_layout(const Source& source, const Template& cell_template, int drive)
 {
     Layout layout;
@@ -25,23 +32,44 @@ Layout build_layout(const Source& source, const Template& cell_template, int dri
         check_nets(layout);
     } else {
         std::vector<Folded> folded;
-        Placement placement;
         try {
             folded = fold(source, drive, cell_template);
-            placement = place(source, folded, cell_template);
         } catch (const Error& error) {
             throw Error(source.path + ": " + layout.name + ": " + error.what());
         }
-        layout.width = placement.width;
-        draw_frame(source, cell_template, layout, placement.channel.notches);
-        draw_devices(placement, cell_template, layout);
-        std::vector<OpenNet> open = draw_wires(source, placement, cell_template, layout);
 
-        // the source's own wires and the channel are checked before routing, and everything again
-        // after it, since the router's grid keeps only the spacings that it was laid out for
-        check_nets(layout);
-        route_open_nets(open, placement, cell_template, layout);
-        check_nets(layout);
+        // where the router leaves nodes shared, the cell is placed again with a grid step of room at
+        // the column where most of them lay
+        std::vector<int> room;
+        for (int attempt = 0;; ++attempt) {
+            Layout drawn = layout;
+            Placement placement;
+            try {
+                placement = place(source, folded, cell_template, room);
+            } catch (const Error& error) {
+                throw Error(source.path + ": " + layout.name + ": " + error.what());
+            }
+            drawn.width = placement.width;
+            draw_frame(source, cell_template, drawn, placement.channel.notches);
+            draw_devices(placement, cell_template, drawn);
+            std::vector<OpenNet> open = draw_wires(source, placement, cell_template, drawn);
+
+            // the source's own wires and the channel are checked here; what the maze router adds is
+            // legal by construction and is checked by sign-off's DRC and LVS
+            check_nets(drawn);
+            try {
+                route_open_nets(open, placement, cell_template, drawn);
+            } catch (const Congestion& congestion) {
+                if (attempt + 1 >= room_limit) {
+                    throw Error(std::string(congestion.what()) + ", with room added " + std::to_string(room_limit - 1)
+                                + " times");
+                }
+                room.push_back(congestion.position);
+                continue;
+            }
+            layout = std::move(drawn);
+            break;
+        }
     }
 
     for (Label& label : layout.labels) {

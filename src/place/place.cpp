@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <array>
-#include <cstdio>
 #include <cstdlib>
 #include <limits>
 #include <map>
@@ -189,11 +188,10 @@ int steps(const Column& previous, const Column& next)
 
 void mark_bare(const Source& source, Placement& placement)
 {
+    // a gate of the net counts as a use, since its pad or strap must reach the diffusion
     std::map<std::string, int> uses;
     for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
-        for (const Column& column : row->columns) {
-            if (!column.gate) ++uses[column.net];
-        }
+        for (const Column& column : row->columns) ++uses[column.net];
     }
     for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
         for (Column& column : row->columns) {
@@ -206,7 +204,6 @@ void mark_bare(const Source& source, Placement& placement)
     }
 }
 
-// the y span of the contacts of each contact column: the narrower of its neighbouring fingers
 // A gate's fingers, one a tier, and the diffusion that a contact column may contact: what either
 // neighbouring gate of its island has, so that no tier of a neighbour is left without a contact.
 void set_diffusion(PlacedRow& row, const Template& cell_template, bool notched)
@@ -475,7 +472,8 @@ std::set<std::string> strapped_nets(const Source& source)
     return nets;
 }
 
-Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template)
+Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template,
+                const std::vector<int>& room)
 {
     // a row that the source states keeps its order
     const bool notched = has_notches(source);
@@ -498,6 +496,13 @@ Placement place(const Source& source, const std::vector<Folded>& folded, const T
     // the other on the same net; the channel plan then moves columns apart until its rules hold
     auto& p_columns = placement.p_row.columns;
     align_rows(placement.n_row, placement.p_row, supplies);
+    for (int at : room) {
+        for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
+            for (Column& column : row->columns) {
+                if (column.position >= at) column.position += grid_step;
+            }
+        }
+    }
     for (int attempt = 0; attempt < move_limit; ++attempt) {
         placement.last_position = 0;
         for (PlacedRow* row : {&placement.n_row, &placement.p_row}) {
@@ -516,21 +521,15 @@ Placement place(const Source& source, const std::vector<Folded>& folded, const T
 
         ChannelPlan plan = plan_channel(placement, cell_template, strapped);
         if (plan.pushes.empty()) {
-            if (std::getenv("ELBOW_DEBUG")) {
-                for (const PlacedRow* row : {&placement.n_row, &placement.p_row}) {
-                    std::fprintf(stderr, "%s:", row->n ? "n" : "p");
-                    for (const Column& column : row->columns) {
-                        if (column.gate) std::fprintf(stderr, " %d:%s(%s)", column.position, column.device->name.c_str(), column.net.c_str());
-                        else std::fprintf(stderr, " %d:[%s]", column.position, column.net.c_str());
-                    }
-                    std::fprintf(stderr, "\n");
-                }
+            if (placement.width > Template::most_sites * cell_template.site_width) {
+                throw Error("the cell is " + std::to_string(placement.width / cell_template.site_width)
+                            + " sites wide, over the " + std::to_string(Template::most_sites)
+                            + " that fit between two taps");
             }
             placement.channel = std::move(plan.channel);
             return placement;
         }
         const Push& push = plan.pushes.front();
-        if (std::getenv("ELBOW_DEBUG")) std::fprintf(stderr, "push %s %zu: %s\n", push.n ? "n" : "p", push.index, push.reason.c_str());
         shift(push.n ? placement.n_row : placement.p_row, push.n ? placement.p_row : placement.n_row, push.index,
               push.after, supplies);
     }

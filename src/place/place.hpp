@@ -65,7 +65,9 @@ Coord notched_top(const Template& cell_template);
 // whether the fingers of one gate lie within those of another
 bool covers(const Column& outer, const Column& inner);
 
-Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template);
+// room: positions before which a grid step of room is left in both rows, where routing needs it
+Placement place(const Source& source, const std::vector<Folded>& folded, const Template& cell_template,
+                const std::vector<int>& room = {});
 void draw_devices(const Placement& placement, const Template& cell_template, Layout& layout);
 std::string gate_layer(const Device& device);
 

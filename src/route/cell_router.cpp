@@ -1,11 +1,11 @@
 #include "route/cell_router.hpp"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <limits>
 #include <map>
 #include <set>
+
+#include <boost/polygon/polygon.hpp>
 
 #include "compact/rules.hpp"
 #include "route/maze.hpp"
@@ -22,8 +22,11 @@ constexpr int via_cost = 4;
 
 // rounds of negotiation before a cell fails, and the rise of the price a round
 constexpr int negotiation_rounds = 60;
-constexpr int round_pressure = 2;
-constexpr int history_step = 2;
+constexpr int round_pressure = 4;
+constexpr int history_step = 8;
+
+// passes that join pieces of one net, before a cell fails
+constexpr int tidy_passes = 8;
 
 constexpr Coord met1_half = met1_width / 2;
 
@@ -62,6 +65,9 @@ public:
 
     // true where every net was joined; false, with the last failure, where the negotiation ran out
     bool route_all(const std::vector<OpenNet>& nets, std::string& failure);
+
+    // the grid column where most nodes stayed shared, after a negotiation that ran out
+    int crowded() const { return crowded_; }
 
 private:
     Coord x(int column) const { return columns_[column]; }
@@ -103,6 +109,7 @@ private:
     const Template& template_;
     Layout& layout_;
     std::vector<Coord> columns_;
+    int crowded_ = -1;
 };
 
 bool CellRouter::clear(const Rect& box, int layer, const std::string& net) const
@@ -258,6 +265,16 @@ bool CellRouter::route_one(NetRoute& state, const std::vector<int>& node_use, co
                 failure = "the pin of " + state.net.name + " is unroutable";
                 return false;
             }
+
+            // the row of free nodes was a target, not metal: only the path is the net's
+            reach.nodes.clear();
+            for (const auto& [a, b] : reach.edges) {
+                for (const Node& node : {a, b}) {
+                    if (std::find(reach.nodes.begin(), reach.nodes.end(), node) == reach.nodes.end()) {
+                        reach.nodes.push_back(node);
+                    }
+                }
+            }
             state.pin_reach.push_back(reach);
         }
     }
@@ -388,29 +405,6 @@ bool CellRouter::route_all(const std::vector<OpenNet>& nets, std::string& failur
                 if (above < sites) via_history[above] += history_step;
             }
         }
-        if (std::getenv("ELBOW_DEBUG")) {
-            std::fprintf(stderr, "negotiation round %d: %d shared\n", round, shared);
-            if (round + 1 == negotiation_rounds) {
-                for (int index = 0; index < nodes; ++index) {
-                    if (node_use[index] < 2) continue;
-                    std::fprintf(stderr, "  node %d,%d,%d:", index % width(), (index / width()) % height(), index / sites);
-                    for (std::size_t n = 0; n < states.size(); ++n) {
-                        if (std::count(held_nodes[n].begin(), held_nodes[n].end(), index)) std::fprintf(stderr, " %s", states[n].net.name.c_str());
-                    }
-                    std::fprintf(stderr, "\n");
-                }
-                for (int site = 0; site < sites; ++site) {
-                    int above = site + width();
-                    if (via_use[site] > 1 || (above < sites && via_use[site] > 0 && via_use[above] > 0)) {
-                        std::fprintf(stderr, "  vias %d,%d:", site % width(), site / width());
-                        for (std::size_t n = 0; n < states.size(); ++n) {
-                            if (std::count(held_vias[n].begin(), held_vias[n].end(), site) || std::count(held_vias[n].begin(), held_vias[n].end(), above)) std::fprintf(stderr, " %s", states[n].net.name.c_str());
-                        }
-                        std::fprintf(stderr, "\n");
-                    }
-                }
-            }
-        }
         if (shared == 0) {
             for (const NetRoute& state : states) {
                 for (const Route* route : routes_of(state)) draw(state.net.name, *route);
@@ -421,6 +415,16 @@ bool CellRouter::route_all(const std::vector<OpenNet>& nets, std::string& failur
             return true;
         }
     }
+    std::map<int, int> columns;
+    for (int index = 0; index < nodes; ++index) {
+        if (node_use[index] > 1) ++columns[index % width()];
+    }
+    for (int site = 0; site < sites; ++site) {
+        if (via_use[site] > 1) ++columns[site % width()];
+    }
+    crowded_ = columns.empty() ? 0 : std::max_element(columns.begin(), columns.end(), [](const auto& a, const auto& b) {
+        return a.second < b.second;
+    })->first;
     failure = "nodes are still shared by two nets after " + std::to_string(negotiation_rounds) + " rounds of negotiation";
     return false;
 }
@@ -437,38 +441,119 @@ Coord reach_of(const Layout& layout, const std::string& net)
     return high < low ? 0 : high - low;
 }
 
-// li1 or met1 of one net that comes closer to itself than li.3 or m1.2 without touching is joined,
-// because the kit's spacing rules do not look at nets
-void close_gaps(Layout& layout)
+// Metal of one net that comes closer to itself than the spacing rule without touching is joined,
+// because the kit's rules do not look at nets: two pieces that face each other across a gap get the
+// gap filled where they face, and two that come close across a corner get a filler as wide as the
+// width rule from the one to the other first. A filler that would come closer than the spacing rule
+// to another net fails the cell. A piece below the area rule grows along x, or else along y, where
+// another net leaves room.
+void tidy_metal(Layout& layout)
 {
-    for (const char* layer : {"locali", "metal1"}) {
-        Coord space = std::string(layer) == "locali" ? li_space : met1_space;
+    namespace gtl = boost::polygon;
+    using namespace gtl::operators;
+    using Region = gtl::polygon_90_set_data<Coord>;
+    using Box = gtl::rectangle_data<Coord>;
+
+    struct Rule {
+        const char* layer;
+        Coord width, space, area;
+    };
+    for (const Rule& rule : {Rule{"locali", li_width, li_space, li_area}, Rule{"metal1", met1_width, met1_space, met1_area}}) {
+        auto room = [&](const Rect& box, const std::string& net) {
+            return std::none_of(layout.shapes.begin(), layout.shapes.end(), [&](const Shape& shape) {
+                bool on = rule.layer == std::string("locali") ? li1_layers.count(shape.layer) > 0
+                                                             : shape.layer == rule.layer;
+                return on && !shape.net.empty() && shape.net != net && separation(box, shape.box) < rule.space;
+            });
+        };
+        auto fill = [&](const Rect& box, const std::string& net) {
+            for (const Shape& shape : layout.shapes) {
+                bool on = rule.layer == std::string("locali") ? li1_layers.count(shape.layer) > 0
+                                                             : shape.layer == rule.layer;
+                if (on && !shape.net.empty() && shape.net != net && separation(box, shape.box) < rule.space) {
+                    throw Error(layout.name + ": " + net + " on " + rule.layer + " comes close to itself at x "
+                                + format_um(box.x1) + " to " + format_um(box.x2) + " um, y " + format_um(box.y1) + " to "
+                                + format_um(box.y2) + " um, where " + shape.net + " at x " + format_um(shape.box.x1)
+                                + " um, y " + format_um(shape.box.y1) + " um leaves no room to join it");
+                }
+            }
+            layout.add(rule.layer, box, net);
+        };
+
         std::map<std::string, std::vector<Rect>> nets;
         for (const Shape& shape : layout.shapes) {
-            if (shape.layer == layer && !shape.net.empty()) nets[shape.net].push_back(shape.box);
+            if (shape.layer == rule.layer && !shape.net.empty()) nets[shape.net].push_back(shape.box);
         }
-        for (const auto& [net, boxes] : nets) {
-            for (std::size_t i = 0; i < boxes.size(); ++i) {
-                for (std::size_t j = i + 1; j < boxes.size(); ++j) {
-                    const Rect& a = boxes[i];
-                    const Rect& b = boxes[j];
-                    Coord gap = separation(a, b);
-                    if (gap == 0 || gap >= space) continue;
-                    Rect filler{std::min(a.x2, b.x2), std::min(a.y2, b.y2), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
-                    if (filler.x1 > filler.x2) std::swap(filler.x1, filler.x2);
-                    if (filler.y1 > filler.y2) std::swap(filler.y1, filler.y2);
-                    bool x_overlap = std::max(a.x1, b.x1) < std::min(a.x2, b.x2);
-                    bool y_overlap = std::max(a.y1, b.y1) < std::min(a.y2, b.y2);
-                    if (x_overlap) {
-                        filler.x1 = std::max(a.x1, b.x1);
-                        filler.x2 = std::min(a.x2, b.x2);
+        for (auto& [net, boxes] : nets) {
+            // the corners once, then the edges until a pass adds nothing, since a filler can leave a
+            // gap of its own against another piece
+            for (int pass = 0; pass < tidy_passes; ++pass) {
+                const bool corners = pass == 0;
+                std::vector<Rect> added;
+                for (std::size_t i = 0; i < boxes.size(); ++i) {
+                    for (std::size_t j = i + 1; j < boxes.size(); ++j) {
+                        const Rect& a = boxes[i].x1 <= boxes[j].x1 ? boxes[i] : boxes[j];
+                        const Rect& b = boxes[i].x1 <= boxes[j].x1 ? boxes[j] : boxes[i];
+                        Coord gap = separation(a, b);
+                        if (gap == 0 || gap >= rule.space) continue;
+                        bool x_overlap = std::max(a.x1, b.x1) < std::min(a.x2, b.x2);
+                        bool y_overlap = std::max(a.y1, b.y1) < std::min(a.y2, b.y2);
+                        if (corners && !x_overlap && !y_overlap) {
+                            // a reaches into b's columns, b into a's, or either into the other's rows
+                            const Rect& low = a.y1 <= b.y1 ? a : b;
+                            const Rect& high = a.y1 <= b.y1 ? b : a;
+                            std::vector<Rect> choices = {
+                                {a.x2, a.y1, std::min(b.x2, b.x1 + rule.width), a.y2},
+                                {std::max(a.x1, a.x2 - rule.width), b.y1, b.x1, b.y2},
+                                {low.x1, low.y2, low.x2, std::min(high.y2, high.y1 + rule.width)},
+                                {high.x1, std::max(low.y1, low.y2 - rule.width), high.x2, high.y1},
+                            };
+                            auto fits = std::find_if(choices.begin(), choices.end(),
+                                                     [&](const Rect& box) { return room(box, net); });
+                            added.push_back(fits != choices.end() ? *fits : choices.front());
+                        } else if (!corners && x_overlap) {
+                            added.push_back({std::max(a.x1, b.x1), std::min(a.y2, b.y2), std::min(a.x2, b.x2),
+                                             std::max(a.y1, b.y1)});
+                        } else if (!corners && y_overlap) {
+                            added.push_back({a.x2, std::max(a.y1, b.y1), b.x1, std::min(a.y2, b.y2)});
+                        }
                     }
-                    if (y_overlap) {
-                        filler.y1 = std::max(a.y1, b.y1);
-                        filler.y2 = std::min(a.y2, b.y2);
-                    }
-                    layout.add(layer, filler, net);
                 }
+                int grown = 0;
+                for (Rect box : added) {
+                    if (box.y1 > box.y2) std::swap(box.y1, box.y2);
+                    bool inside = std::any_of(boxes.begin(), boxes.end(), [&](const Rect& other) {
+                        return other.x1 <= box.x1 && other.y1 <= box.y1 && other.x2 >= box.x2 && other.y2 >= box.y2;
+                    });
+                    if (inside || box.x1 >= box.x2 || box.y1 >= box.y2) continue;
+                    fill(box, net);
+                    boxes.push_back(box);
+                    ++grown;
+                }
+                if (!corners && grown == 0) break;
+                if (pass + 1 == tidy_passes) {
+                    throw Error(layout.name + ": " + net + " on " + rule.layer + " still comes close to itself after "
+                                + std::to_string(tidy_passes) + " passes");
+                }
+            }
+
+            Region drawn;
+            for (const Rect& box : boxes) drawn.insert(Box(box.x1, box.y1, box.x2, box.y2));
+            std::vector<gtl::polygon_90_data<Coord>> pieces;
+            drawn.get_polygons(pieces);
+            for (const auto& piece : pieces) {
+                if (gtl::area(piece) >= rule.area) continue;
+                Box extent;
+                gtl::extents(extent, piece);
+                Rect box{gtl::xl(extent), gtl::yl(extent), gtl::xh(extent), gtl::yh(extent)};
+                Coord wide = (rule.area + box.height() - 1) / box.height() - box.width();
+                Coord tall = (rule.area + box.width() - 1) / box.width() - box.height();
+                Rect along_x{box.x1 - (wide + 1) / 2, box.y1, box.x2 + (wide + 1) / 2, box.y2};
+                Rect along_y{box.x1, box.y1 - (tall + 1) / 2, box.x2, box.y2 + (tall + 1) / 2};
+                if (room(along_x, net)) layout.add(rule.layer, along_x, net);
+                else if (room(along_y, net)) layout.add(rule.layer, along_y, net);
+                else throw Error(layout.name + ": a piece of " + net + " on " + rule.layer + " at x " + format_um(box.x1)
+                                 + " um, y " + format_um(box.y1) + " um is below the area rule with no room to grow");
             }
         }
     }
@@ -499,8 +584,11 @@ void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placemen
     });
     CellRouter router(placement, cell_template, layout);
     std::string failure;
-    if (!router.route_all(order, failure)) throw Error(layout.name + ": " + failure);
-    close_gaps(layout);
+    if (!router.route_all(order, failure)) {
+        if (router.crowded() >= 0) throw Congestion(layout.name + ": " + failure, router.crowded() * grid_step);
+        throw Error(layout.name + ": " + failure);
+    }
+    tidy_metal(layout);
 }
 
 }  // namespace elbow

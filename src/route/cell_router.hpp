@@ -18,6 +18,13 @@ Label pin_label(const Port& port, const Rect& box);
 
 // Routes every open net on the grid of contact columns and y tracks, on li1 and met1 with mcon
 // vias, nets in the order given, each around the shapes drawn so far; then labels their pins.
+// thrown where the negotiation ends with nodes still shared, with the placement position of the
+// grid column that most of them lie in
+struct Congestion : Error {
+    Congestion(const std::string& what, int where) : Error(what), position(where) {}
+    int position;
+};
+
 void route_open_nets(const std::vector<OpenNet>& nets, const Placement& placement, const Template& cell_template,
                      Layout& layout);
 

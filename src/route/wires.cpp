@@ -6,6 +6,7 @@
 #include <set>
 
 #include "compact/rules.hpp"
+#include "place/channel.hpp"
 
 namespace elbow {
 
@@ -90,6 +91,17 @@ void Router::make_wires()
         added.track = &track;
         Coord y = template_.channel_y(track.track);
         Coord half = track.layer == "poly" ? licon_size / 2 + poly_licon_enclosure : li_width / 2;
+
+        // a gate strap keeps poly.2 from the pad row where the cell has pads
+        if (track.layer == "poly") {
+            const Span pad = pad_zone(template_);
+            bool has_pads = std::any_of(placement_.channel.shapes.begin(), placement_.channel.shapes.end(),
+                                        [](const Shape& shape) { return shape.layer == "polycont"; });
+            if (has_pads && y + half + poly_space > pad.low && y - half - poly_space < pad.high) {
+                fail("the poly track " + std::to_string(track.track) + " of " + track.net
+                     + " comes closer than poly.2 to the pad row of the gate nets without a track");
+            }
+        }
         added.y_low = y - half;
         added.y_high = y + half;
         wires_.push_back(added);
@@ -209,6 +221,23 @@ void Router::draw_gates()
         }
         bar.cover(first_edge, last_edge);
         layout_.add("poly", bar.box(), net);
+
+        // the strap keeps poly.4 from the diffusion under it, and its contacts licon.14
+        Coord y_middle = (bar.y_low + bar.y_high) / 2;
+        for (const PlacedRow* row : {&placement_.n_row, &placement_.p_row}) {
+            for (const Column& column : row->columns) {
+                if (column.x + half_step <= bar.x_low - poly_diff_space || column.x - half_step >= bar.x_high + poly_diff_space) {
+                    continue;
+                }
+                Coord gap = row->n ? bar.y_low - column.diffusion.high : column.diffusion.low - bar.y_high;
+                Coord contact_gap = row->n ? y_middle - licon_size / 2 - column.diffusion.high
+                                           : column.diffusion.low - y_middle - licon_size / 2;
+                if (gap < poly_diff_space || contact_gap < polycont_diff_space) {
+                    fail("the poly track " + std::to_string(bar.track->track) + " of " + net
+                         + " comes too close to the diffusion at x " + format_um(column.x) + " um");
+                }
+            }
+        }
 
         Coord y = (bar.y_low + bar.y_high) / 2;
         for (Coord x : contacts) {

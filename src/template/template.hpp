@@ -46,6 +46,10 @@ struct Template {
     }
     std::string cell_name(const std::string& function) const { return name + "__" + function; }
 
+    // the widest cell that fits between two taps placed at the most sites apart that LU.2 and LU.3
+    // allow (doc: Row templates, Tap placement distance)
+    static constexpr int most_sites = 63;
+
     // special_nfet_01v8 fingers of 0.36 um that stack in the n band, each difftap.3 above the last
     int special_tiers() const;
     Coord tier_pitch() const;

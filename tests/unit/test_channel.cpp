@@ -12,6 +12,7 @@
 #include "fold/fold.hpp"
 #include "place/channel.hpp"
 #include "place/place.hpp"
+#include "route/wires.hpp"
 
 namespace {
 
@@ -74,6 +75,46 @@ std::string property(const elbow::Layout& layout, const std::string& key)
         if (name == key) return value;
     }
     return "";
+}
+
+// the pieces that the shapes of one net fall into, where shapes join when they touch along an edge
+// and share a conducting plane: poly, diffusion, li1 or met1, with the contacts on two planes
+int pieces(const elbow::Layout& layout, const std::string& net)
+{
+    static const std::vector<std::pair<std::string, std::vector<int>>> planes = {
+        {"poly", {0}}, {"scnmos", {0}}, {"scpmos", {0}}, {"scpmoshvt", {0}}, {"polycont", {0, 2}},
+        {"ndiff", {1}}, {"pdiff", {1}}, {"ndiffc", {1, 2}}, {"pdiffc", {1, 2}}, {"locali", {2}},
+        {"viali", {2, 3}}, {"metal1", {3}}};
+    std::vector<std::pair<const Rect*, std::vector<int>>> shapes;
+    for (const elbow::Shape& shape : layout.shapes) {
+        if (shape.net != net) continue;
+        for (const auto& [layer, on] : planes) {
+            if (layer == shape.layer) shapes.push_back({&shape.box, on});
+        }
+    }
+    std::vector<std::size_t> root(shapes.size());
+    for (std::size_t i = 0; i < root.size(); ++i) root[i] = i;
+    auto find = [&root](std::size_t i) {
+        while (root[i] != i) i = root[i] = root[root[i]];
+        return i;
+    };
+    for (std::size_t i = 0; i < shapes.size(); ++i) {
+        for (std::size_t j = i + 1; j < shapes.size(); ++j) {
+            const Rect& a = *shapes[i].first;
+            const Rect& b = *shapes[j].first;
+            Coord x = std::min(a.x2, b.x2) - std::max(a.x1, b.x1);
+            Coord y = std::min(a.y2, b.y2) - std::max(a.y1, b.y1);
+            bool touch = x >= 0 && y >= 0 && (x > 0 || y > 0);
+            bool shared = false;
+            for (int plane : shapes[i].second) {
+                shared = shared || std::count(shapes[j].second.begin(), shapes[j].second.end(), plane);
+            }
+            if (touch && shared) root[find(i)] = find(j);
+        }
+    }
+    std::set<std::size_t> roots;
+    for (std::size_t i = 0; i < shapes.size(); ++i) roots.insert(find(i));
+    return static_cast<int>(roots.size());
 }
 
 }  // namespace
@@ -327,6 +368,75 @@ BOOST_AUTO_TEST_CASE(no_two_vias_of_a_routed_cell_are_closer_than_ct_2)
                 }
             }
             BOOST_TEST(close == 0);
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(a_net_with_gate_uses_is_joined_though_its_column_is_bare)
+{
+    elbow::Source source = elbow::read_source(cases + "mux_open.sym");
+    elbow::Layout layout = elbow::build_layout(source, elbow::find_template("elbow16"), 1);
+    BOOST_TEST(!shapes_of(layout, "scnmos", "M").empty());
+    BOOST_TEST(pieces(layout, "M") == 1);
+}
+
+BOOST_AUTO_TEST_CASE(two_pins_asked_on_one_track_are_both_joined)
+{
+    elbow::Source source = elbow::read_source(cases + "mux_same_track.sym");
+    elbow::Layout layout = elbow::build_layout(source, elbow::find_template("elbow16"), 1);
+    for (const char* net : {"A", "B", "M", "X"}) {
+        BOOST_TEST_CONTEXT(net) { BOOST_TEST(pieces(layout, net) == 1); }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(a_strap_too_close_to_diffusion_or_pads_is_refused)
+{
+    struct Expected {
+        const char* source;
+        const char* message;
+    };
+    for (const Expected& each :
+         {Expected{"strap_near_diffusion.sym", "the poly track -1 of A comes too close to the diffusion at x 0.280 um"},
+          Expected{"strap_and_pads.sym",
+                   "the poly track 0 of A comes closer than poly.2 to the pad row of the gate nets without a track"}}) {
+        elbow::Source source = elbow::read_source(cases + each.source);
+        for (const char* name : {"elbow8", "elbow16"}) {
+            BOOST_TEST_CONTEXT(each.source << " in " << name)
+            {
+                try {
+                    elbow::build_layout(source, elbow::find_template(name), 1);
+                    BOOST_ERROR("the strap was drawn");
+                } catch (const elbow::Error& error) {
+                    BOOST_TEST(std::string(error.what()).find(each.message) != std::string::npos);
+                }
+            }
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(random_sources_route_into_one_piece_a_net_and_keep_the_spacing)
+{
+    // fuzz_155 is refused in elbow8, where its eight signal nets share nodes after every round
+    struct Case {
+        const char* source;
+        std::vector<const char*> templates;
+    };
+    for (const Case& each : {Case{"fuzz_150.sym", {"elbow8", "elbow16"}}, Case{"fuzz_155.sym", {"elbow16"}},
+                             Case{"fuzz_1014.sym", {"elbow8", "elbow16"}}}) {
+        elbow::Source source = elbow::read_source(cases + each.source);
+        for (const char* name : each.templates) {
+            BOOST_TEST_CONTEXT(each.source << " in " << name)
+            {
+                elbow::Layout layout = elbow::build_layout(source, elbow::find_template(name), 1);
+                BOOST_CHECK_NO_THROW(elbow::check_nets(layout));
+                std::set<std::string> nets;
+                for (const elbow::Shape& shape : layout.shapes) {
+                    if (!shape.net.empty() && shape.net != "VPB" && shape.net != "VNB") nets.insert(shape.net);
+                }
+                for (const std::string& net : nets) {
+                    BOOST_TEST_CONTEXT(net) { BOOST_TEST(pieces(layout, net) == 1); }
+                }
+            }
         }
     }
 }

@@ -133,3 +133,18 @@ BOOST_AUTO_TEST_CASE(a_row_over_the_limit_fails_the_cell)
                    == "wide.sym: elbow16__wide_1: the n row holds 65 devices, over the limit of 64 that elbow orders");
     }
 }
+
+BOOST_AUTO_TEST_CASE(a_cell_one_site_past_the_tap_reach_is_refused)
+{
+    // the inverter of drive 66 places in 63 sites of elbow8, the taps' reach; drive 67 in 64
+    elbow::Source source = elbow::read_source(CASES_DIR "/../../cells/inv.sym");
+    const elbow::Template& cell_template = elbow::find_template("elbow8");
+    elbow::Placement placement = elbow::place(source, elbow::fold(source, 66, cell_template), cell_template);
+    BOOST_TEST(placement.width == elbow::Template::most_sites * cell_template.site_width);
+    try {
+        elbow::place(source, elbow::fold(source, 67, cell_template), cell_template);
+        BOOST_ERROR("an inverter of 64 sites was placed");
+    } catch (const elbow::Error& error) {
+        BOOST_TEST(std::string(error.what()) == "the cell is 64 sites wide, over the 63 that fit between two taps");
+    }
+}

@@ -7,7 +7,8 @@ a schematic (`cells/*.cdl`); `cells/generate.py` writes the schematics of the
 dual-rail cells. `elbow` folds, places and wires the source into Magic layout
 for two row templates: elbow8, 2.72 um high, which abuts `sky130_fd_sc_hd`, and
 elbow16, the 16-track 5.44 um template. Magic writes the GDS and the LEF
-abstracts.
+abstracts. The dual-rail cells are built in elbow16 only: in elbow8 they are
+wider than the tap reach.
 
 ## Set-up
 
@@ -16,7 +17,9 @@ abstracts.
                   # and the check of the recorded margin sweep
 
 `make update-views` copies the views just built over the committed ones in
-`views/`. `make bench-tool` times `elbow` over every source in both templates,
+`views/`, and `make area` writes the table of their areas against the kit's
+cells (`doc/area.rst`). `make bench-tool` times `elbow` over every source of
+each template,
 `make bench-char` counts the transients of one cell at one corner, and
 `make bench-router` routes every router case with `elbow route` and checks
 each tree with networkx.

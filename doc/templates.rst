@@ -203,4 +203,18 @@ and 0.43 um more for each reset-chain nfet of L 0.55 um, and 0.28 um at each
 side, with no break and no step, so a placed cell is wider. The p rows of all
 three cells exceed 28.98 um on their gates alone. ``elbow build`` in elbow8
 places them in 102 sites (the buffer), 103 (the AND) and 113 (the XOR) and
-refuses each.
+refuses each. The AND's aim in elbow8, 27.5 um2 or twice the kit's ``and2_2``
+and ``or2_2``, is not met: 103 sites are 128.9 um2.
+
+Row height in elbow16
+---------------------
+
+The evaluate stacks are ``special_nfet_01v8`` fingers of 0.36 um, against the
+2.04 um that an elbow16 n finger may be. elbow16 stands them in up to three
+tiers 0.63 um apart, with one gate through every tier of a column, so the 40
+special fingers of ``awp_and2_dr_2`` take 16 gate columns (eight of two tiers
+and eight of three) where a single tier would take 40. The other devices use
+the height as wide fingers: the AND's other n fingers are 0.90 um on average
+and its p fingers 1.36 um, the buffer's p fingers 1.67 um. The p row then sets
+the width, 30 p gates against 26 n gates in the AND. These counts are from the
+placements behind the views of Cell area.

@@ -643,3 +643,156 @@ commit that landed this table, unless a row says otherwise.
      - None yet. A cell split at the boundary of its two rails, or drawn two
        rows high, would fit. The cells stay on signoff/pending.
      - Listed on signoff/pending (elbow8 rows of the dual-rail cells).
+
+Records of the specification's trials
+-------------------------------------
+
+The runs below set or checked figures of the specification. Each is kept with
+the run that made its figures. Trial schematics were written for one run and
+are not kept.
+
+Stack positions written with m
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One spacing (425 ps) of the spacing bench at tt, run alone on one core, took
+35.5 s with the schematics written finger by finger and 19.8 s with m, and
+every output rail of the two runs agreed within 1e-12 V. Over the whole sweep
+(``make margins``) the figures of the spacing, skew, held, restore and slew
+benches stayed as they were. Other time steps moved the pulse bench's figures
+by up to 0.3 points and the keeper's noise margin by up to 0.07 % of VDD.
+
+.. list-table:: Figures of the sweep that moved when the stacks were written with m, from ``make margins``
+   :header-rows: 1
+
+   * - figure
+     - where
+     - finger by finger
+     - with m
+   * - pulse growth
+     - fast n, slow p, −40 °C, 1.60 V
+     - 3.13 % a level
+     - 2.95 % a level
+   * - pulse settling
+     - ff, −40 °C, 1.95 V
+     - 12.67 %
+     - 12.38 %
+   * - least margin
+     - worst point
+     - 2.546
+     - 2.534
+   * - keeper noise margin
+     - tt
+     - 41.42 % of VDD
+     - 41.49 % of VDD
+
+At its worst point, the fast n, slow p section at 100 °C and 1.95 V, the noise
+margin moved by 0.02 % of VDD. The mismatch samples changed, because each
+position now draws once, with the spread of its fingers together.
+
+netgen with the kit's set-up matched four drawn fingers of 0.36 um against one
+instance of m=4 mult=4, and flagged a property error in w (1.44 against
+1.08 um) against m=3 mult=3.
+
+Model subset
+~~~~~~~~~~~~
+
+``python3 -m benches.model_subset`` ran every bench at tt and ss with the
+cells' model cards and with the whole section of the kit's library, and
+compared the 428 figures that the decks and post scripts print. None differed,
+with the stacks written finger by finger and again with m.
+
+Keeper and output inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the gate before the loop change, a keeper 0.42 um wide
+(``cells/generate.py --keeper-width 0.42``) gave a noise margin of 24.95 % of
+VDD on the lower stack input on the keeper bench in the fast n, slow p section
+at 100 °C and 1.95 V, below the 25 % row.
+
+On the earlier loop (first reset inverter 0.42/0.2, hvt pfets) the output
+inverter's nfet was 1.92 um. At 1.28 um
+(``cells/generate.py --output-n 1.28``) the spacing bench at tt found the
+output between a true and a false token 0.35 ns apart at 13.1 % of VDD, and a
+least spacing of 0.375 ns.
+
+Spacing on the schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematics the stream of the spacing bench keeps apart from 0.4 ns at
+tt, set by the XOR chain, whose spacer reaches 13.8 % of VDD at 0.375 ns
+(8.7 % on the AND chain and 8.3 % on the mixed one). In ss at 100 °C and
+1.60 V, the sign-off corner, it keeps apart from 0.6 ns. In ss at −40 °C and
+1.60 V it needs 0.625 ns. At 0.6 ns there the XOR chain loses the order of the
+stream at two levels and the mixed chain at one, while the AND chain's spacer
+stays at 5.4 %.
+
+Reset loop trials
+~~~~~~~~~~~~~~~~~
+
+The reset loop and the AND false stack of the chosen gate were set by trials
+on the project's own benches, each run at one point on trial schematics. The
+gate before the trials had hvt pfets in all three reset inverters, a first
+inverter of 0.42/0.2 (nfet) and a second of 0.42/0.2 (pfet), a third of
+0.84 um, an output nfet of 1.92 um, and the AND false rail with A_F over a
+middle node shared by B_T and B_F. Its figures are those of the sweep before
+the change. The trials all have pfet_01v8 pfets of 0.84 and 1.68 um in the
+first and third reset inverters, the 2.4 um output nfet and the AND false rail
+as three stacks, and differ in the devices that set the width of the pulse.
+
+.. list-table:: Least token spacing (ns) and skew tolerance (ps) of loop trials, from the spacing and skew benches
+   :header-rows: 1
+
+   * - loop
+     - spacing, tt
+     - spacing, ss 100 °C 1.60 V
+     - spacing, ss −40 °C 1.60 V
+     - spacing, sf −40 °C 1.60 V
+     - skew, fs −40 °C 1.95 V
+   * - gate before the trials
+     - 0.425
+     - 0.7
+     - 0.7
+     - 0.625
+     - 90
+   * - first nfet 0.42/0.2, second pfet 0.42/0.2 hvt
+     - 0.425
+     - not run
+     - 0.8
+     - not run
+     - 100
+   * - first nfet 0.42/0.2, second pfet 0.63/0.15 hvt
+     - 0.375
+     - 0.575
+     - 0.65
+     - 0.575
+     - 75
+   * - second pfet 0.84/0.15, first nfet 0.42/0.45
+     - 0.375
+     - 0.575
+     - 0.6
+     - 0.55
+     - 75
+   * - second pfet 0.84/0.15, first nfet 0.42/0.55 (chosen)
+     - 0.4
+     - 0.6
+     - 0.625
+     - 0.55
+     - 90
+
+Holding the delay in the first inverter's nfet rather than in the hvt pfet of
+the second lowered the spacing at −40 °C and 1.60 V for the same 75 ps of skew,
+from 0.65 to 0.6 ns in ss and from 0.575 to 0.55 ns in the fast n, slow p
+section. No trial reached 0.35 ns at tt. The two that reached 0.375 ns kept
+75 ps of skew in the slow n, fast p section at −40 °C and 1.95 V, and the
+chosen loop keeps the 90 ps of the gate before.
+
+Two further changes failed. A third reset inverter that raises R as soon as X
+falls (a NAND of C2 and X, or a pfet from VPWR to R gated by X) ends the reset
+before D is restored. D reached about 1.5 V of 1.80 V, and tokens 0.35 ns apart
+merged at the second level of the XOR chain at tt (the spacing bench's XOR
+chain alone, at that spacing). Data pfets of pfet_01v8_hvt, which cut the
+pull-up off earlier on a rising input, were tried on the loop of the third row
+with a first nfet of 0.42/0.15. They left 0.375 ns at tt with the spacer at
+10.1 % of VDD at 0.35 ns, but in ss at −40 °C and 1.60 V restored D to only
+1.0 V before the next token (0.7 ns), and restore rose to 174 % of evaluation
+at tt.

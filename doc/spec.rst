@@ -12,25 +12,17 @@ series where the stack has them in parallel. The pull-up therefore conducts
 only once the stack has turned off, and restores D as soon as the inputs fall
 after R has gone low. A pfet_01v8_hvt keeper, gated by X, holds D between
 tokens. The schematics ``cells/awp_buf_dr_8.cdl``, ``cells/awp_and2_dr_2.cdl``
-and ``cells/awp_xor2_dr_2.cdl`` are written by ``cells/generate.py``. Each
-position of a stack is written as one instance whose m and mult give its count
-of 0.36 um fingers: m multiplies the device's current and charge, and mult
-scales the kit's mismatch as for that many separate fingers. ngspice then
-evaluates a position once rather than once a finger. One spacing (425 ps) of
-the spacing bench at tt, run alone on one core with the schematics written
-finger by finger and with m, took 35.5 and 19.8 s, and every output rail of the
-two runs agreed within 1e-12 V. Over the whole sweep (``make margins``) the
-figures of the spacing, skew, held, restore and slew benches stayed as they were;
-other time steps moved the pulse bench's figures by up to 0.3 points (growth
-in the fast n, slow p section at −40 °C and 1.60 V from 3.13 to 2.95 % a level,
-settling in ff at −40 °C and 1.95 V from 12.67 to 12.38 %, least margin from
-2.546 to 2.534) and the keeper's noise margin by up to 0.07 % of VDD (41.42 to
-41.49 % at tt, and by 0.02 % at its worst point, the fast n, slow p section at
-100 °C and 1.95 V). The mismatch samples changed, because each
-position now draws once, with the spread of its fingers together. The layouts
-will draw the fingers one by one: netgen with the kit's set-up matched four
-drawn fingers of 0.36 um against one instance of m=4 mult=4, and flagged a
-property error in w (1.44 against 1.08 um) against m=3 mult=3.
+and ``cells/awp_xor2_dr_2.cdl`` are written by ``cells/generate.py``.
+
+Each position of a stack is written as one instance whose m and mult give its
+count of 0.36 um fingers. m multiplies the device's current and charge, and
+mult scales the kit's mismatch as for that many separate fingers. ngspice then
+evaluates a position once rather than once a finger, and each position draws
+its mismatch once, with the spread of its fingers together. The layouts draw
+the fingers one by one, and netgen with the kit's set-up matches them against
+one instance of equal m and mult. The runs that compared the two ways of
+writing a stack are recorded with their figures (Design review, Records of the
+specification's trials).
 
 Ports are A_T, A_F, B_T, B_F (not in the buffer), X_T, X_F, VPWR, VGND, VPB and
 VNB. A pair is legal when no more than one of its rails is high, and all rails
@@ -76,6 +68,28 @@ rails have three (the reset device and one pfet of each parallel pair).
 Sizing
 ------
 
+The stack is 4 fingers at the top and 6 at the bottom. The lower device's
+source sits at VGND, and the wider bottom position speeds the discharge of the
+middle node. The keeper, 0.63/0.7, is sized by the noise margin in the fast n,
+slow p section at 100 °C and 1.95 V, the section where the keeper is weakest
+against the stack. A keeper 0.42 um wide missed the 25 % row there on the gate
+before the loop change (Design review, Records of the specification's
+trials). The keeper's length stays 0.7 um, where its current falls with L in
+every section (``benches/tests/test_keeper_length.py``). At L 0.36 to 0.6 um
+the ss model of pfet_01v8_hvt is broken, and a longer keeper is stronger
+there.
+
+The pull-up must restore D within about one evaluation, so its pfets are wide,
+which costs input capacitance on every input. The output inverter's nfet,
+2.4 um, pulls X down within the spacer of two tokens at the least spacing. A
+narrower nfet, tried on the earlier loop, left the output above its valid low
+between two tokens at the stated spacing (Design review, Records of the
+specification's trials). The choice against the ratioed gate and other
+candidates is measured under Choice of the gate.
+
+Reset loop
+----------
+
 The reset loop sets the width of a pulse that a gate regenerates: X rises,
 the first reset inverter is slow in the asserting direction (its long nfet),
 and the other two turn the reset pfet on hard. The loop releases fast in the
@@ -92,25 +106,15 @@ the tolerance is smallest in the slow n, fast p
 section at −40 °C and 1.95 V (90 ps), where a short loop meets a slow stack.
 A longer loop there lengthens it at tt as well, and costs the spacing.
 
-The stack is 4 fingers at the top and 6 at the bottom: the lower device's
-source sits at VGND, and the wider bottom position speeds the discharge of the
-middle node. The keeper, 0.63/0.7, is sized by the noise margin in the fast n,
-slow p section at 100 °C and 1.95 V, the section where the keeper is weakest
-against the stack. At 0.42 um (``cells/generate.py --keeper-width 0.42``) the
-keeper bench there gave a margin of 24.95 % of VDD on the lower stack input,
-below the 25 % row, on the gate before the loop change. The keeper's length stays 0.7 um, where its
-current falls with L in every section
-(``benches/tests/test_keeper_length.py``); at L 0.36 to 0.6 um the ss model of
-pfet_01v8_hvt is broken, and a longer keeper is stronger there.
-
-The pull-up must restore D within about one evaluation, so its pfets are wide,
-which costs input capacitance on every input. The output inverter's nfet,
-2.4 um, pulls X down within the spacer of two tokens at the least spacing. On
-the earlier loop (first inverter 0.42/0.2, hvt pfets) its nfet was 1.92 um, and
-at 1.28 um (``cells/generate.py --output-n 1.28``) the spacing bench at tt found
-the output between a true and a false token 0.35 ns apart at 13.1 % of VDD, and
-a least spacing of 0.375 ns. The choice against the ratioed gate and other candidates is measured
-below under Choice of the gate.
+The loop and the AND false stack were set by trials on the project's own
+benches (Design review, Records of the specification's trials). A wider loop
+keeps more skew in the fast sections at 1.95 V and costs spacing at tt and at
+1.60 V. No loop tried reached the stated spacing at tt, and the two that came
+closest kept less skew in the slow n, fast p section at −40 °C and 1.95 V than
+the chosen loop, which keeps that of the gate before the trials. A third reset
+inverter that raises R as soon as X falls ends the reset before D is restored,
+and data pfets of pfet_01v8_hvt leave D short of VDD before the next token in
+ss at −40 °C and 1.60 V, so neither is used.
 
 Timing of tokens
 ----------------
@@ -138,15 +142,11 @@ spacer between two tokens it runs only the stated spacings; these checks are
 part of the post script's own, so the spacings left out all lie below its
 first failure. ``signoff`` judges the figures at the stated spacing, and the
 table of token figures below gives the least spacing that each section reaches.
-On the schematics the stream misses the stated spacing at tt: it keeps apart
-from 0.4 ns there, set by the XOR chain, whose spacer reaches 13.8 % of VDD at
-0.375 ns (8.7 % on the AND chain and 8.3 % on the mixed one). In ss at 100 °C
-and 1.60 V, the sign-off corner, it keeps apart from 0.6 ns. In ss at −40 °C
-and 1.60 V it needs 0.625 ns: at 0.6 ns the XOR chain loses the order of the
-stream at two levels and the mixed chain at one, while the AND chain's spacer
-stays at 5.4 %. The spacer narrows level by level after a token that follows
-another on the same rail, which evaluates against a pull-up still on (see
-Sizing).
+On the schematics the stream misses the stated spacing at tt and in ss at
+−40 °C and 1.60 V. The chains that set each figure are recorded with the
+sweep's figures (Design review, Records of the specification's trials). The
+spacer narrows level by level after a token that follows another on the same
+rail, which evaluates against a pull-up still on (see Reset loop).
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an
@@ -347,9 +347,11 @@ records a miss that ``signoff/pending`` does not list.
 
 The sweep loads only the model cards that the cells use (``char/models.py``),
 where ``signoff`` loads the whole section of the kit's library.
-``python3 -m benches.model_subset`` ran every bench at tt and ss both ways and
-compared the 428 figures that the decks and post scripts print: none differed,
-with the stacks written finger by finger and again with m.
+``python3 -m benches.model_subset`` runs every bench at tt and ss both ways and
+compares every figure that the decks and post scripts print. No figure
+differed, with the stacks written finger by finger and again with m (Design
+review, Records of the specification's trials).
+
 ``make margins-check`` runs the held and keeper benches at tt in the sweep's
 way, and their figures must agree with those of ``signoff`` at tt to the digits
 that ``signoff`` prints (one unit in the last). Two figures are compared with a
@@ -633,107 +635,30 @@ Choice of the gate
 ------------------
 
 The circuit was chosen by measured figures of four candidates on the elbow8
-schematics, in the table below: the ratioed gate that the library had before
-(``cells/*.cdl`` at 89573e2), whose unconditioned precharge device loses
-against a held stack; a larger stack with a stronger unconditioned precharge;
-a pull-up conditioned on input A's rails alone; and the chosen pull-up, the
-full dual of every stack. Both unconditioned gates carry the difference of
-restore and evaluation into every level (15.0 and 12.7 % a level at tt), so
-the stream of the spacing bench keeps apart from 0.9 and 0.8 ns at tt, and
-they draw 155 and 264 uA while an input is held. The two conditioned gates
-regenerate. The full dual restores 51 ps slower than it evaluates at tt
-against 102 ps for the A-rails form, and keeps the stream apart from 0.4 ns
-against 0.475 ns at tt, and from 0.6 ns against 0.8 ns in the worst of the four
-sections. Unlike the A-rails form it does not rely on the return-to-zero
-protocol (design review, R17), because it restores as soon as its stack turns
-off. Its cost is input capacitance, 3.3 to 7.9 times that of the ratioed gate
-rail by rail, and gate width, 1.9 to 3.2 times. Both conditioned rows carry
-the loop and stacks of the present cells; the ratioed and larger-stack rows
-keep the loop of 89573e2.
+schematics, given in the table below:
 
-Two further circuits were measured on the benches of this project and left
-out of the table. The AND false rail's pull-up reduced to A_F in series with
-B_F restores from A_F alone, so at tt a false token grew by some 20 ps a level
-along an AND chain. The full dual with the reset pfet at VPWR holds a held node
-low, but restores a node by charge sharing as soon as the inputs fall, so the
-XOR chain lost its token (design review, R28 to R30). Neither is a row of the
-study.
+- the ratioed gate that the library had before (``cells/*.cdl`` at 89573e2),
+  whose unconditioned precharge device loses against a held stack,
+- a larger stack with a stronger unconditioned precharge,
+- a pull-up conditioned on input A's rails alone,
+- the chosen pull-up, the full dual of every stack.
+
+Both unconditioned gates carry the difference of restore and evaluation into
+every level, so their streams need a far wider spacing, and they draw a
+precharge device's current while an input is held. The two conditioned gates
+regenerate. Restore exceeds evaluation by less in the full dual than in the
+A-rails form, and the full dual keeps the stream apart at a closer spacing, at
+tt and in the worst of the four sections. Unlike the A-rails form it does not
+rely on the return-to-zero protocol (design review, R17), because it restores
+as soon as its stack turns off. Its cost is input capacitance and gate width,
+several times those of the ratioed gate. Both conditioned rows carry the loop
+and stacks of the present cells, and the ratioed and larger-stack rows keep the
+loop of 89573e2. The figures that decided the choice, and two further circuits
+that were measured and left out, are in the study's notes (Gate study,
+Findings).
 
 .. comparison-begin
 
 .. include:: ../studies/gate/table.rst
 
 .. comparison-end
-
-Reset loop
-~~~~~~~~~~
-
-The reset loop and the AND false stack of the chosen gate were set by trials
-on the project's own benches, each run at one point on trial schematics that
-are not kept. The gate before the trials had hvt pfets in all three reset
-inverters, a first inverter of 0.42/0.2 (nfet) and a second of 0.42/0.2
-(pfet), a third of 0.84 um, an output nfet of 1.92 um, and the AND false rail
-with A_F over a middle node shared by B_T and B_F. Its figures are those of
-the sweep before the change. The trials below all have pfet_01v8 pfets of 0.84
-and 1.68 um in the first and third reset inverters, the 2.4 um output nfet and
-the AND false rail as three stacks, and differ in the devices that set the
-width of the pulse.
-
-.. list-table:: Least token spacing (ns) and skew tolerance (ps) of loop trials, from the spacing and skew benches
-   :header-rows: 1
-
-   * - loop
-     - spacing, tt
-     - spacing, ss 100 °C 1.60 V
-     - spacing, ss −40 °C 1.60 V
-     - spacing, sf −40 °C 1.60 V
-     - skew, fs −40 °C 1.95 V
-   * - gate before the trials
-     - 0.425
-     - 0.7
-     - 0.7
-     - 0.625
-     - 90
-   * - first nfet 0.42/0.2, second pfet 0.42/0.2 hvt
-     - 0.425
-     - not run
-     - 0.8
-     - not run
-     - 100
-   * - first nfet 0.42/0.2, second pfet 0.63/0.15 hvt
-     - 0.375
-     - 0.575
-     - 0.65
-     - 0.575
-     - 75
-   * - second pfet 0.84/0.15, first nfet 0.42/0.45
-     - 0.375
-     - 0.575
-     - 0.6
-     - 0.55
-     - 75
-   * - second pfet 0.84/0.15, first nfet 0.42/0.55 (chosen)
-     - 0.4
-     - 0.6
-     - 0.625
-     - 0.55
-     - 90
-
-A wider loop keeps more skew in the fast sections at 1.95 V and costs spacing
-at tt and at 1.60 V. Holding the delay in the first inverter's nfet rather
-than in the hvt pfet of the second lowered the spacing at −40 °C and 1.60 V
-for the same 75 ps of skew (0.65 to 0.6 ns in ss, 0.575 to 0.55 ns in the fast
-n, slow p section). No trial reached 0.35 ns at tt; the two that reached
-0.375 ns kept 75 ps of skew in the slow n, fast p section at −40 °C and
-1.95 V, and the chosen loop keeps the 90 ps of the gate before.
-
-Two further changes failed. A third reset inverter that raises R as soon as X
-falls (a NAND of C2 and X, or a pfet from VPWR to R gated by X) ends the reset
-before D is restored: D reached about 1.5 V of 1.80 V, and tokens 0.35 ns apart
-merged at the second level of the XOR chain at tt (the spacing bench's XOR
-chain alone, at that spacing). Data pfets of pfet_01v8_hvt, which cut the
-pull-up off earlier on a rising input, were tried on the loop of the third row
-with a first nfet of 0.42/0.15. They left 0.375 ns at tt with the spacer at
-10.1 % of VDD at 0.35 ns, but in ss at −40 °C and 1.60 V restored D to only
-1.0 V before the next token (0.7 ns), and restore rose to 174 % of evaluation
-at tt.

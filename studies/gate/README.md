@@ -44,6 +44,30 @@ this study run at tt only.
 Note that the evaluate deck drives the inputs with ideal 20 ps ramps, so a
 candidate's input capacitance does not slow its own evaluation there.
 
+## Findings
+
+The figures below are those of `table.rst`, from
+`python3 -m studies.gate.compare --work build/gate-study --jobs 3`. Both
+unconditioned gates (ratioed and larger_stack) carry the difference of restore
+and evaluation into every level, 15.0 and 12.7 % a level at tt. The stream of
+the spacing bench therefore keeps apart only from 0.9 and 0.8 ns at tt, and
+they draw 155 and 264 uA while an input is held. The two conditioned gates
+regenerate. The full dual restores 51 ps slower than it evaluates at tt,
+against 102 ps for a_rails, and keeps the stream apart from 0.4 ns against
+0.475 ns at tt, and from 0.6 ns against 0.8 ns in the worst of the four
+sections. Its input capacitance is 3.3 to 7.9 times that of the ratioed gate
+rail by rail, and its gate width 1.9 to 3.2 times.
+
+Two further circuits were measured on the project's benches and left out of
+the table. Neither is a candidate of the study.
+
+- The AND false rail's pull-up reduced to A_F in series with B_F restores from
+  A_F alone, so at tt a false token grew by some 20 ps a level along an AND
+  chain.
+- The full dual with the reset pfet at VPWR holds a held node low, but restores
+  a node by charge sharing as soon as the inputs fall, so the XOR chain lost
+  its token (Design review, R28 to R30).
+
 ## Running
 
     python3 -m studies.gate.compare --jobs 3

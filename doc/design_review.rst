@@ -589,9 +589,11 @@ commit that landed this table, unless a row says otherwise.
        the first net to its port's track kept every node it reached, so the
        second found the track full.
      - medium
-     - Only the nodes of the path are kept. In elbow8 both mux sources are
-       still refused with the pin track of A full.
-     - Unit test ``two_pins_asked_on_one_track_are_both_joined`` (elbow16).
+     - Only the nodes of the path are kept. In elbow8 both mux sources ask
+       for A on the row beside the VGND rail, which touches the rail's li1;
+       such a track is now refused as outside the template.
+     - Unit tests ``two_pins_asked_on_one_track_are_both_joined`` (elbow16)
+       and ``a_pin_on_the_row_beside_a_rail_fails``.
    * - R41
      - On random sources (``fuzz_150``, ``fuzz_155``, ``fuzz_1014``), li1
        stubs and the joins of one net's pieces broke li.1, li.3 and li.6 in

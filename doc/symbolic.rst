@@ -77,7 +77,9 @@ grid. Names start with a letter or ``_`` and hold letters, digits and ``_``.
 
 Abstract tracks are counted from the template's gate strap, which is track 0.
 A track must be a whole number, and it must exist in the template that the
-cell is built for (−3 to 4 in elbow8, −7 to 8 in elbow16).
+cell is built for (−2 to 3 in elbow8, −6 to 7 in elbow16). The rows of the
+grid next to the cell's edges are left out, because li1 on them would touch the
+li1 rails.
 
 Limits
 ------

@@ -40,9 +40,10 @@ struct Template {
     Coord track_y(int index) const { return track_y0 + index * track_pitch_y; }
     // y of an abstract track, counted from the gate strap
     Coord channel_y(int track) const { return track_y(gate_track + track); }
+    // the first and last rows of the grid touch the li1 rails, so no source may name them
     bool has_channel_track(int track) const
     {
-        return gate_track + track >= 0 && gate_track + track < tracks;
+        return gate_track + track > 0 && gate_track + track < tracks - 1;
     }
     std::string cell_name(const std::string& function) const { return name + "__" + function; }
 

@@ -3,6 +3,8 @@
 #include <boost/test/unit_test.hpp>
 
 #include "build_cell/build_cell.hpp"
+#include "common/text.hpp"
+#include "symbolic/source.hpp"
 
 namespace {
 
@@ -37,6 +39,38 @@ BOOST_AUTO_TEST_CASE(a_track_outside_the_template_fails)
     elbow::Source source = elbow::read_source(cases + "track_outside_template.sym");
     BOOST_CHECK_THROW(elbow::build_layout(source, elbow::find_template("elbow8"), 4), elbow::Error);
     BOOST_CHECK_NO_THROW(elbow::build_layout(source, elbow::find_template("elbow16"), 4));
+}
+
+BOOST_AUTO_TEST_CASE(a_pin_on_the_row_beside_a_rail_fails)
+{
+    // the grid's first and last rows touch the li1 rails; the rows inside them hold pins
+    struct Case {
+        const char* name;
+        int lowest, highest;
+    };
+    const std::string text = elbow::read_text(CASES_DIR "/../../cells/inv.sym");
+    for (const Case& each : {Case{"elbow8", -2, 3}, Case{"elbow16", -6, 7}}) {
+        const elbow::Template& cell_template = elbow::find_template(each.name);
+        for (int track : {each.lowest - 1, each.lowest, each.highest, each.highest + 1}) {
+            std::string moved = text;
+            moved.replace(moved.find("port Y output -1"), 16, "port Y output " + std::to_string(track));
+            elbow::Source source = elbow::parse_source(moved, "inv.sym");
+            BOOST_TEST_CONTEXT(each.name << ", Y on track " << track)
+            {
+                if (track < each.lowest || track > each.highest) {
+                    try {
+                        elbow::build_layout(source, cell_template, 4);
+                        BOOST_ERROR("the pin was drawn");
+                    } catch (const elbow::Error& error) {
+                        BOOST_TEST(std::string(error.what()).find("the pin track of Y lies outside the template")
+                                   != std::string::npos);
+                    }
+                } else {
+                    BOOST_CHECK_NO_THROW(elbow::build_layout(source, cell_template, 4));
+                }
+            }
+        }
+    }
 }
 
 BOOST_AUTO_TEST_CASE(an_unfoldable_device_is_named)

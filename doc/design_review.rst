@@ -615,8 +615,11 @@ commit that landed this table, unless a row says otherwise.
      - The negotiation presses harder (four a round, eight of history) and a
        crowded cell is placed again with room, up to eight times. The free
        ``awp_and2_dr`` now builds in 52 sites against 59 ordered, and the free
-       ``awp_xor2_dr`` in 61 against 59. Of the 112 reorderings, 62 route; the
-       others are listed on signoff/pending.
+       ``awp_xor2_dr`` in 61 against 59. Of the 112 reorderings, 55 route
+       (``elbow build`` in elbow16 at 0e31442 over the reviewer's reordered
+       sources, which are not committed). Of the others, 51 are refused as
+       wider than 63 sites and 6 leave nodes shared after eight placements;
+       they are listed on signoff/pending.
      - Listed on signoff/pending (retargeter:reordered_rows).
    * - R43
      - Folding the special fingers in tiers by device leaves the stack's

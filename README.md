@@ -42,54 +42,49 @@ figure; with `--loads` it times the loading of each deck.
 
 ## Time of CI
 
-`.ci/run` must end within 60 minutes on two cores. It was timed under
-`taskset -c 0,1` on the 8-core development machine, with a second CI run on
-two other cores (for 14bec4f, a run of 3d7327e, and a third run on four cores
-for its last 20 minutes):
+`.ci/run` must end within 60 minutes on two cores. At 119bbf0 a clean clone,
+run with an empty HOME under `taskset -c 0,1` while other work on the 8-core
+development machine was held to cores 2 to 7, took 2532 s. Of that, `signoff`'s
+spec group took 579 s in elbow8 and 1678 s in elbow16. The elbow16 benches run
+on the extracted dual-rail cells, whose ngspice runs took 3265 s in all against
+1068 s for the schematics that elbow8 judges; the spacing bench at tt took 435 s
+against 234 s. Earlier timings, taken beside a second CI run on the same
+machine, are not comparable and are left out.
 
-| commit | whole run | signoff spec, elbow8 / elbow16 |
-|---|---|---|
-| 3d7327e, one mixed chain in the spacing bench, whole kit sections in the project's runs | 3558 s | 1536 / 1066 s |
-| a2ee02d, the stream on four chains, the cells' model cards | 4470 s | 2253 / 1645 s |
-| 14bec4f, the stacks written with m | 3202 s | 1304 / 1322 s |
+That leaves about 1070 s. What the open issues add, by estimate from the run
+above:
 
-Most of it is `signoff`'s spec group: every bench at tt, ss and nfast_hot,
-once a template, on the schematics of the dual-rail cells, with the kit's whole
-section loaded by `signoff`. At a2ee02d the spacing bench took half of it (890 s
-at tt and 885 s at nfast_hot of 4276 s of runs in elbow8).
-
-What the open issues add, by estimate from the runs named:
-
-- The parity block's flow, on the elbow16 platform and on sky130hd.
+- The parity block's flows, on the elbow16 platform and on sky130hd.
   OpenROAD-flow-scripts ran its own gcd design on sky130hd in 430 s on two
   cores, 334 s of it in global and detailed routing; parity16 has fewer than
-  40 instances and no clock, so its two flows should take less than twice
-  that. The transistor-level run of the routed block, seventeen streams
-  through a tree of about thirty gates at tt, should cost about as much as the
-  spacing bench at tt (509 s in elbow8 at 96dfae2).
+  40 instances and no clock, so its two flows should take less than 860 s. The
+  transistor-level run of the routed block, seventeen streams through a tree of
+  about thirty gates at tt, should cost about as much as the elbow16 spacing
+  bench at tt (435 s).
 - Six more cells. buf_8, tiehilo and the fill cells are static: Liberty at the
   cost of inv_4 (49 transients in 16.8 s for one corner, `make bench-char`)
   and seconds for the drawn checks. The drive-4 gates join the chains of the
-  same benches, which grow by about a quarter.
+  same benches, which grow by about a quarter, some 420 s of the elbow16 spec
+  group.
 - Liberty of the dual-rail cells, which `signoff`'s arcs group then
-  re-simulates at the grid points and bends. Counted as inv_4 is, with 49
-  points an arc, the sixteen arcs of the three cells (two of the buffer, six
-  of the AND, eight of the XOR, each input rail to each output rail that
-  depends on it) are 784 transients a corner and template, sixteen times
-  inv_4's, at least 4.5 minutes on one core at inv_4's rate.
+  re-simulates. Counted as inv_4 is, with 49 points an arc, the sixteen arcs
+  of the three cells (two of the buffer, six of the AND, eight of the XOR) are
+  784 transients a corner and template, sixteen times inv_4's, at least
+  4.5 minutes on one core at inv_4's rate, and about three times that on the
+  extracted cells if they slow as the benches do.
 
 Together these would take CI past 60 minutes on two cores. Levers measured so
-far, none of which drops a check: the stacks written with m (doc/spec.rst)
-halved the spec group's runs; the pulse bench's skewed chain and its single
-gates under short pulses force small time steps on its six chains too (at tt
-on one core, with the stacks written finger by finger, the deck took 204 s,
-its chains alone 42 s, the skewed chain alone 6 s and the single gates alone
-14 s), so they would be cheaper as benches of their own, although its least
-margin, which compares the chains' narrowest pulse with a single gate's least
-pulse, would then need a row over two benches; and the spacing bench's grid,
-walked every 100 ps down to the first failure and every 25 ps above it, would
-run 11 rather than 16 spacings at tt. Each of these changes a deck, and so
-needs a new sweep.
+far, none of which drops a check: the stacks written with m (Specification)
+halved the spec group's runs; the pulse bench's skewed chain and its
+single gates under short pulses force small time steps on its six chains too
+(at tt on one core, with the stacks written finger by finger, the deck took
+204 s, its chains alone 42 s, the skewed chain alone 6 s and the single gates
+alone 14 s), so they would be cheaper as benches of their own, although its
+least margin, which compares the chains' narrowest pulse with a single gate's
+least pulse, would then need a row over two benches; and the spacing bench's
+grid, walked every 100 ps down to the first failure and every 25 ps above it,
+would run 11 rather than 16 spacings at tt. Each of these changes a deck, and
+so needs a new sweep.
 
 ## Tools and packages
 

@@ -196,7 +196,7 @@ was run as the shortest simulation that would show it, on the schematics.
        point, where each limit must hold at the mean moved four sigma towards
        it. ``make margins-check`` fails CI on any recorded miss that
        ``signoff/pending`` does not list.
-     - The mismatch table of doc/spec.rst and ``make margins-check``.
+     - The mismatch table of the specification (Margins) and ``make margins-check``.
 
 Review of the gate change
 -------------------------
@@ -204,7 +204,7 @@ Review of the gate change
 The ratio rule made every gate stretch its pulse, and the least token spacing
 of six-deep chains was 2.0 ns. The architecture's review of the gate change
 gave six cases against the plan to regenerate the pulse. Each is entered here
-with what the chosen circuit (a pull-up conditioned on the data, doc/spec.rst)
+with what the chosen circuit (a pull-up conditioned on the data, Specification)
 does about it.
 
 .. list-table::
@@ -226,7 +226,7 @@ does about it.
        least 100 ps. The reset loop was sized with the skew bench in the fast
        sections at −40 °C and 1.95 V.
      - Row pulse_skew of ``benches/skew.sp`` under ``signoff`` and in
-       ``make margins``, and the table of token figures in doc/spec.rst.
+       ``make margins``, and the table of token figures in the specification (Margins).
    * - R13
      - Restore through the reset device and the dual of a two-literal stack
        is slower than evaluation unless the pfets are wide, so pulses on an
@@ -253,7 +253,7 @@ does about it.
        series reset device.
      - high
      - Input capacitance and gate width are columns of the comparison table
-       in doc/spec.rst. The area against the ratioed gate is measured when the
+       in the specification. The area against the ratioed gate is measured when the
        layouts exist.
      - The comparison table (Choice of the gate); the area table is pending
        with the layouts.
@@ -279,7 +279,7 @@ does about it.
 Review of the conditioned pull-up
 ---------------------------------
 
-A reviewer given only the statement of work, doc/spec.rst and the three
+A reviewer given only the statement of work, the specification and the three
 schematics of the conditioned pull-up (reset pfet next to D) tried to break
 the gate in ngspice on the elbow8 subcircuits, with its own decks and the kit's
 sections. Its decks were not committed. Each finding is entered with the
@@ -309,7 +309,7 @@ project's answer; a figure of the project names the run that made it.
        inverter's nfet to L 0.25 um or widening the bottom of the stack to
        8 fingers left it at 90 ps (skew bench on trial schematics), and a
        longer loop costs the spacing at tt. The skew figure of every section
-       is stated in doc/spec.rst, and the misses are on ``signoff/pending``.
+       is stated in the specification, and the misses are on ``signoff/pending``.
      - Row pulse_skew, under ``signoff`` and in ``make margins``.
    * - R19
      - A twelve-deep chain of awp_buf_dr_8 with no wire load grows its pulse
@@ -396,7 +396,7 @@ project's answer; a figure of the project names the run that made it.
      - medium
      - ``make margins`` writes every row that is not a goal and the token
        table; the comparison table is written by the gate study.
-     - doc/spec.rst, Margins and Choice of the gate.
+     - Specification, Margins and Choice of the gate.
    * - R27
      - The keeper noise margin (26.18 % in sf at 100 °C and 1.95 V on the
        lower input) and two tokens at the stated spacing held.
@@ -405,7 +405,7 @@ project's answer; a figure of the project names the run that made it.
      - Rows keeper_noise_margin and pulse_separate.
 
 The fix that R24 proposed, the dual next to D and the reset pfet at VPWR, was
-given to a second reviewer with the statement of work, doc/spec.rst and those
+given to a second reviewer with the statement of work, the specification and those
 schematics alone. It confirmed that the order holds a held node to 9.6 % of
 VDD in ss at 100 °C and 1.60 V (23.7 % for the order kept), and broke it
 otherwise:
@@ -459,7 +459,7 @@ The reset loop was changed to set the pulse's width with a long nfet in the
 first reset inverter (0.42/0.55) and pfet_01v8 pfets in all three (0.84,
 0.84 and 1.68 um), the output nfet of the AND and XOR went from 1.92 to
 2.4 um, and the AND false rail became three two-high stacks. A reviewer given
-only the statement of work, doc/spec.rst and the new schematics with their
+only the statement of work, the specification and the new schematics with their
 generator tried to break it in ngspice with its own decks and its own subset
 of the kit's sections, which holds the cards of nfet_01v8, pfet_01v8 and
 pfet_01v8_hvt but not those of special_nfet_01v8. Its decks were not

@@ -134,19 +134,25 @@ true, one spacing apart, so that each order of two tokens meets: two equal
 tokens on either rail, and two opposite ones with either rail first. The stream
 runs along four six-deep chains, one of each cell (buffers, AND gates and XOR
 gates, each after a driving buffer) and the mixed chain of a buffer, four XOR
-gates and an AND, because a block can hold any of them. The least spacing is
-the narrowest from which every wider spacing of the grid keeps the stream apart
-on every chain. The bench runs the grid from the widest spacing down, and below
-the first spacing at which some level loses the order of the stream or a full
-spacer between two tokens it runs only the stated spacings; these checks are
-part of the post script's own, so the spacings left out all lie below its
-first failure. ``signoff`` judges the figures at the stated spacing, and the
-table of token figures below gives the least spacing that each section reaches.
-On the schematics the stream misses the stated spacing at tt and in ss at
-−40 °C and 1.60 V. The chains that set each figure are recorded with the
-sweep's figures (Design review, Records of the specification's trials). The
-spacer narrows level by level after a token that follows another on the same
-rail, which evaluates against a pull-up still on (see Reset loop).
+gates and an AND, because a block can hold any of them. Each output drives the
+next gate's A pins and 5 fF of wire a rail, and B carries the OR of the
+previous level's rails, so every AND gate has B true and every XOR gate B
+false. The stated spacings hold under these conditions only. At nfast_hot a
+chain of AND gates whose inputs are both false fails pulse_spacer at 0.6 ns,
+and so do the AND, XOR and mixed chains with twice that wire. The spacing bench
+runs neither case. The least spacing is the narrowest from which every wider
+spacing of the grid keeps the stream apart on every chain. The bench runs the
+grid from the widest spacing down, and below the first spacing at which some
+level loses the order of the stream or a full spacer between two tokens it runs
+only the stated spacings; these checks are part of the post script's own, so
+the spacings left out all lie below its first failure. ``signoff`` judges the
+figures at the stated spacing, and the table of token figures below gives the
+least spacing that each section reaches. On the schematics the stream misses
+the stated spacing at tt and in ss at −40 °C and 1.60 V. The chains that set
+each figure are recorded with the sweep's figures (Design review, Records of
+the specification's trials). The spacer narrows level by level after a token
+that follows another on the same rail, which evaluates against a pull-up still
+on (see Reset loop).
 
 The late input of a gate shortens its output pulse by the skew. The largest
 skew of the B inputs at which two six-deep chains (one of XOR gates and an

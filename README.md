@@ -51,8 +51,14 @@ on the extracted dual-rail cells, whose ngspice runs took 3265 s in all against
 against 234 s. Earlier timings, taken beside a second CI run on the same
 machine, are not comparable and are left out.
 
-That leaves about 1070 s. What the open issues add, by estimate from the run
-above:
+At 3088460 the same run, on the machine of a later session, took 3910 s, past
+the limit (`signoff/pending`, ci:time). The spec group took 1081 s in elbow8
+and 2364 s in elbow16. The elbow8 benches and schematics are unchanged since
+119bbf0, so most of the difference is the machine's speed. On that machine two
+busy processes pinned to cores 0 and 1 each ran about as fast as one alone.
+
+The run at 119bbf0 left about 1070 s. What the open issues add, by estimate
+from it:
 
 - The parity block's flows, on the elbow16 platform and on sky130hd.
   OpenROAD-flow-scripts ran its own gcd design on sky130hd in 430 s on two

@@ -52,11 +52,12 @@ against 234 s. Earlier timings, taken beside a second CI run on the same
 machine, are not comparable and are left out.
 
 On the machine of a later session the same run took 3910 s at 3088460, past
-the limit, and 3452 s at 33273d5, which changed no deck (`signoff/pending`,
-ci:time). The spec group took 1081 and 999 s in elbow8 and 2364 and 2076 s in
-elbow16. The elbow8 benches and schematics are unchanged since 119bbf0, so most
-of the difference from that run is the machine's speed. On that machine two
-busy processes pinned to cores 0 and 1 each ran about as fast as one alone.
+the limit, and 3452 s at 33273d5 and 3374 s at 71ed347, which changed no deck
+(`signoff/pending`, ci:time). The spec group took 1081, 999 and 865 s in elbow8
+and 2364, 2076 and 2142 s in elbow16. The elbow8 benches and schematics are
+unchanged since 119bbf0, so most of the difference from that run is the
+machine's speed. On that machine two busy processes pinned to cores 0 and 1
+each ran about as fast as one alone.
 
 The run at 119bbf0 left about 1070 s. What the open issues add, by estimate
 from it:
